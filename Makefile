@@ -1,0 +1,38 @@
+# haven-sizer: make (the main job) and make test. Everything built goes under build/.
+PYTHON ?= python3.11
+VENV := .venv
+BIN := $(VENV)/bin
+SIGNOFF_JOBS ?= 2
+KIT_SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
+
+.PHONY: all venv netlists gds signoff test hand-core clean
+
+all: signoff
+
+$(BIN)/haven-sizer: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet --upgrade pip
+	$(BIN)/pip install --quiet -e '.[test]'
+	touch $@
+
+venv: $(BIN)/haven-sizer
+
+netlists: venv
+	$(BIN)/haven-sizer lna netlist
+
+gds: venv
+	$(BIN)/haven-sizer lna layout
+
+signoff: netlists gds
+	signoff run signoff/lna.toml -j $(SIGNOFF_JOBS)
+
+test: venv
+	$(BIN)/python -m pytest -q
+
+# Hand figures of the active core (docs/lna_core_hand.md): plain ngspice on the kit's models.
+hand-core: netlists
+	cp $(KIT_SPICEINIT) build/hand/.spiceinit
+	cd build/hand && PDK=ihp-sg13g2 ngspice -b core_split.sp | tee core_split.out | grep ' = '
+
+clean:
+	rm -rf build

@@ -1,0 +1,135 @@
+"""Layout of the LNA's cells in klayout.db, from blocks/lna/sizing.yaml.
+
+Run by `haven-sizer lna layout` inside KLayout (klayout -zz -r blocks/lna/layout.py
+-rd root=PROJECT -rd out=FOLDER), which loads the kit's SG13_dev PCells. Writes one GDS per
+cell into FOLDER.
+
+lna_core: Q1 (npn13G2) with the cascode M2 (sg13_lv_nmos) above it. M2's source fingers come
+down onto a Metal1 strap that lands on Q1's collector strip; M2's drain fingers go up on Metal2
+to a drain bus; its gates are joined by a poly bar with contacts and a Metal1 gate bar. A ptap
+ring (GND) closes round both. BASE, EMIT, DRAIN and VCAS leave the ring on Metal2, which crosses
+the ring's Metal1; each port is labelled on its metal in the top cell.
+"""
+
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+ROOT = Path(globals().get("root", "."))
+OUT = Path(globals().get("out", ROOT / "build" / "gds"))
+sys.path.insert(0, str(ROOT))
+
+from haven_sizer import sizing  # noqa: E402
+from haven_sizer.layout import guardring, pcells, route, rules  # noqa: E402
+
+RING_MARGIN_UM = 0.8      # clearance from the devices to the guard ring's inner edge
+PORT_REACH_UM = 0.6       # how far a port strap runs past the ring's outer edge
+NMOS_ABOVE_NPN_UM = 0.5   # gap from Q1's pSD edge to M2's Activ
+SOURCE_GAP_UM = 0.30      # gap from M2's drain fingers' ends to the source strap below
+GATE_BAR_Y_UM = (2.10, 2.70)   # poly gate bar, from M2's Activ bottom (fingers end at 2.18)
+
+
+def draw_core(ly, sized):
+    q1 = sized["devices"]["q1"]
+    m2 = sized["devices"]["m2"]
+    ic_ma = sized["design"]["ic_q1_ma"]
+    strap_um = route.width_for(ic_ma)
+    top = ly.create_cell("lna_core")
+
+    npn = pcells.npn13g2(ly, q1["nx"])
+    pcells.place(top, npn, 0.0, 0.0)
+    npn_box = npn.dbbox()
+    npn_m1_pins = sorted(pcells.shapes_on(npn, "Metal1.pin"), key=lambda b: b.bottom)
+    base_strip, coll_strip = npn_m1_pins[0], npn_m1_pins[-1]
+    emit_strip = pcells.shapes_on(npn, "Metal2.pin")[0]
+
+    mos = pcells.nmos(ly, m2["w_um"], m2["l_um"], m2["ng"])
+    mos_box = mos.dbbox()
+    # centre M2 over Q1, its Activ (which starts at y = 0 in the PCell) above Q1's pSD
+    xm = rules.snap(npn_box.center().x - mos_box.center().x)
+    ym = rules.snap(npn_box.top + NMOS_ABOVE_NPN_UM)
+    pcells.place(top, mos, xm, ym)
+    stripes = [b.moved(xm, ym) for b in pcells.shapes_on(mos, "Metal1")]
+    fingers = [b.moved(xm, ym) for b in pcells.shapes_on(mos, "GatPoly")]
+    if len(stripes) != m2["ng"] + 1 or len(fingers) != m2["ng"]:
+        raise RuntimeError(f"nmos PCell drew {len(stripes)} stripes and {len(fingers)} fingers "
+                           f"for ng = {m2['ng']}")
+    sources, drains = stripes[0::2], stripes[1::2]
+    x_left, x_right = stripes[0].left, stripes[-1].right
+
+    # source fingers down onto a Metal1 strap over Q1's collector strip
+    strap_top = ym - SOURCE_GAP_UM
+    # the collector current runs down this strap, so its width is its x extent
+    coll = route.rect(top, "Metal1", min(x_left, coll_strip.left), coll_strip.bottom,
+                      max(x_right, coll_strip.right), strap_top)
+    if coll.width() < strap_um:
+        raise RuntimeError("collector strap narrower than the current needs")
+    for s in sources:
+        route.rect(top, "Metal1", s.left, strap_top - 0.05, s.right, s.bottom + 0.10)
+
+    # drain fingers up on Metal2 to the drain bus, above the gate bar
+    gate_y1, gate_y2 = ym + GATE_BAR_Y_UM[0], ym + GATE_BAR_Y_UM[1]
+    bus_y1 = gate_y2 + 0.40
+    bus_y2 = bus_y1 + strap_um
+    half = (rules.VIA1_SIZE + 2 * rules.M1_ENC_VIA1) / 2
+    drain_m2 = []
+    for d in drains:
+        xc = d.center().x
+        route.via1_array(top, xc - half, d.bottom + 0.10, xc + half, d.top - 0.10)
+        drain_m2.append(route.rect(top, "Metal2", xc - half, d.bottom + 0.10, xc + half, bus_y2))
+    bus = route.rect(top, "Metal2", drain_m2[0].left, bus_y1, drain_m2[-1].right, bus_y2)
+
+    # gates: a poly bar over the finger ends, a contact row and a Metal1 gate bar
+    route.rect(top, "GatPoly", fingers[0].left, gate_y1, fingers[-1].right, gate_y2)
+    cont_y1 = gate_y1 + 0.20
+    route.cut_array(top, "Cont", rules.CONT_SIZE, rules.CONT_SPACE,
+                    fingers[0].left + rules.GATPOLY_ENC_CONT, cont_y1,
+                    fingers[-1].right - rules.GATPOLY_ENC_CONT, cont_y1 + rules.CONT_SIZE)
+    vcas_via_x2 = drain_m2[0].left - 0.60
+    vcas_via_x1 = vcas_via_x2 - 0.40
+    gate_m1 = route.rect(top, "Metal1", vcas_via_x1, cont_y1 - 0.12,
+                         fingers[-1].right, cont_y1 + rules.CONT_SIZE + 0.12)
+    route.via1_array(top, vcas_via_x1, gate_m1.bottom, vcas_via_x2, gate_m1.top)
+
+    # base: a Metal1 pad at the left end of Q1's base strip, up to Metal2
+    base_pad = route.rect(top, "Metal1", base_strip.left - 0.50, base_strip.bottom - 0.25,
+                          base_strip.left + 0.40, base_strip.top)
+    route.via1_array(top, base_pad.left, base_pad.bottom, base_pad.right, base_pad.top - 0.08)
+
+    # the guard ring round all of it
+    inner = top.dbbox().enlarged(RING_MARGIN_UM, RING_MARGIN_UM)
+    inner = db.DBox(rules.snap(inner.left), rules.snap(inner.bottom),
+                    rules.snap(inner.right), rules.snap(inner.top))
+    ring = guardring.ptap_ring(top, inner)
+
+    # ports out over the ring on Metal2
+    low = ring.bottom - PORT_REACH_UM
+    high = ring.top + PORT_REACH_UM
+    emit_x1 = base_pad.right + 0.60
+    emit = route.rect(top, "Metal2", emit_x1, low, emit_x1 + max(strap_um, 3.0), emit_strip.top)
+    base = route.rect(top, "Metal2", base_pad.left, low, base_pad.left + 0.60, base_pad.top - 0.08)
+    drain_w = max(strap_um, 3.0)
+    drain = route.rect(top, "Metal2", bus.center().x - drain_w / 2, bus_y1,
+                       bus.center().x + drain_w / 2, high)
+    vcas = route.rect(top, "Metal2", vcas_via_x1, gate_m1.bottom, vcas_via_x2, high)
+
+    route.label(top, "Metal2", "BASE", base.center().x, low + 0.30)
+    route.label(top, "Metal2", "EMIT", emit.center().x, low + 0.30)
+    route.label(top, "Metal2", "DRAIN", drain.center().x, high - 0.30)
+    route.label(top, "Metal2", "VCAS", vcas.center().x, high - 0.30)
+    route.label(top, "Metal1", "GND", ring.left + 0.25, ring.center().y)
+    return top
+
+
+def main():
+    sized = sizing.load(ROOT / "blocks" / "lna" / "sizing.yaml")
+    OUT.mkdir(parents=True, exist_ok=True)
+    ly = pcells.new_layout()
+    core = draw_core(ly, sized)
+    path = OUT / "lna_core.gds"
+    core.write(str(path))
+    print(f"wrote {path}")
+
+
+main()

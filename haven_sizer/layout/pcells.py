@@ -1,0 +1,64 @@
+"""The kit's SG13_dev PCells, placed with parameters in um.
+
+The PCells come from the kit's KLayout library, which loads only inside KLayout started with
+KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout (haven-sizer BLOCK layout does this).
+The kit's PCells take their lengths as strings such as '48u'.
+"""
+
+import klayout.db as db
+
+LIBRARY = "SG13_dev"
+TECHNOLOGY = "sg13g2"
+
+
+class PCellError(RuntimeError):
+    """The kit's PCell library or one of its cells could not be made."""
+
+
+def new_layout():
+    """An empty layout on the kit's technology (dbu 1 nm)."""
+    ly = db.Layout()
+    ly.technology_name = TECHNOLOGY
+    ly.dbu = 0.001
+    return ly
+
+
+def _length(value_um):
+    return f"{round(float(value_um), 4):g}u"
+
+
+def _make(ly, name, params):
+    cell = ly.create_cell(name, LIBRARY, params)
+    if cell is None:
+        raise PCellError(f"the kit's PCell {LIBRARY}.{name} could not be made; "
+                         f"is KLAYOUT_PATH set to the kit's libs.tech/klayout?")
+    return cell
+
+
+def npn13g2(ly, nx):
+    """npn13G2 with nx emitters of 0.07 x 0.90 um (the PCell's default emitter)."""
+    return _make(ly, "npn13G2", {"Nx": int(nx)})
+
+
+def nmos(ly, w_um, l_um, ng):
+    """sg13_lv_nmos of total width w_um in ng fingers."""
+    return _make(ly, "nmos", {"w": _length(w_um), "l": _length(l_um), "ng": int(ng)})
+
+
+def ptap1(ly, w_um, l_um):
+    """Substrate tie of w_um (x) by l_um (y)."""
+    return _make(ly, "ptap1", {"w": _length(w_um), "l": _length(l_um)})
+
+
+def place(top, child, x_um, y_um):
+    """Place child in top with its origin at (x_um, y_um); return the instance."""
+    return top.insert(db.DCellInstArray(child.cell_index(), db.DTrans(x_um, y_um)))
+
+
+def shapes_on(cell, layer_name):
+    """Merged shapes of a cell (and its children) on a named layer, as DBoxes sorted by x then y."""
+    from .layers import layer
+    ly = cell.layout()
+    region = db.Region(cell.begin_shapes_rec(layer(ly, layer_name))).merged()
+    boxes = [poly.bbox().to_dtype(ly.dbu) for poly in region.each()]
+    return sorted(boxes, key=lambda b: (round(b.left, 4), round(b.bottom, 4)))

@@ -1,0 +1,41 @@
+"""Drawing rules the engine's primitives respect, in um, as the rule comments of the kit's
+KLayout DRC deck state them (libs.tech/klayout/tech/drc/rule_decks: the Cont, Activ, GatPoly,
+pSD, Metal1, Via1 and Metaln tables). signoff runs that deck and is the judge; these values only
+size what the primitives draw."""
+
+GRID = 0.005             # every coordinate is snapped onto this grid
+
+CONT_SIZE = 0.16         # Cnt.a
+CONT_SPACE = 0.18        # Cnt.b
+ACTIV_ENC_CONT = 0.07    # Cnt.c
+GATPOLY_ENC_CONT = 0.07  # Cnt.d
+CONT_GAT_TO_ACTIV = 0.14 # Cnt.e
+PSD_OVER_CONT = 0.09     # Cnt.g2: pSD overlap of a Cont on p+ Activ
+PSD_ENC_ACTIV = 0.03     # pSD.c1
+ACTIV_SPACE = 0.21       # Act.b
+GATPOLY_SPACE = 0.18     # Gat.b
+GATPOLY_TO_ACTIV = 0.07  # Gat.d
+
+M1_WIDTH = 0.16          # M1.a
+M1_SPACE = 0.18          # M1.b
+M1_SPACE_WIDE = 0.22     # M1.e: beside a line wider than 0.3 um over a run of more than 1 um
+VIA1_SIZE = 0.19         # V1.a
+VIA1_SPACE = 0.22        # V1.b
+M2_WIDTH = 0.20          # Mn.a
+M2_SPACE = 0.21          # Mn.b
+M2_SPACE_WIDE = 0.24     # Mn.e
+
+# Enclosures the primitives draw. The deck's least values are smaller on some sides (V1.c is
+# 0.01 um); one larger value on every side keeps each via or contact legal in any direction.
+M1_ENC_CONT = 0.05
+M1_ENC_VIA1 = 0.05
+M2_ENC_VIA1 = 0.05
+
+# Current a strap is drawn for: 1 mA per um of Metal1 or Metal2 width. A round design figure of
+# this project; the kit's own current-density tables were not read for it.
+MA_PER_UM = 1.0
+
+
+def snap(value):
+    """Round a coordinate in um onto the grid."""
+    return round(round(value / GRID) * GRID, 6)

@@ -1,0 +1,60 @@
+"""Render a block's Jinja2 templates (cells and benches) from its sizing.
+
+A template NAME.EXT.j2 in blocks/BLOCK/templates/ becomes build/netlists/NAME.EXT; one in
+blocks/BLOCK/benches/ (decks that signoff runs) becomes build/benches/NAME.EXT; one in
+blocks/BLOCK/hand/ (plain ngspice decks for the hand figures, run by make) becomes
+build/hand/NAME.EXT. The sizing mapping is the template's
+context, with a helper um() that prints a length in um without float noise.
+"""
+
+from pathlib import Path
+
+import jinja2
+
+from . import sizing as sizing_mod
+
+
+def um(value):
+    """Print a length in um on the 1 nm grid, without trailing zeros (48.0 -> '48', 0.13 -> '0.13')."""
+    text = f"{round(float(value), 3):.3f}".rstrip("0").rstrip(".")
+    return text
+
+
+def environment(folder):
+    env = jinja2.Environment(
+        loader=jinja2.FileSystemLoader(str(folder)),
+        undefined=jinja2.StrictUndefined,
+        keep_trailing_newline=True,
+    )
+    env.globals["um"] = um
+    return env
+
+
+def render_folder(folder, context, out_dir):
+    """Render every *.j2 in folder into out_dir; return the written paths."""
+    folder = Path(folder)
+    out_dir = Path(out_dir)
+    templates = sorted(folder.glob("*.j2"))
+    if not templates:
+        raise FileNotFoundError(f"{folder}: no Jinja2 templates (*.j2)")
+    out_dir.mkdir(parents=True, exist_ok=True)
+    env = environment(folder)
+    written = []
+    for template in templates:
+        text = env.get_template(template.name).render(**context)
+        target = out_dir / template.name[: -len(".j2")]
+        target.write_text(text)
+        written.append(target)
+    return written
+
+
+def render_block(block_dir, build_dir):
+    """Render a block's cell templates and bench templates from its sizing.yaml."""
+    block_dir = Path(block_dir)
+    build_dir = Path(build_dir)
+    context = sizing_mod.load(block_dir / "sizing.yaml")
+    written = render_folder(block_dir / "templates", context, build_dir / "netlists")
+    for folder, target in (("benches", "benches"), ("hand", "hand")):
+        if any((block_dir / folder).glob("*.j2")):
+            written += render_folder(block_dir / folder, context, build_dir / target)
+    return written

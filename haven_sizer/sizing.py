@@ -1,0 +1,88 @@
+"""Read and check a block's sizing file (blocks/BLOCK/sizing.yaml).
+
+The file holds the kit, the run that chose the design point, design figures (currents and
+voltages, each positive) and devices, each with its kit model and parameters. Every value is
+checked against the kit's bounds (haven_sizer.kit); any fault raises SizingError naming the
+file and the key. Only PyYAML is imported, so the layout scripts can read it inside KLayout.
+"""
+
+from pathlib import Path
+
+import yaml
+
+from .errors import SizingError
+from .kit import DEVICE_PARAMETERS, KIT, MOS_FINGER_GRID_UM, MOS_FINGER_MIN_UM
+
+
+def load(path):
+    """Return the sizing as a dict after checking every value; raise SizingError otherwise."""
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(path, None, "sizing file not found")
+    try:
+        data = yaml.safe_load(path.read_text())
+    except yaml.YAMLError as exc:
+        raise SizingError(path, None, f"not valid YAML: {exc}") from exc
+    if not isinstance(data, dict):
+        raise SizingError(path, None, "expected a mapping at the top level")
+    check(data, path)
+    return data
+
+
+def check(data, path):
+    """Check a parsed sizing mapping; raise SizingError at the first fault."""
+    for key in ("kit", "block", "chosen_by", "design", "devices"):
+        if key not in data:
+            raise SizingError(path, key, "missing")
+    if data["kit"] != KIT:
+        raise SizingError(path, "kit", f"{data['kit']!r} is not a kit this tool serves (only {KIT})")
+    design = data["design"]
+    if not isinstance(design, dict) or not design:
+        raise SizingError(path, "design", "expected a mapping of named figures")
+    for name, value in design.items():
+        _number(path, f"design.{name}", value, "float", 0.0, None, strict_low=True)
+    devices = data["devices"]
+    if not isinstance(devices, dict) or not devices:
+        raise SizingError(path, "devices", "expected a mapping of named devices")
+    for name, device in devices.items():
+        _check_device(path, name, device)
+
+
+def _check_device(path, name, device):
+    key = f"devices.{name}"
+    if not isinstance(device, dict):
+        raise SizingError(path, key, "expected a mapping")
+    model = device.get("model")
+    if model not in DEVICE_PARAMETERS:
+        raise SizingError(path, f"{key}.model", f"{model!r} is not a device of {KIT}")
+    bounds = DEVICE_PARAMETERS[model]
+    for param in device:
+        if param != "model" and param not in bounds:
+            raise SizingError(path, f"{key}.{param}", f"unknown parameter of {model}")
+    for param, (kind, low, high) in bounds.items():
+        if param not in device:
+            raise SizingError(path, f"{key}.{param}", "missing")
+        _number(path, f"{key}.{param}", device[param], kind, low, high)
+    if "ng" in bounds:
+        finger_um = device["w_um"] / device["ng"]
+        if finger_um < MOS_FINGER_MIN_UM:
+            raise SizingError(path, f"{key}.w_um",
+                              f"finger width {finger_um:.4g} um is below {MOS_FINGER_MIN_UM} um")
+        steps = finger_um / MOS_FINGER_GRID_UM
+        if abs(steps - round(steps)) > 1e-6:
+            raise SizingError(path, f"{key}.w_um",
+                              f"finger width {finger_um:.6g} um is off the {MOS_FINGER_GRID_UM} um grid")
+
+
+def _number(path, key, value, kind, low, high, strict_low=False):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise SizingError(path, key, f"{value!r} is not a number")
+    if kind == "int" and not isinstance(value, int):
+        raise SizingError(path, key, f"{value!r} is not a whole number")
+    if value != value:  # NaN
+        raise SizingError(path, key, "is NaN")
+    if low is not None and (value <= low if strict_low else value < low):
+        bound = "above" if strict_low else "at least"
+        raise SizingError(path, key, f"{value} is past its bound: must be {bound} {low}")
+    if high is not None and value > high:
+        raise SizingError(path, key, f"{value} is past its bound: must be at most {high}")

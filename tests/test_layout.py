@@ -1,0 +1,112 @@
+"""The layout generator: the top cell has every port label on its metal, and the devices drawn
+by the kit's PCells have the sizing's parameters, read back from the GDS geometry."""
+
+import os
+import shutil
+import subprocess
+
+import klayout.db as db
+import pytest
+
+from haven_sizer import sizing
+from haven_sizer.layout import route
+from haven_sizer.layout.layers import LAYERS
+
+PORTS = {"BASE": "Metal2", "EMIT": "Metal2", "DRAIN": "Metal2", "VCAS": "Metal2", "GND": "Metal1"}
+
+
+@pytest.fixture(scope="module")
+def core_gds(tmp_path_factory):
+    """Draw lna_core with the block's layout script in KLayout, into a folder of this test."""
+    from pathlib import Path
+    root = Path(__file__).resolve().parent.parent
+    out = tmp_path_factory.mktemp("gds")
+    klayout = shutil.which("klayout")
+    assert klayout, "klayout is not on PATH"
+    env = dict(os.environ, KLAYOUT_PATH=f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout")
+    result = subprocess.run([klayout, "-zz", "-r", str(root / "blocks" / "lna" / "layout.py"),
+                             "-rd", f"root={root}", "-rd", f"out={out}"],
+                            env=env, capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0 and "Traceback" not in result.stderr, result.stderr
+    ly = db.Layout()
+    ly.read(str(out / "lna_core.gds"))
+    return ly, sizing.load(root / "blocks" / "lna" / "sizing.yaml")
+
+
+def li(ly, name):
+    return ly.find_layer(*LAYERS[name])
+
+
+def test_every_port_is_labelled_on_its_metal_in_the_top_cell(core_gds):
+    ly, _ = core_gds
+    top = ly.top_cell()
+    assert top.name == "lna_core"
+    found = {}
+    for metal in ("Metal1", "Metal2"):
+        text_layer = li(ly, f"{metal}.text")
+        if text_layer is None:
+            continue
+        metal_region = db.Region(top.begin_shapes_rec(li(ly, metal)))
+        for shape in top.shapes(text_layer).each():
+            if shape.is_text():
+                point = shape.text.trans.disp
+                on_metal = not (db.Region(db.Box(point, point).enlarged(1, 1)) & metal_region).is_empty()
+                found[shape.text.string] = (metal, on_metal)
+    for port, metal in PORTS.items():
+        assert found.get(port) == (metal, True), f"{port}: {found.get(port)}"
+
+
+def cell_named(ly, prefix):
+    cells = [c for c in ly.each_cell() if c.name.startswith(prefix)]
+    assert len(cells) == 1, [c.name for c in ly.each_cell()]
+    return cells[0]
+
+
+def test_npn_has_the_sizing_emitter_count(core_gds):
+    ly, sized = core_gds
+    npn = cell_named(ly, "npn13G2")
+    windows = db.Region(npn.begin_shapes_rec(li(ly, "EmWind"))).merged()
+    assert windows.count() == sized["devices"]["q1"]["nx"]
+
+
+def test_nmos_has_the_sizing_fingers_width_and_length(core_gds):
+    ly, sized = core_gds
+    m2 = sized["devices"]["m2"]
+    mos = cell_named(ly, "nmos")
+    activ = db.Region(mos.begin_shapes_rec(li(ly, "Activ"))).merged()
+    poly = db.Region(mos.begin_shapes_rec(li(ly, "GatPoly"))).merged()
+    gates = (activ & poly).merged()
+    assert gates.count() == m2["ng"]
+    width_um = sum(p.bbox().height() for p in gates.each()) * ly.dbu
+    length_um = {round(p.bbox().width() * ly.dbu, 4) for p in gates.each()}
+    assert width_um == pytest.approx(m2["w_um"], abs=1e-6)
+    assert length_um == {m2["l_um"]}
+
+
+def test_label_off_its_metal_is_refused():
+    ly = db.Layout()
+    ly.dbu = 0.001
+    cell = ly.create_cell("t")
+    route.rect(cell, "Metal1", 0, 0, 1, 1)
+    route.label(cell, "Metal1", "ON", 0.5, 0.5)
+    with pytest.raises(route.RouteError, match="not on Metal1"):
+        route.label(cell, "Metal1", "OFF", 1.5, 0.5)
+    with pytest.raises(route.RouteError, match="not a port metal"):
+        route.label(cell, "GatPoly", "G", 0.5, 0.5)
+
+
+def test_cut_array_fits_cuts_or_fails():
+    ly = db.Layout()
+    ly.dbu = 0.001
+    cell = ly.create_cell("t")
+    # 0.16 cuts at 0.34 pitch: 0.50 um holds two, 0.49 um one
+    assert route.cut_array(cell, "Cont", 0.16, 0.18, 0, 0, 0.50, 0.16) == 2
+    assert route.cut_array(cell, "Cont", 0.16, 0.18, 0, 1, 0.49, 1.16) == 1
+    with pytest.raises(route.RouteError, match="no Cont cut"):
+        route.cut_array(cell, "Cont", 0.16, 0.18, 0, 2, 0.15, 2.16)
+
+
+def test_strap_width_for_current():
+    assert route.width_for(3.0) == pytest.approx(3.0)
+    with pytest.raises(route.RouteError):
+        route.width_for(0.0)

@@ -1,0 +1,43 @@
+# haven-sizer
+
+A sizing tool for a K-band receiver front end on IHP SG13G2 (ihp-sg13g2). It takes a block's
+design point (blocks/BLOCK/sizing.yaml), renders the block's SPICE schematics and ngspice
+benches from Jinja2 templates, draws its layout in klayout.db from the kit's PCells, and hands
+all of it to the machine's `signoff` command. The first block is a 20.6 GHz inductively
+degenerated cascode LNA (npn13G2 input, sg13_lv_nmos cascode, 50 ohm in and out); its
+specification is signoff/lna.limits.toml and what is not met or not built yet is signoff/pending.
+
+## Two commands on a fresh machine
+
+| command | what it does |
+|---|---|
+| `make` | makes the venv (.venv, Python 3.11, the packages of pyproject.toml), renders the netlists and benches into build/, draws the layouts into build/gds/, and runs `signoff run signoff/lna.toml -j 2` |
+| `make test` | makes the venv and runs the project's tests (pytest) |
+
+Narrow targets: `make netlists`, `make gds`, `make signoff`, `make hand-core` (the hand figures
+of docs/lna_core_hand.md). CI is `.ci/run`.
+
+## What the machine must have
+
+- `signoff`, the machine's sign-off command. The project's sign-off is its run on
+  signoff/lna.toml; only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means all that
+  failed is on signoff/pending.
+- ngspice, KLayout (`klayout` on PATH), Magic and Netgen (used by signoff), Python 3.11 as
+  `python3.11`, and the kit in `$PDK_ROOT/ihp-sg13g2`.
+
+## Packages
+
+Every package that pyproject.toml names (numpy, scipy, optuna, scikit-rf, jinja2, klayout,
+pyyaml, pytest) is installed from PyPI by `make`; none needed a stand-in. The layout scripts run
+inside KLayout's own Python, which has klayout.db and PyYAML but not Jinja2, so they import only
+the engine's sizing and layout modules.
+
+## Layout of the repository
+
+| path | holds |
+|---|---|
+| haven_sizer/ | the engine: sizing checks, template rendering, layout primitives; it knows no block |
+| blocks/lna/ | the LNA: sizing.yaml, templates/ (cells), benches/ (signoff's decks), hand/ (hand-figure decks), layout.py |
+| signoff/ | lna.limits.toml (locked specification), lna.toml (cells, benches, own rows), pending |
+| docs/ | hand estimates, the review table (docs/review.md) |
+| tests/ | pytest tests; cases/ holds inputs we wrote, fixtures/ files from elsewhere, faults/ planted bugs |
