@@ -21,3 +21,4 @@ and passes; the second review's cases are at the end.
 
 | run | what ran | wall time |
 |---|---|---|
+| ci-fresh-1 (2026-12-23) | `.ci/run` on a fresh clone in /tmp with HOME an empty folder: venv, `make test` (23 tests), netlists and layout from source, `signoff run signoff/lna.toml -j 2` (lna_core only; lock N/A there, as no locked folder lies beside that clone) | 40 s |
