@@ -5,7 +5,7 @@ BIN := $(VENV)/bin
 SIGNOFF_JOBS ?= 2
 KIT_SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 
-.PHONY: all venv netlists gds signoff test hand-core clean
+.PHONY: all venv netlists gds signoff test test-equations hand hand-core clean
 
 all: signoff
 
@@ -28,6 +28,15 @@ signoff: netlists gds
 
 test: venv
 	$(BIN)/python -m pytest -q
+
+# The hand equations' tests alone; the command of the planted fault f_not_omega.
+# python -m puts the working folder first on the path, so a patched copy tests its own code.
+test-equations: venv
+	$(BIN)/python -m pytest -q tests/test_equations.py tests/test_second_sim.py
+
+# First hand sizes of the LNA into build/hand/lna.yaml (blocks/lna/design.py).
+hand: venv
+	$(BIN)/haven-sizer lna hand
 
 # Hand figures of the active core (docs/lna_core_hand.md): plain ngspice on the kit's models.
 hand-core: netlists

@@ -2,9 +2,11 @@
 
   haven-sizer lna netlist    render the block's cell and bench templates into build/
   haven-sizer lna layout     draw the block's cells (blocks/BLOCK/layout.py in KLayout) into build/gds/
+  haven-sizer lna hand       the block's hand sizes (blocks/BLOCK/design.py) into build/hand/
 """
 
 import argparse
+import importlib.util
 import os
 import shutil
 import subprocess
@@ -12,7 +14,10 @@ import sys
 from pathlib import Path
 
 from . import netlist
+from .equations import EquationError
 from .errors import SizingError
+from .ngspice import NgspiceError
+from .spec import SpecError
 
 ROOT = Path.cwd()
 
@@ -51,7 +56,17 @@ def cmd_layout(block, args):
     return 0
 
 
-COMMANDS = {"netlist": cmd_netlist, "layout": cmd_layout}
+def cmd_hand(block, args):
+    script = block_dir(block) / "design.py"
+    if not script.is_file():
+        raise SystemExit(f"haven-sizer: blocks/{block} has no design.py")
+    spec = importlib.util.spec_from_file_location(f"{block}_design", script)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module.main(ROOT)
+
+
+COMMANDS = {"netlist": cmd_netlist, "layout": cmd_layout, "hand": cmd_hand}
 
 
 def main(argv=None):
@@ -61,7 +76,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         return COMMANDS[args.command](args.block, args)
-    except SizingError as exc:
+    except (SizingError, SpecError, EquationError, NgspiceError) as exc:
         raise SystemExit(f"haven-sizer: {exc}")
 
 

@@ -4,7 +4,9 @@ A template NAME.EXT.j2 in blocks/BLOCK/templates/ becomes build/netlists/NAME.EX
 blocks/BLOCK/benches/ (decks that signoff runs) becomes build/benches/NAME.EXT; one in
 blocks/BLOCK/hand/ (plain ngspice decks for the hand figures, run by make) becomes
 build/hand/NAME.EXT. The sizing mapping is the template's
-context, with a helper um() that prints a length in um without float noise.
+context, with `spec`, the block's specification (signoff/BLOCK.limits.toml, read by
+haven_sizer.spec) so that a template takes a frequency or a port impedance from the table and
+never retypes it, and a helper um() that prints a length in um without float noise.
 """
 
 from pathlib import Path
@@ -12,6 +14,7 @@ from pathlib import Path
 import jinja2
 
 from . import sizing as sizing_mod
+from . import spec as spec_mod
 
 
 def um(value):
@@ -48,11 +51,18 @@ def render_folder(folder, context, out_dir):
     return written
 
 
+def project_root(block_dir):
+    """The project's root: blocks/BLOCK lies two folders below it."""
+    return Path(block_dir).resolve().parent.parent
+
+
 def render_block(block_dir, build_dir):
     """Render a block's cell templates and bench templates from its sizing.yaml."""
     block_dir = Path(block_dir)
     build_dir = Path(build_dir)
     context = sizing_mod.load(block_dir / "sizing.yaml")
+    context["spec"] = spec_mod.load(project_root(block_dir) / "signoff"
+                                    / f"{context['block']}.limits.toml")
     written = render_folder(block_dir / "templates", context, build_dir / "netlists")
     for folder, target in (("benches", "benches"), ("hand", "hand")):
         if any((block_dir / folder).glob("*.j2")):

@@ -1,0 +1,94 @@
+"""Batch ngspice 45 on the kit's models: one process, one thread, one run folder per deck.
+
+The kit's .spiceinit is copied beside the deck (it sets the model search path and loads the OSDI
+models) with `set num_threads=1` added, and PDK=ihp-sg13g2 is set. A deck prints its figures as
+"name = number" lines (echo). A run fails (NgspiceError) on a missing ngspice or kit, a non-zero
+exit, an error line in ngspice's output, a time-out, or a figure asked for and not printed or not
+a number: never a zero or a silent skip.
+"""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+_FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+_ERROR = re.compile(r"^\s*(Error|ERROR)\b|\berror:|Fatal|doAnalyses: TRAN:  Timestep too small|"
+                    r"could not find a valid modelname|no such vector|Unknown|singular matrix",
+                    re.IGNORECASE)
+# Lines the kit's models print on every run that hold a word the error pattern would catch.
+_BENIGN = ("Note: No compatibility mode selected",)
+
+
+class NgspiceError(RuntimeError):
+    """An ngspice run failed or did not print what it was asked for."""
+
+
+def kit_spiceinit():
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise NgspiceError("PDK_ROOT is not set: the kit's models can't be found")
+    path = Path(pdk_root) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
+    if not path.is_file():
+        raise NgspiceError(f"{path}: the kit's .spiceinit is missing")
+    return path
+
+
+def parse_figures(text, source="ngspice output"):
+    """Every "name = number" line of text, as a dict; a value that is no number is an error."""
+    figures = {}
+    for line in text.splitlines():
+        match = _FIGURE.match(line)
+        if not match:
+            continue
+        name, raw = match.groups()
+        try:
+            value = float(raw)
+        except ValueError as exc:
+            raise NgspiceError(f"{source}: '{line.strip()}' is not a number") from exc
+        if math.isnan(value) or math.isinf(value):
+            raise NgspiceError(f"{source}: '{line.strip()}' is not a finite number")
+        figures[name] = value
+    return figures
+
+
+def error_lines(text):
+    return [line for line in text.splitlines()
+            if _ERROR.search(line) and not any(b in line for b in _BENIGN)]
+
+
+def run_deck(deck, run_dir, wanted, timeout_s=600):
+    """Run deck (a path) in run_dir; return the figures, which must hold every name in wanted."""
+    deck = Path(deck)
+    run_dir = Path(run_dir)
+    exe = shutil.which("ngspice")
+    if exe is None:
+        raise NgspiceError("ngspice is not on PATH")
+    if not deck.is_file():
+        raise NgspiceError(f"{deck}: deck not found")
+    run_dir.mkdir(parents=True, exist_ok=True)
+    if deck.parent.resolve() != run_dir.resolve():
+        shutil.copy(deck, run_dir / deck.name)
+    init = kit_spiceinit().read_text() + "\nset num_threads=1\n"
+    (run_dir / ".spiceinit").write_text(init)
+    env = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run([exe, "-b", deck.name], cwd=run_dir, env=env,
+                                capture_output=True, text=True, timeout=timeout_s)
+    except subprocess.TimeoutExpired as exc:
+        raise NgspiceError(f"{deck.name}: ngspice timed out after {timeout_s} s") from exc
+    output = result.stdout + result.stderr
+    (run_dir / (deck.stem + ".out")).write_text(output)
+    if result.returncode != 0:
+        raise NgspiceError(f"{deck.name}: ngspice exited {result.returncode}")
+    errors = error_lines(output)
+    if errors:
+        raise NgspiceError(f"{deck.name}: {errors[0].strip()}")
+    figures = parse_figures(output, deck.name)
+    missing = [name for name in wanted if name not in figures]
+    if missing:
+        raise NgspiceError(f"{deck.name}: printed no {', '.join(missing)}")
+    return figures

@@ -1,0 +1,103 @@
+"""Read a block's specification, signoff/BLOCK.limits.toml: corners and rows, nothing retyped.
+
+A row's frequencies and port impedance are read from its words ("at 20.6 GHz", "from 19 to
+22 GHz", "50 ohm"), as the locked table states them there and nowhere else. Any missing file,
+garbled TOML, missing row or unreadable figure raises SpecError naming the file and the row.
+"""
+
+import re
+import tomllib
+from pathlib import Path
+
+
+class SpecError(ValueError):
+    """The specification file is missing, garbled, or lacks what was asked of it."""
+
+    def __init__(self, path, row, message):
+        self.path = str(path)
+        self.row = row
+        where = f"{self.path}: row {row}" if row else self.path
+        super().__init__(f"{where}: {message}")
+
+
+_AT_GHZ = re.compile(r"\bat (\d+(?:\.\d+)?) GHz\b")
+_BAND_GHZ = re.compile(r"\bfrom (\d+(?:\.\d+)?) to (\d+(?:\.\d+)?) GHz\b")
+_OHM = re.compile(r"\b(\d+(?:\.\d+)?) ohm\b")
+
+
+class Spec:
+    def __init__(self, path, data):
+        self.path = Path(path)
+        self.data = data
+        rows = data.get("spec")
+        corners = data.get("corner")
+        if not isinstance(rows, list) or not rows:
+            raise SpecError(path, None, "no [[spec]] rows")
+        if not isinstance(corners, list) or not corners:
+            raise SpecError(path, None, "no [[corner]] entries")
+        self.rows = {}
+        for row in rows:
+            if not isinstance(row, dict) or "name" not in row:
+                raise SpecError(path, None, "a [[spec]] row without a name")
+            self.rows[row["name"]] = row
+        self.corners = {c["name"]: c for c in corners}
+
+    def row(self, name):
+        if name not in self.rows:
+            raise SpecError(self.path, name, "no such row")
+        return self.rows[name]
+
+    def limit(self, name, side):
+        """The row's 'min' or 'max'."""
+        row = self.row(name)
+        value = row.get(side)
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise SpecError(self.path, name, f"has no numeric {side}")
+        return float(value)
+
+    def _about(self, name):
+        about = self.row(name).get("about")
+        if not isinstance(about, str):
+            raise SpecError(self.path, name, "has no 'about' words")
+        return about
+
+    def frequency_hz(self, name):
+        """The single frequency a row names ('at F GHz')."""
+        found = _AT_GHZ.findall(self._about(name))
+        if len(found) != 1:
+            raise SpecError(self.path, name, "does not name one frequency 'at F GHz'")
+        return float(found[0]) * 1e9
+
+    def band_hz(self, name):
+        """The band a row names ('from F1 to F2 GHz'), as (low, high) in Hz."""
+        found = _BAND_GHZ.findall(self._about(name))
+        if len(found) != 1:
+            raise SpecError(self.path, name, "does not name one band 'from F1 to F2 GHz'")
+        low, high = (float(v) * 1e9 for v in found[0])
+        if not low < high:
+            raise SpecError(self.path, name, f"band {low:g} to {high:g} Hz is not rising")
+        return low, high
+
+    def port_ohm(self, name):
+        """The port impedance a row names ('N ohm')."""
+        found = _OHM.findall(self._about(name))
+        if len(found) != 1:
+            raise SpecError(self.path, name, "does not name one port impedance 'N ohm'")
+        return float(found[0])
+
+    def temperatures_c(self, name):
+        temps = self.row(name).get("at", {}).get("temp")
+        if not isinstance(temps, list) or not temps:
+            raise SpecError(self.path, name, "names no temperatures")
+        return [float(t) for t in temps]
+
+
+def load(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SpecError(path, None, "specification file not found")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as exc:
+        raise SpecError(path, None, f"not valid TOML: {exc}") from exc
+    return Spec(path, data)

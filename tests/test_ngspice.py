@@ -1,0 +1,52 @@
+"""The ngspice runner: figures parsed, and every kind of failure raised, never a zero."""
+
+import pytest
+
+from haven_sizer import ngspice
+
+
+def test_figures_are_parsed():
+    text = "noise line\nft_ghz = 101.9\n  ic_ma = -3\nnot = a = pair\n"
+    assert ngspice.parse_figures(text) == {"ft_ghz": 101.9, "ic_ma": -3.0}
+
+
+@pytest.mark.parametrize("line", ["x = abc", "x = nan", "x = inf"])
+def test_garbled_value_fails(line):
+    with pytest.raises(ngspice.NgspiceError, match="not a"):
+        ngspice.parse_figures(line)
+
+
+def test_printed_line_shaped_as_a_figure_but_no_number_fails(cases, tmp_path):
+    # 'label = text' has the shape of a figure; a figure that is no number fails the run
+    with pytest.raises(ngspice.NgspiceError, match="is not a number"):
+        ngspice.run_deck(cases / "ngspice" / "prints_two.sp", tmp_path, ["i_ma"])
+
+
+def test_missing_figure_fails(tmp_path):
+    deck = tmp_path / "one.sp"
+    deck.write_text("* one\nR1 a 0 1k\nV1 a 0 1\n.control\nop\necho \"i = 1\"\n.endc\n.end\n")
+    assert ngspice.run_deck(deck, tmp_path, ["i"]) == {"i": 1.0}
+    with pytest.raises(ngspice.NgspiceError, match="printed no j"):
+        ngspice.run_deck(deck, tmp_path, ["i", "j"])
+
+
+def test_ngspice_error_fails(cases, tmp_path):
+    with pytest.raises(ngspice.NgspiceError):
+        ngspice.run_deck(cases / "ngspice" / "bad_element.sp", tmp_path, ["x"])
+
+
+def test_missing_deck_fails(tmp_path):
+    with pytest.raises(ngspice.NgspiceError, match="deck not found"):
+        ngspice.run_deck(tmp_path / "none.sp", tmp_path, [])
+
+
+def test_missing_ngspice_fails(cases, tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(ngspice.NgspiceError, match="not on PATH"):
+        ngspice.run_deck(cases / "ngspice" / "prints_two.sp", tmp_path, [])
+
+
+def test_missing_kit_fails(cases, tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(ngspice.NgspiceError, match="PDK_ROOT"):
+        ngspice.run_deck(cases / "ngspice" / "prints_two.sp", tmp_path, [])

@@ -1,0 +1,33 @@
+"""Second simulations of the hand equations: ngspice AC runs of ideal elements."""
+
+import jinja2
+import pytest
+
+from haven_sizer import equations as eq
+from haven_sizer import ngspice
+
+F0 = 20.6e9
+
+
+def run_case(cases, tmp_path, name, wanted, **values):
+    env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(cases / "ngspice")),
+                             undefined=jinja2.StrictUndefined)
+    deck = tmp_path / name
+    deck.write_text(env.get_template(f"{name}.j2").render(**values))
+    return ngspice.run_deck(deck, tmp_path, wanted)
+
+
+def test_ideal_lc_peaks_at_the_computed_f0(cases, tmp_path):
+    c = eq.c_for_f0(1e-9, F0)
+    figures = run_case(cases, tmp_path, "lc_peak.sp", ["f_peak_hz"],
+                       l_h=1e-9, c_f=c, f_low=18e9, f_high=23e9)
+    assert figures["f_peak_hz"] == pytest.approx(F0, rel=0.005)
+
+
+def test_match_solver_gives_50_ohm_in_ngspice(cases, tmp_path):
+    gm, c_t, r_b = 0.0916, 85.6e-15, 14.6
+    l_s, l_g = eq.solve_match(F0, gm, c_t, 50.0, r_b)
+    figures = run_case(cases, tmp_path, "match_zin.sp", ["zin_real_ohm", "zin_imag_ohm"],
+                       r_b=r_b, l_g=l_g, c_t=c_t, gm=gm, l_s=l_s, f0=F0)
+    assert figures["zin_real_ohm"] == pytest.approx(50.0, rel=0.02)
+    assert abs(figures["zin_imag_ohm"]) <= 0.02 * 50.0

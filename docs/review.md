@@ -9,7 +9,7 @@ and passes; the second review's cases are at the end.
 | DR-1 | the kit's LVS deck would misread our own spirals | pytest: the deck reads every drawn spiral's w, s, d, nr_r as sized, within 1% | open: no spiral is drawn yet (unbuilt:spiral_model, unbuilt:lna_layout) |
 | DR-2 | halving le cannot move the HBT | Q1 is sized by Nx in blocks/lna/sizing.yaml (devices.q1.nx); tests/test_layout.py reads the emitter count back from the GDS (EmWind shapes = Nx); the schematic template prints le=0.9u fixed. The [[fault]] hbt_emitter_halved and the le-only miss row come with the LNA's sp bench | partly done: sizing by Nx done; fault open (unbuilt:fault_hbt_emitter_halved) |
 | DR-3 | a layout-only Ls cut is an error, not a catch | [[fault]] ls_turns_cut (fails spec:s11_band) and ls_turns_cut_layout (fails lvs) | open (unbuilt:fault_ls_turns_cut) |
-| DR-4 | NF source temperature | pytest: series 50 ohm reads 2.88, 3.09, 3.49 dB at 0, 27, 85 C within 0.05 dB | open (unbuilt:proof_nf_hand) |
+| DR-4 | NF source temperature | hand value F = 1 + (R/Rs)(T/290): haven_sizer.equations.noise_factor_resistor, tests/test_equations.py (2.88, 3.09, 3.49 dB at 0, 27, 85 C, to 0.005 dB). The ngspice .noise bench against it, within 0.05 dB | hand value written and tested; the noise bench is open (unbuilt:proof_nf_hand) |
 | DR-5 | own extraction may hold under half of Magic's wiring C | pytest on the first layout with spirals: own wiring C against Magic's total | open (unbuilt:extraction) |
 | DR-6 | bias mirror headroom at 1.14 V | bias bench at every corner and 1.14 V: mirror devices in saturation, Q1 current within 10% | open (unbuilt:bias_network) |
 | DR-7 | the highest reference current was never simulated | the locked corners slow_lowr and fast_highr; idd at slow_lowr in every run | corners in the locked table; idd open (the LNA is not built) |
