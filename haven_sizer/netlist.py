@@ -24,8 +24,15 @@ def um(value):
 
 
 def environment(folder):
+    """A Jinja2 environment on folder; the block's templates/ folder is searched too, so a bench
+    imports the lists a cell template keeps there (files not ending in .j2 are not rendered)."""
+    folder = Path(folder)
+    search = [str(folder)]
+    shared = folder.parent / "templates"
+    if shared.is_dir() and shared.resolve() != folder.resolve():
+        search.append(str(shared))
     env = jinja2.Environment(
-        loader=jinja2.FileSystemLoader(str(folder)),
+        loader=jinja2.FileSystemLoader(search),
         undefined=jinja2.StrictUndefined,
         keep_trailing_newline=True,
     )
