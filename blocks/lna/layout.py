@@ -21,7 +21,8 @@ OUT = Path(globals().get("out", ROOT / "build" / "gds"))
 sys.path.insert(0, str(ROOT))
 
 from haven_sizer import sizing  # noqa: E402
-from haven_sizer.layout import guardring, pcells, route, rules  # noqa: E402
+from haven_sizer.layout import channel, devices, guardring, pcells, route, rules  # noqa: E402
+from haven_sizer.layout.spice_reader import read_subckt  # noqa: E402
 
 RING_MARGIN_UM = 0.8      # clearance from the devices to the guard ring's inner edge
 PORT_REACH_UM = 0.6       # how far a port strap runs past the ring's outer edge
@@ -122,6 +123,101 @@ def draw_core(ly, sized):
     return top
 
 
+# lna_bias: one row of devices, left to right, under one routing channel.
+BIAS_ROW = ["XMN1", "XMN2", "XMN2C", "XMNC", "XMN5", "XMN6", "XMS1", "XMS3",
+            "XRREF", "XRQBF", "XRQBB", "XRF", "XRB", "XRVC", "XQR", "XCF", "XCVC",
+            "XMP1", "XMP3", "XMP2", "XMP4", "XMP5", "XMPB", "XMS2", "XMPO"]
+BIAS_GAP_UM = 2.5          # between neighbours in the row
+BIAS_WELL_GAP_UM = 3.0     # more before the first PMOS, whose NWell must clear the NMOS row
+BIAS_CHANNEL_GAP_UM = 1.5  # devices' tops to the first track
+SUBSTRATE_NET = "GND"
+
+
+def bias_currents(sized):
+    """DC currents (mA) of lna_bias's nets that carry more than the reference's branches:
+    the output into QR (1/N of Q1's current) on X, VDD and GND."""
+    n = sized["devices"]["q1"]["nx"] / sized["devices"]["qr"]["nx"]
+    i_out = sized["design"]["ic_q1_ma"] / n
+    nets = {"X": i_out, "VDD": 1.5 * i_out, "GND": 1.5 * i_out}
+    # pins that pass the output current: MPO's source and drain, QR's collector and emitter
+    pins = {("XMPO", "S"): i_out, ("XMPO", "D"): i_out, ("XQR", "C"): i_out, ("XQR", "E"): i_out}
+    return nets, pins, {"XMPO": max(0.6, i_out)}
+
+
+def place_device(ly, inst, bus_um):
+    """Draw one instance in a cell of its own; return the cell and its Placed (in its own frame)."""
+    cell = ly.create_cell(f"lna_bias_{inst.name}")
+    if inst.model in ("sg13_lv_nmos", "sg13_lv_pmos"):
+        kind = "nmos" if inst.model == "sg13_lv_nmos" else "pmos"
+        placed = devices.mos(cell, inst.name, kind, inst.param_um("w"), inst.param_um("l"),
+                             inst.param_int("ng"), 0.0, 0.0, bus_um.get(inst.name, 0.6))
+    elif inst.model in ("rppd", "rhigh", "rsil"):
+        length = inst.param_um("l")
+        placed = devices.resistor(cell, inst.name, inst.model, inst.param_um("w"), length,
+                                  0.0, 0.0, rotate=length > 20)
+    elif inst.model == "npn13G2":
+        placed = devices.npn(cell, inst.name, inst.param_int("Nx"), 0.0, 0.0)
+    elif inst.model == "cap_cmim":
+        placed = devices.mim(cell, inst.name, inst.param_um("w"), inst.param_um("l"), 0.0, 0.0)
+    else:
+        raise route.RouteError(f"{inst.name}: no drawing for {inst.model}")
+    return cell, placed
+
+
+def draw_bias(ly, sized, netlist):
+    ports, instances = read_subckt(netlist, "lna_bias")
+    by_name = {inst.name: inst for inst in instances}
+    if sorted(by_name) != sorted(BIAS_ROW):
+        raise route.RouteError(f"lna_bias: the row {sorted(BIAS_ROW)} does not hold the "
+                               f"schematic's instances {sorted(by_name)}")
+    net_currents, pin_currents, bus_um = bias_currents(sized)
+    top = ly.create_cell("lna_bias")
+    x_cursor = 0.0
+    placed_all = []
+    for name in BIAS_ROW:
+        inst = by_name[name]
+        cell, placed = place_device(ly, inst, bus_um)
+        if inst.model == "sg13_lv_pmos" and placed_all and placed_all[-1][0].model != "sg13_lv_pmos":
+            x_cursor += BIAS_WELL_GAP_UM - BIAS_GAP_UM
+        dx = rules.snap(x_cursor - placed.box.left)
+        dy = rules.snap(-placed.box.bottom)
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(dx, dy)))
+        shift = db.DTrans(dx, dy)
+        placed_all.append((inst, placed, shift))
+        x_cursor = rules.snap(placed.box.right + dx + BIAS_GAP_UM)
+
+    devices_box = top.dbbox()
+    router = channel.Channel(top, devices_box.top + BIAS_CHANNEL_GAP_UM)
+    for net, current in net_currents.items():
+        router.carry(net, current)
+    for inst, placed, shift in placed_all:
+        for terminal, net in inst.nets.items():
+            pin = placed.pins.get(terminal)
+            if pin is None:
+                if net != SUBSTRATE_NET:
+                    raise route.RouteError(f"{inst.name}.{terminal} reaches only the substrate "
+                                           f"but is on net {net}")
+                continue
+            metal, box = pin
+            router.add(net, metal, box.transformed(shift), pin_currents.get((inst.name, terminal)))
+    # the guard ring's Metal1 is on GND too: reserve the net now, add its pin after the ring
+    channel_top = router.y_bottom + sum(
+        router.widths.get(n, channel.TRACK_UM) + channel.PITCH_UM - channel.TRACK_UM
+        for n in set(router.nets) | {SUBSTRATE_NET})
+    inner = db.DBox(devices_box.left - RING_MARGIN_UM, devices_box.bottom - RING_MARGIN_UM,
+                    devices_box.right + RING_MARGIN_UM, channel_top + RING_MARGIN_UM)
+    inner = db.DBox(rules.snap(inner.left), rules.snap(inner.bottom),
+                    rules.snap(inner.right), rules.snap(inner.top))
+    ring = guardring.ptap_ring(top, inner)
+    router.add(SUBSTRATE_NET, "Metal1", db.DBox(ring.left + 2.0, inner.top, ring.right - 2.0,
+                                                 ring.top - 0.07))
+    router.draw()
+    for port in ports:
+        track = router.tracks[port]
+        route.label(top, "Metal4", port, track.center().x, track.center().y)
+    return top
+
+
 def main():
     sized = sizing.load(ROOT / "blocks" / "lna" / "sizing.yaml")
     OUT.mkdir(parents=True, exist_ok=True)
@@ -129,6 +225,11 @@ def main():
     core = draw_core(ly, sized)
     path = OUT / "lna_core.gds"
     core.write(str(path))
+    print(f"wrote {path}")
+    ly_bias = pcells.new_layout()
+    bias = draw_bias(ly_bias, sized, ROOT / "build" / "netlists" / "lna_bias.spice")
+    path = OUT / "lna_bias.gds"
+    bias.write(str(path))
     print(f"wrote {path}")
 
 

@@ -16,12 +16,30 @@ LAYERS = {
     "Metal2.text": (10, 25),
     "pSD": (14, 0),
     "Via1": (19, 0),
+    "Via2": (29, 0),
+    "Metal3": (30, 0),
+    "Metal3.pin": (30, 2),
+    "Metal3.text": (30, 25),
+    "NWell": (31, 0),
     "EmWind": (33, 0),
+    "MIM": (36, 0),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
+    "Metal4.pin": (50, 2),
+    "Metal4.text": (50, 25),
     "TEXT": (63, 0),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
 }
 
+# The metal stack from Metal1 up, and the via between each metal and the next.
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
+VIAS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4", "Metal5": "TopVia1"}
+
 # Metals a port may be labelled on, and the purposes its label and pin go on.
-PORT_METALS = ("Metal1", "Metal2")
+PORT_METALS = ("Metal1", "Metal2", "Metal3", "Metal4")
 
 
 def layer(ly, name):

@@ -45,6 +45,28 @@ def nmos(ly, w_um, l_um, ng):
     return _make(ly, "nmos", {"w": _length(w_um), "l": _length(l_um), "ng": int(ng)})
 
 
+def pmos(ly, w_um, l_um, ng):
+    """sg13_lv_pmos of total width w_um in ng fingers (the PCell draws its own NWell)."""
+    return _make(ly, "pmos", {"w": _length(w_um), "l": _length(l_um), "ng": int(ng)})
+
+
+def ntap1(ly, w_um, l_um):
+    """NWell tie of w_um (x) by l_um (y)."""
+    return _make(ly, "ntap1", {"w": _length(w_um), "l": _length(l_um)})
+
+
+def resistor(ly, kind, w_um, l_um):
+    """rppd, rhigh or rsil, straight (no bends), its body along y."""
+    if kind not in ("rppd", "rhigh", "rsil"):
+        raise PCellError(f"{kind} is not a resistor PCell of the kit")
+    return _make(ly, kind, {"w": _length(w_um), "l": _length(l_um), "b": 0})
+
+
+def cmim(ly, w_um, l_um):
+    """cap_cmim of w_um by l_um (the MIM area)."""
+    return _make(ly, "cmim", {"w": _length(w_um), "l": _length(l_um)})
+
+
 def ptap1(ly, w_um, l_um):
     """Substrate tie of w_um (x) by l_um (y)."""
     return _make(ly, "ptap1", {"w": _length(w_um), "l": _length(l_um)})

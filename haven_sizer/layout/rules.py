@@ -25,6 +25,16 @@ M2_WIDTH = 0.20          # Mn.a
 M2_SPACE = 0.21          # Mn.b
 M2_SPACE_WIDE = 0.24     # Mn.e
 
+VIAN_SIZE = 0.19        # Vn.a (Via2 to Via4)
+VIAN_SPACE = 0.22       # Vn.b
+TOPVIA1_SIZE = 0.42     # TV1.a
+TOPVIA1_SPACE = 0.42    # TV1.b
+M5_ENC_TOPVIA1 = 0.10   # TV1.c
+TM1_ENC_TOPVIA1 = 0.42  # TV1.d
+TM1_WIDTH = 1.64        # TM1.a
+M5_ENC_MIM = 0.60       # MIM.c
+NWELL_SPACE = 0.62      # NW.b
+
 # Enclosures the primitives draw. The deck's least values are smaller on some sides (V1.c is
 # 0.01 um); one larger value on every side keeps each via or contact legal in any direction.
 M1_ENC_CONT = 0.05

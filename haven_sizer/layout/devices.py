@@ -1,0 +1,186 @@
+"""Kit devices placed with the straps the router lands on.
+
+Each function places one of the kit's PCells at (x, y) and returns a Placed: its bounding box
+and, for each terminal, the metal and box where a route may land (None for a terminal that
+reaches its net through the substrate: an NMOS body and an npn's substrate node).
+
+A MOS is drawn as the kit's multi-finger PCell with three straps: its source fingers run down
+onto a Metal1 bus below the device, its drain fingers go up on Metal2 to a bus above, and its
+gate fingers are joined by a poly bar with a contact row and a Metal1 gate bar that runs on to
+the left of the device, where the gate pin is (clear of the drain's Metal2). A PMOS gets an
+ntap1 strip under its source bus and an NWell over all of it; its body pin is the ntap.
+"""
+
+import klayout.db as db
+
+from . import pcells, route, rules
+
+GATE_BAR_Y = (0.10, 0.70)   # poly gate bar above the Activ's top (the fingers end 0.18 above it)
+GATE_REACH_UM = 1.8         # the gate bar runs this far left of the first finger
+SOURCE_GAP_UM = 0.30        # drain fingers' ends to the source bus
+DRAIN_BUS_GAP_UM = 0.40     # gate bar to the drain bus
+NTAP_GAP_UM = 0.60          # ntap Activ to the PMOS Activ
+NWELL_MARGIN_UM = 0.50      # NWell beyond everything of a PMOS
+RES_TAB_UM = 1.2            # Metal1 tab beyond each resistor end, along the body
+RES_TAB_WIDE_UM = 2.4       # and across it: room for both ends' routes side by side
+MIN_BUS_UM = 2.4            # least length of a source or drain bus
+
+
+class Placed:
+    def __init__(self, name, box, pins):
+        self.name = name
+        self.box = box
+        self.pins = pins          # terminal -> (metal, DBox) or None
+
+
+def _boxes(cell, layer_name, trans):
+    return sorted((b.transformed(trans) for b in pcells.shapes_on(cell, layer_name)),
+                  key=lambda b: (round(b.left, 4), round(b.bottom, 4)))
+
+
+def mos(top, name, kind, w_um, l_um, ng, x, y, bus_um=0.6):
+    """A strapped MOS; kind is 'nmos' or 'pmos'. (x, y) is the Activ's lower left corner."""
+    ly = top.layout()
+    maker = pcells.nmos if kind == "nmos" else pcells.pmos
+    cell = maker(ly, w_um, l_um, ng)
+    trans = db.DTrans(x, y)
+    pcells.place(top, cell, x, y)
+    stripes = _boxes(cell, "Metal1", trans)
+    fingers = _boxes(cell, "GatPoly", trans)
+    activ = _boxes(cell, "Activ", trans)
+    if len(stripes) != ng + 1 or len(fingers) != ng or len(activ) != 1:
+        raise route.RouteError(f"{name}: the {kind} PCell drew {len(stripes)} stripes and "
+                               f"{len(fingers)} fingers for ng = {ng}")
+    act = activ[0]
+    sources, drains = stripes[0::2], stripes[1::2]
+    x_left, x_right = stripes[0].left, stripes[-1].right
+    bus_right = max(x_right, x_left + MIN_BUS_UM)  # a small device's buses still hold a route
+
+    src_top = act.bottom - SOURCE_GAP_UM
+    source = route.rect(top, "Metal1", x_left, src_top - bus_um, bus_right, src_top)
+    for s in sources:
+        route.rect(top, "Metal1", s.left, src_top - 0.05, s.right, s.bottom + 0.10)
+
+    gate_y1, gate_y2 = act.top + GATE_BAR_Y[0], act.top + GATE_BAR_Y[1]
+    route.rect(top, "GatPoly", fingers[0].left, gate_y1, fingers[-1].right, gate_y2)
+    cont_y1 = gate_y1 + 0.20
+    route.cut_array(top, "Cont", rules.CONT_SIZE, rules.CONT_SPACE,
+                    fingers[0].left + rules.GATPOLY_ENC_CONT, cont_y1,
+                    fingers[-1].right - rules.GATPOLY_ENC_CONT, cont_y1 + rules.CONT_SIZE)
+    gate_bar = route.rect(top, "Metal1", fingers[0].left - GATE_REACH_UM, cont_y1 - 0.12,
+                          fingers[-1].right, cont_y1 + rules.CONT_SIZE + 0.12)
+    gate_pin = db.DBox(gate_bar.left, gate_bar.bottom, stripes[0].left - 0.30, gate_bar.top)
+
+    bus_y1 = gate_bar.top + DRAIN_BUS_GAP_UM
+    half = (rules.VIA1_SIZE + 2 * rules.M1_ENC_VIA1) / 2
+    drain_m2 = []
+    for d in drains:
+        xc = d.center().x
+        route.via1_array(top, xc - half, d.bottom + 0.10, xc + half, d.top - 0.10)
+        drain_m2.append(route.rect(top, "Metal2", xc - half, d.bottom + 0.10, xc + half,
+                                   bus_y1 + bus_um))
+    # the bus spans the whole device (not only the drain fingers) so that a one-finger device
+    # still offers room for a route to land
+    drain = route.rect(top, "Metal2", min(drain_m2[0].left, fingers[0].left), bus_y1,
+                       max(drain_m2[-1].right, bus_right), bus_y1 + bus_um)
+
+    pins = {"D": ("Metal2", drain), "G": ("Metal1", gate_pin), "S": ("Metal1", source), "B": None}
+    box = db.DBox(gate_bar.left, source.bottom, max(bus_right, drain.right), drain.top)
+    if kind == "pmos":
+        # an ntap strip under the source bus, as long as the device, keeps every part of the
+        # PMOS's p+ Activ within the latch-up distance of a well tie
+        tap_h = 1.0  # an ntap1 under 1 um wide breaks NBL.a (signoff help drawn)
+        tap_y = source.bottom - NTAP_GAP_UM - tap_h
+        tap = pcells.ntap1(ly, x_right - x_left, tap_h)
+        pcells.place(top, tap, x_left, tap_y)
+        tap_m1 = _boxes(tap, "Metal1", db.DTrans(x_left, tap_y))[0]
+        pins["B"] = ("Metal1", tap_m1)
+        box = db.DBox(box.left, tap_y, box.right, box.top)
+        well = box.enlarged(NWELL_MARGIN_UM, NWELL_MARGIN_UM)
+        route.rect(top, "NWell", well.left, well.bottom, well.right, well.top)
+        box = well
+    return Placed(name, box, pins)
+
+
+def resistor(top, name, kind, w_um, l_um, x, y, rotate=False):
+    """An rppd, rhigh or rsil PCell with its lower left at (x, y); rotated 90 degrees if asked,
+    so that a long body lies along x. Terminal '1' is the end at the PCell's lower y."""
+    ly = top.layout()
+    cell = pcells.resistor(ly, kind, w_um, l_um)
+    local = cell.dbbox()
+    if rotate:
+        # R90 maps (u, v) to (-v, u); shift so the rotated box starts at (x, y)
+        trans = db.DTrans(1, False, x + local.top, y - local.left)
+    else:
+        trans = db.DTrans(x - local.left, y - local.bottom)
+    top.insert(db.DCellInstArray(cell.cell_index(), trans))
+    ends = sorted(pcells.shapes_on(cell, "Metal1.pin"), key=lambda b: b.bottom)
+    if len(ends) != 2:
+        raise route.RouteError(f"{name}: the {kind} PCell drew {len(ends)} Metal1 pins")
+    body = local.transformed(trans)
+    pins = {"BN": None}
+    for terminal, end in zip(("1", "2"), ends):
+        end = end.transformed(trans)
+        # a Metal1 tab beyond each end, away from the body, for the route to land on
+        c = end.center()
+        if body.width() > body.height():
+            x1 = end.left - RES_TAB_UM if c.x < body.center().x else end.right
+            tab = route.rect(top, "Metal1", x1, c.y - RES_TAB_WIDE_UM / 2, x1 + RES_TAB_UM,
+                             c.y + RES_TAB_WIDE_UM / 2)
+        else:
+            y1 = end.bottom - RES_TAB_UM if c.y < body.center().y else end.top
+            tab = route.rect(top, "Metal1", c.x - RES_TAB_WIDE_UM / 2, y1, c.x + RES_TAB_WIDE_UM / 2,
+                             y1 + RES_TAB_UM)
+        pins[terminal] = ("Metal1", tab)
+        body = body + tab
+    return Placed(name, body, pins)
+
+
+def npn(top, name, nx, x, y):
+    """npn13G2 with Metal1 tabs above its collector strip and below its base strip, where C and
+    B land clear of the emitter's Metal2."""
+    ly = top.layout()
+    cell = pcells.npn13g2(ly, nx)
+    local = cell.dbbox()
+    trans = db.DTrans(x - local.left, y - local.bottom)
+    top.insert(db.DCellInstArray(cell.cell_index(), trans))
+    m1 = sorted((b.transformed(trans) for b in pcells.shapes_on(cell, "Metal1.pin")),
+                key=lambda b: b.bottom)
+    base, coll = m1[0], m1[-1]
+    emit = pcells.shapes_on(cell, "Metal2.pin")[0].transformed(trans)
+    xc = base.center().x
+    # the collector's tab is wide (parallel routes for the device's current), the base's narrow,
+    # and they sit at different x so their routes pass each other
+    b_tab = route.rect(top, "Metal1", xc + 0.2, base.bottom - 0.9, xc + 1.6, base.top)
+    c_tab = route.rect(top, "Metal1", xc - 2.4, coll.bottom, xc + 0.4, coll.top + 0.9)
+    # the emitter's Metal2 runs on past the device's right edge, room for parallel stubs
+    e_tab = route.rect(top, "Metal2", emit.left, emit.bottom, local.transformed(trans).right + 2.5,
+                       emit.top)
+    pins = {"C": ("Metal1", db.DBox(c_tab.left, coll.top, c_tab.right, c_tab.top)),
+            "B": ("Metal1", db.DBox(b_tab.left, b_tab.bottom, b_tab.right, base.bottom)),
+            "E": ("Metal2", db.DBox(emit.right, emit.bottom, e_tab.right, emit.top)), "BN": None}
+    return Placed(name, local.transformed(trans) + e_tab, pins)
+
+
+def mim(top, name, w_um, l_um, x, y):
+    """cap_cmim with its lower left (of the Metal5 bottom plate) at (x, y). PLUS is the top plate,
+    brought out on TopMetal1 to a TopVia1 and a Metal5 pad right of the bottom plate; MINUS is
+    the bottom plate."""
+    ly = top.layout()
+    cell = pcells.cmim(ly, w_um, l_um)
+    local = cell.dbbox()
+    trans = db.DTrans(x - local.left, y - local.bottom)
+    top.insert(db.DCellInstArray(cell.cell_index(), trans))
+    plate = pcells.shapes_on(cell, "Metal5")[0].transformed(trans)
+    top_plate = pcells.shapes_on(cell, "TopMetal1")[0].transformed(trans)
+    yc = plate.center().y
+    via_x1 = plate.right + 0.60 + 0.5
+    via = route.rect(top, "TopVia1", via_x1, yc - rules.TOPVIA1_SIZE / 2,
+                     via_x1 + rules.TOPVIA1_SIZE, yc + rules.TOPVIA1_SIZE / 2)
+    pad = route.rect(top, "Metal5", via.left - 0.5, via.bottom - 0.5, via.right + 0.5, via.top + 0.5)
+    half_tm1 = rules.TM1_WIDTH / 2
+    route.rect(top, "TopMetal1", top_plate.right - 2.0, yc - half_tm1,
+               via.right + rules.TM1_ENC_TOPVIA1, yc + half_tm1)
+    pins = {"PLUS": ("Metal5", pad), "MINUS": ("Metal5", plate)}
+    box = db.DBox(plate.left, plate.bottom, via.right + rules.TM1_ENC_TOPVIA1, plate.top)
+    return Placed(name, box, pins)
