@@ -5,7 +5,7 @@ BIN := $(VENV)/bin
 SIGNOFF_JOBS ?= 2
 KIT_SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 
-.PHONY: all venv netlists gds signoff test test-equations hand hand-core clean
+.PHONY: all venv netlists gds signoff test test-equations hand hand-core studies clean
 
 all: signoff
 
@@ -42,6 +42,13 @@ hand: venv
 hand-core: netlists
 	cp $(KIT_SPICEINIT) build/hand/.spiceinit
 	cd build/hand && PDK=ihp-sg13g2 ngspice -b core_split.sp | tee core_split.out | grep ' = '
+
+# The second review's cases, run as small ideal-element decks (docs/design_review.rst).
+studies:
+	mkdir -p build/studies
+	for deck in blocks/lna/studies/*.sp; do \
+	  echo "== $$deck"; (cd build/studies && ngspice -b ../../$$deck) | grep ' = ' || exit 1; \
+	done
 
 clean:
 	rm -rf build

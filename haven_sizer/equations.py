@@ -297,3 +297,63 @@ def wye_match(f0, r_drain, r_load, q_drain_side):
     x_lb = r_mid / q_load_side
     l1 = (x_la * x_lb / (x_la + x_lb)) / w
     return c1, l1, c2
+
+
+# ---- MOS in all regions (EKV) and the self-biased reference ----
+
+def thermal_voltage(t_kelvin):
+    """kT/q in V."""
+    _positive(t_kelvin=t_kelvin)
+    return BOLTZMANN * t_kelvin / CHARGE
+
+
+def ekv_f(x):
+    """The EKV interpolation F(x) = ln^2(1 + e^(x/2)): weak inversion e^x, strong (x/2)^2."""
+    if x > 80:
+        return (x / 2.0) ** 2
+    return math.log1p(math.exp(x / 2.0)) ** 2
+
+
+def ekv_f_inverse(i):
+    """x such that F(x) = i (i above 0)."""
+    _positive(i=i)
+    root = math.sqrt(i)
+    if root > 40:
+        return 2.0 * root
+    return 2.0 * math.log(math.expm1(root))
+
+
+def ekv_diode_current(vgs, i_s, vt0, n, t_kelvin):
+    """Current of a diode-connected MOS (source on its body) in the EKV model:
+    I = Is F((VGS - VT0) / (n VT)), Is the device's specific current."""
+    _positive(i_s=i_s, n=n, t_kelvin=t_kelvin)
+    return i_s * ekv_f((vgs - vt0) / (n * thermal_voltage(t_kelvin)))
+
+
+def beta_multiplier_current(r_ohm, k_ratio, i_s, t_kelvin, i_low=1e-12, i_high=1e-2):
+    """Current of the self-biased reference: MN1 diode-connected, MN2 (k_ratio times MN1's W/L)
+    on the same gate with r_ohm from its source to ground, equal currents from a 1:1 mirror.
+    EKV with the source potential counted directly (not divided by n):
+        I R = VT (F^-1(I / Is) - F^-1(I / (k Is)))
+    which tends to VT ln(k) / R in weak inversion. Solved by bisection on [i_low, i_high]."""
+    _positive(r_ohm=r_ohm, i_s=i_s, t_kelvin=t_kelvin)
+    if isinstance(k_ratio, bool) or not isinstance(k_ratio, (int, float)) or not k_ratio > 1:
+        raise EquationError(f"k_ratio = {k_ratio!r}: must be above 1 for a current other than 0")
+    vt = thermal_voltage(t_kelvin)
+
+    def excess(i):
+        return i * r_ohm - vt * (ekv_f_inverse(i / i_s) - ekv_f_inverse(i / (k_ratio * i_s)))
+
+    low, high = i_low, i_high
+    if excess(low) >= 0 or excess(high) <= 0:
+        raise EquationError("no operating point of the reference between "
+                            f"{i_low:g} A and {i_high:g} A")
+    for _ in range(200):
+        mid = math.sqrt(low * high)
+        if excess(mid) < 0:
+            low = mid
+        else:
+            high = mid
+        if high / low < 1 + 1e-12:
+            break
+    return math.sqrt(low * high)

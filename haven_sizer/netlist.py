@@ -23,6 +23,10 @@ def um(value):
     return text
 
 
+# The engine's own Jinja2 helpers (measure.jinja), imported by any block's benches.
+ENGINE_TEMPLATES = Path(__file__).resolve().parent / "templates"
+
+
 def environment(folder):
     """A Jinja2 environment on folder; the block's templates/ folder is searched too, so a bench
     imports the lists a cell template keeps there (files not ending in .j2 are not rendered)."""
@@ -31,6 +35,7 @@ def environment(folder):
     shared = folder.parent / "templates"
     if shared.is_dir() and shared.resolve() != folder.resolve():
         search.append(str(shared))
+    search.append(str(ENGINE_TEMPLATES))
     env = jinja2.Environment(
         loader=jinja2.FileSystemLoader(search),
         undefined=jinja2.StrictUndefined,

@@ -16,10 +16,13 @@ PORTS = {"BASE": "Metal2", "EMIT": "Metal2", "DRAIN": "Metal2", "VCAS": "Metal2"
 
 
 @pytest.fixture(scope="module")
-def core_gds(tmp_path_factory):
-    """Draw lna_core with the block's layout script in KLayout, into a folder of this test."""
+def drawn(tmp_path_factory):
+    """Draw the block's cells with its layout script in KLayout, into a folder of this test
+    (lna_bias from the netlist rendered into build/netlists, as make gds does)."""
     from pathlib import Path
+    from haven_sizer import netlist
     root = Path(__file__).resolve().parent.parent
+    netlist.render_block(root / "blocks" / "lna", root / "build")
     out = tmp_path_factory.mktemp("gds")
     klayout = shutil.which("klayout")
     assert klayout, "klayout is not on PATH"
@@ -28,21 +31,33 @@ def core_gds(tmp_path_factory):
                              "-rd", f"root={root}", "-rd", f"out={out}"],
                             env=env, capture_output=True, text=True, timeout=300)
     assert result.returncode == 0 and "Traceback" not in result.stderr, result.stderr
+    return out, sizing.load(root / "blocks" / "lna" / "sizing.yaml")
+
+
+@pytest.fixture(scope="module")
+def core_gds(drawn):
+    out, sized = drawn
     ly = db.Layout()
     ly.read(str(out / "lna_core.gds"))
-    return ly, sizing.load(root / "blocks" / "lna" / "sizing.yaml")
+    return ly, sized
+
+
+@pytest.fixture(scope="module")
+def bias_gds(drawn):
+    out, sized = drawn
+    ly = db.Layout()
+    ly.read(str(out / "lna_bias.gds"))
+    return ly, sized
 
 
 def li(ly, name):
     return ly.find_layer(*LAYERS[name])
 
 
-def test_every_port_is_labelled_on_its_metal_in_the_top_cell(core_gds):
-    ly, _ = core_gds
+def port_labels(ly):
     top = ly.top_cell()
-    assert top.name == "lna_core"
     found = {}
-    for metal in ("Metal1", "Metal2"):
+    for metal in ("Metal1", "Metal2", "Metal3", "Metal4"):
         text_layer = li(ly, f"{metal}.text")
         if text_layer is None:
             continue
@@ -52,8 +67,41 @@ def test_every_port_is_labelled_on_its_metal_in_the_top_cell(core_gds):
                 point = shape.text.trans.disp
                 on_metal = not (db.Region(db.Box(point, point).enlarged(1, 1)) & metal_region).is_empty()
                 found[shape.text.string] = (metal, on_metal)
+    return top.name, found
+
+
+def test_every_port_is_labelled_on_its_metal_in_the_top_cell(core_gds):
+    ly, _ = core_gds
+    name, found = port_labels(ly)
+    assert name == "lna_core"
     for port, metal in PORTS.items():
         assert found.get(port) == (metal, True), f"{port}: {found.get(port)}"
+
+
+def test_bias_ports_are_labelled_on_metal4_tracks(bias_gds):
+    ly, _ = bias_gds
+    name, found = port_labels(ly)
+    assert name == "lna_bias"
+    for port in ("VDD", "GND", "VBASE", "VCAS"):
+        assert found.get(port) == ("Metal4", True), f"{port}: {found.get(port)}"
+
+
+def test_bias_devices_follow_the_sizing(bias_gds):
+    ly, sized = bias_gds
+    top = ly.top_cell()
+    d = sized["devices"]
+    mos = [k for k, v in d.items() if v["model"] in ("sg13_lv_nmos", "sg13_lv_pmos") and k not in ("m2",)]
+    activ = db.Region(top.begin_shapes_rec(li(ly, "Activ")))
+    poly = db.Region(top.begin_shapes_rec(li(ly, "GatPoly")))
+    gates = (activ & poly).merged()
+    assert gates.count() == sum(d[k]["ng"] for k in mos)
+    windows = db.Region(top.begin_shapes_rec(li(ly, "EmWind"))).merged()
+    assert windows.count() == d["qr"]["nx"]
+    mims = sorted(round(p.area() * ly.dbu ** 2, 1) for p in
+                  db.Region(top.begin_shapes_rec(li(ly, "MIM"))).merged().each())
+    expected = sorted(round(d[k]["w_um"] * d[k]["l_um"], 1) for k, v in d.items()
+                      if v["model"] == "cap_cmim")
+    assert mims == expected
 
 
 def cell_named(ly, prefix):

@@ -17,6 +17,7 @@ Choices the equations leave open, each stated where it is made:
   C1 adds no capacitance to the drain node there.
 """
 
+import importlib.util
 import math
 import sys
 from pathlib import Path
@@ -172,6 +173,7 @@ def table_text(result):
 
 
 def main(root):
+    """Hand sizes of the amplifier, then of its bias network (blocks/lna/bias.py)."""
     result = hand_sizes(root)
     out = Path(root) / "build" / "hand" / "lna.yaml"
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -179,7 +181,10 @@ def main(root):
                    + yaml.safe_dump(result, sort_keys=False))
     print(table_text(result))
     print(f"wrote {out}")
-    return 0
+    spec = importlib.util.spec_from_file_location("lna_bias_hand", Path(__file__).with_name("bias.py"))
+    bias = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bias)
+    return bias.main(root)
 
 
 if __name__ == "__main__":

@@ -125,7 +125,7 @@ def draw_core(ly, sized):
 
 # lna_bias: one row of devices, left to right, under one routing channel.
 BIAS_ROW = ["XMN1", "XMN2", "XMN2C", "XMNC", "XMN5", "XMN6", "XMS1", "XMS3",
-            "XRREF", "XRQBF", "XRQBB", "XRF", "XRB", "XRVC", "XQR", "XCF", "XCVC",
+            "XRREF", "XRQBF", "XRQBB", "XRF", "XRB", "XRVC", "XQR", "XCX", "XCF", "XCVC",
             "XMP1", "XMP3", "XMP2", "XMP4", "XMP5", "XMPB", "XMS2", "XMPO"]
 BIAS_GAP_UM = 2.5          # between neighbours in the row
 BIAS_WELL_GAP_UM = 3.0     # more before the first PMOS, whose NWell must clear the NMOS row

@@ -14,8 +14,10 @@ specification is signoff/lna.limits.toml and what is not met or not built yet is
 | `make` | makes the venv (.venv, Python 3.11, the packages of pyproject.toml), renders the netlists and benches into build/, draws the layouts into build/gds/, and runs `signoff run signoff/lna.toml -j 2` |
 | `make test` | makes the venv and runs the project's tests (pytest) |
 
-Narrow targets: `make netlists`, `make gds`, `make signoff`, `make hand-core` (the hand figures
-of docs/lna_core_hand.md). CI is `.ci/run`.
+Narrow targets: `make netlists`, `make gds`, `make signoff`, `make hand` (the LNA's first hand
+sizes and the bias network's hand check: docs/lna_hand.md, docs/lna_bias.md), `make hand-core`
+(docs/lna_core_hand.md), `make studies` (the second review's cases: doc/design_review.rst) and
+`make test-equations` (the hand equations' tests alone). CI is `.ci/run`.
 
 ## What the machine must have
 
@@ -37,7 +39,8 @@ the engine's sizing and layout modules.
 | path | holds |
 |---|---|
 | haven_sizer/ | the engine: sizing checks, template rendering, layout primitives; it knows no block |
-| blocks/lna/ | the LNA: sizing.yaml, templates/ (cells), benches/ (signoff's decks), hand/ (hand-figure decks), layout.py |
+| blocks/lna/ | the LNA: sizing.yaml, templates/ (cells), benches/ (signoff's decks), hand/ (hand-figure decks), studies/ (review cases), design.py and bias.py (hand sizes), layout.py |
 | signoff/ | lna.limits.toml (locked specification), lna.toml (cells, benches, own rows), pending |
-| docs/ | hand estimates, the review table (docs/review.md) |
+| docs/ | hand estimates, the bias network, the review table (docs/review.md) |
+| doc/ | design_review.rst: the second review's cases that held |
 | tests/ | pytest tests; cases/ holds inputs we wrote, fixtures/ files from elsewhere, faults/ planted bugs |

@@ -11,9 +11,9 @@ and passes; the second review's cases are at the end.
 | DR-3 | a layout-only Ls cut is an error, not a catch | [[fault]] ls_turns_cut (fails spec:s11_band) and ls_turns_cut_layout (fails lvs) | open (unbuilt:fault_ls_turns_cut) |
 | DR-4 | NF source temperature | hand value F = 1 + (R/Rs)(T/290): haven_sizer.equations.noise_factor_resistor, tests/test_equations.py (2.88, 3.09, 3.49 dB at 0, 27, 85 C, to 0.005 dB). The ngspice .noise bench against it, within 0.05 dB | hand value written and tested; the noise bench is open (unbuilt:proof_nf_hand) |
 | DR-5 | own extraction may hold under half of Magic's wiring C | pytest on the first layout with spirals: own wiring C against Magic's total | open (unbuilt:extraction) |
-| DR-6 | bias mirror headroom at 1.14 V | bias bench at every corner and 1.14 V: mirror devices in saturation, Q1 current within 10% | open (unbuilt:bias_network) |
-| DR-7 | the highest reference current was never simulated | the locked corners slow_lowr and fast_highr; idd at slow_lowr in every run | corners in the locked table; idd open (the LNA is not built) |
-| DR-8 | P1dB length is set by the bias filter | pytest: 5 ns against 50 ns at one level within 0.1 dB; KLU against the default solver once | open (the p1db bench is not built) |
+| DR-6 | bias mirror headroom at 1.14 V | bench bias (blocks/lna/benches/bias.sp.j2) on the extracted lna_bias at every locked corner and 0, 27, 85 C: row bias_saturation, the least VDS - VDSsat of every mirror and reference MOS at the corner's rail and at 1.14 V; row bias_ic, Q1's current within 10%; Q1's base-current drop matched by N (RF + RB) in QR's base path (docs/lna_bias.md) | saturation met (least margin in docs/lna_bias.md); Q1's current within 10% not met: a stretch row and miss:bias_ic |
+| DR-7 | the highest reference current was never simulated | the locked corners slow_lowr and fast_highr in every run of bench bias: rows bias_idd, bias_saturation, bias_ic; the LNA's idd row comes with the LNA | bias cell run at both crossed corners; the highest bias current and Q1 current fall at the low-resistance corners (best, slow_lowr), docs/lna_bias.md; the LNA's idd is open (the LNA is not built) |
+| DR-8 | P1dB length is set by the bias filter | row bias_settle: Q1's base settles within 2% in at most 5 ns after a 4 uA step of its base current, every corner, on extraction; pytest: 5 ns against 50 ns at one level within 0.1 dB and KLU against the default solver, with the p1db bench | settling met (docs/lna_bias.md); the p1db bench and its pytest are open |
 | DR-9 | fault runs and builds were not budgeted | .ci/run wall time on this machine with the signoff run held to 2 cores (-j 2), below | measured, see below; no fault is listed yet |
 | DR-10 | 500 mismatch samples overrun one command | pytest: k_min on the bench grid against a 10 MHz grid at one point; make mc time recorded | open (unbuilt:proof_mc500) |
 
