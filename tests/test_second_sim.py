@@ -31,3 +31,13 @@ def test_match_solver_gives_50_ohm_in_ngspice(cases, tmp_path):
                        r_b=r_b, l_g=l_g, c_t=c_t, gm=gm, l_s=l_s, f0=F0)
     assert figures["zin_real_ohm"] == pytest.approx(50.0, rel=0.02)
     assert abs(figures["zin_imag_ohm"]) <= 0.02 * 50.0
+
+
+def test_bipolar_noise_factor_against_ngspice_noise(cases, tmp_path):
+    f, gm, beta, r_b, c_t, r_s, r_loss = F0, 0.0916, 690.0, 14.6, 85.6e-15, 50.0, 5.8
+    hand = eq.noise_factor_bipolar(f, gm, beta, r_b, c_t, r_s, r_loss)
+    g_in = gm / 2 * (1 / beta + (eq.omega(f) * c_t / gm) ** 2)
+    figures = run_case(cases, tmp_path, "bipolar_noise.sp", ["f_from_noise"],
+                       r_source=r_s, r_series=r_b + r_loss, gm=gm, g_in_root=g_in ** 0.5,
+                       f=f)
+    assert figures["f_from_noise"] == pytest.approx(hand, rel=0.02)

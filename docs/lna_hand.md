@@ -55,7 +55,8 @@ that the plan expects from PCSNIM ("haven-sizer: architecture", section 2). Two 
 - GT is Gm^2 Rd Rs with Gm = gm / (2 omega0 Ct Rs): it leaves out C_mu's feedback, the cascode's
   loss (Q1's ft falls from 260 to 161 GHz under the cascode, docs/lna_core_hand.md) and the
   spirals' loss in the output. It is an upper bound, not a prediction of S21.
-- The hand NF has no correlation between the input noise voltage and current and no noise of M2.
+- The hand NF has no correlation between the input noise voltage and current and no noise of M2;
+  its second simulation checks the algebra of that model, not the model against the kit's device.
 - Ld resonates the drain node's whole capacitance (29.49 fF, from the AC point of the
   same deck: M2's Cgd and drain junction and the cascode's output). The paper's equation 3 counts
   M2's Cgd alone (20.22
@@ -74,4 +75,5 @@ that the plan expects from PCSNIM ("haven-sizer: architecture", section 2). Two 
 | resistor-only F: 2.88, 3.09, 3.49 dB at 0, 27, 85 C | tests/test_equations.py | pass |
 | ideal LC in ngspice peaks at f0 within 0.5% | tests/test_second_sim.py | pass |
 | the match's Ls and Lg give 50 ohm and 0 ohm in an ngspice AC run, within 2% | tests/test_second_sim.py | pass |
+| the bipolar noise factor against ngspice .noise of its two input generators as elements, at 290 K, within 2% (1.590 at the first hand point) | tests/test_second_sim.py | pass |
 | planted fault f_not_omega caught by make test-equations | signoff run signoff/lna.toml --only faults | pass (caught) |
