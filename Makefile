@@ -42,6 +42,7 @@ hand: venv
 hand-core: netlists
 	cp $(KIT_SPICEINIT) build/hand/.spiceinit
 	cd build/hand && PDK=ihp-sg13g2 ngspice -b core_split.sp | tee core_split.out | grep ' = '
+	cd build/hand && PDK=ihp-sg13g2 ngspice -b m2_width.sp | tee m2_width.out | grep ' = '
 
 # The second review's cases, run as small ideal-element decks (docs/design_review.rst).
 studies:

@@ -11,7 +11,7 @@ only what the core needed.
 | core-split-typ | `make hand-core`: build/hand/core_split.sp (from blocks/lna/hand/core_split.sp.j2), plain ngspice on the kit's models, typ (hbt_typ, mos_tt), 27 C, VDD = VCAS = 1.2 V, Q1's collector current servoed to the design value |
 | signoff-core | `signoff run signoff/lna.toml`: the core bench (blocks/lna/benches/core.sp.j2) on the extracted lna_core at the five locked corners and 0, 27, 85 C |
 | first-look | the exploratory decks of the kit notes ("Kit and tool notes", section "A first look at the devices"); not project results |
-| headroom-probe | exploratory decks of an earlier session on this machine: the cascode of Q1 (Nx 4, 3 mA) and M2 at the worst corner (ss, hbt wcs, 85 C, VDD = VCAS = 1.14 V) for three widths of M2; the decks were not kept, so the figures are not reproduced by a committed run |
+| m2-width-worst | `make hand-core`: build/hand/m2_width.sp (from blocks/lna/hand/m2_width.sp.j2), Q1 (Nx 4, 3 mA) under M2 of three widths, the worst corner's devices (hbt wcs, mos ss), 85 C, VDD = VCAS = 1.14 V |
 
 ## Design point
 
@@ -20,21 +20,22 @@ only what the core needed.
 | Q1 collector current ic_q1_ma | 3.0 mA | first-look: NFmin 0.90 to 1.03 dB from 1.3 to 3.8 mA (Nx 2 and 4), 2.0 dB at 4.8 mA where Q1 saturates under the cascode; 3 mA sits inside the flat part and leaves 7 mA of the 10 mA idd limit for the bias network |
 | Q1 emitters Nx | 4 (0.07 x 0.90 um each) | first-look (Nx 4 in the flat part); 0.75 mA per emitter. The kit's model scales with Nx only, so Nx is the size (design review DR-2) |
 | M2 length | 0.13 um | the kit's least, for the least gate capacitance on Q1's collector |
-| M2 width, fingers | 48 um, 24 fingers of 2.0 um | headroom-probe, below |
+| M2 width, fingers | 48 um, 24 fingers of 2.0 um | m2-width-worst, below |
 
 ### M2 width: the cascode's VGS takes Q1's VCE
 
-With the cascode gate at the rail, Q1's VCE is VDD minus M2's VGS. headroom-probe at the worst corner:
+With the cascode gate at the rail, Q1's VCE is VDD minus M2's VGS. m2-width-worst:
 
 | M2 width | Q1 VCE | ft through the cascode |
 |---|---|---|
-| 24 um | 0.22 V | 66 GHz |
-| 48 um | 0.357 V | 108 GHz |
-| 96 um | 0.46 V | 125 GHz |
+| 24 um | 0.220 V | 65.7 GHz |
+| 48 um | 0.340 V | 106.0 GHz |
+| 96 um | 0.427 V | 121.8 GHz |
 
 48 um takes most of the gain in ft for half the gate capacitance of 96 um. signoff-core on the
-extracted layout gives 101.9 GHz at the worst corner, 85 C (the headroom-probe's schematic
-figure was 108 GHz).
+extracted layout gives 101.9 GHz at the worst corner, 85 C (106.0 GHz on the schematic in
+m2-width-worst). A 96 um M2 was tried with the bias network and did not lower the change of
+Q1's current with VDD (docs/lna_bias.md).
 
 ## Q1 and M2 at the design point (core-split-typ)
 
