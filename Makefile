@@ -3,7 +3,8 @@ PYTHON ?= python3.11
 VENV := .venv
 BIN := $(VENV)/bin
 SIGNOFF_JOBS ?= 2
-KIT_SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
+# One deck, one run folder, one thread, the kit's .spiceinit beside it (haven_sizer.ngspice).
+RUN_DECK := $(BIN)/python -m haven_sizer.ngspice
 
 .PHONY: all venv netlists gds signoff test test-equations hand hand-core studies clean
 
@@ -40,15 +41,13 @@ hand: venv
 
 # Hand figures of the active core (docs/lna_core_hand.md): plain ngspice on the kit's models.
 hand-core: netlists
-	cp $(KIT_SPICEINIT) build/hand/.spiceinit
-	cd build/hand && PDK=ihp-sg13g2 ngspice -b core_split.sp | tee core_split.out | grep ' = '
-	cd build/hand && PDK=ihp-sg13g2 ngspice -b m2_width.sp | tee m2_width.out | grep ' = '
+	$(RUN_DECK) build/hand/q1_op.sp build/hand/q1_op
+	$(RUN_DECK) build/hand/m2_width.sp build/hand/m2_width
 
 # The second review's cases, run as small ideal-element decks (docs/design_review.rst).
-studies:
-	mkdir -p build/studies
+studies: venv
 	for deck in blocks/lna/studies/*.sp; do \
-	  echo "== $$deck"; (cd build/studies && ngspice -b ../../$$deck) | grep ' = ' || exit 1; \
+	  echo "== $$deck"; $(RUN_DECK) $$deck build/studies/$$(basename $$deck .sp) || exit 1; \
 	done
 
 clean:

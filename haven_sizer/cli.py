@@ -15,9 +15,8 @@ from pathlib import Path
 
 from . import netlist
 from .equations import EquationError
-from .errors import SizingError
+from .errors import InputError
 from .ngspice import NgspiceError
-from .spec import SpecError
 
 ROOT = Path.cwd()
 
@@ -76,7 +75,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         return COMMANDS[args.command](args.block, args)
-    except (SizingError, SpecError, EquationError, NgspiceError) as exc:
+    except (InputError, EquationError, NgspiceError) as exc:
         raise SystemExit(f"haven-sizer: {exc}")
 
 

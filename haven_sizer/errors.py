@@ -1,11 +1,23 @@
-"""Errors the engine raises for bad inputs; each names the file and the key at fault."""
+"""Errors the engine raises for bad input files; each names the file and the place at fault."""
 
 
-class SizingError(ValueError):
-    """A sizing or specification file is missing, garbled, or holds a value past its bound."""
+class InputError(ValueError):
+    """An input file is missing, garbled, or holds a value past its bound."""
 
-    def __init__(self, path, key, message):
+    def __init__(self, path, key, message, label=""):
         self.path = str(path)
         self.key = key
-        where = f"{self.path}: {key}" if key else self.path
+        where = f"{self.path}: {label}{key}" if key else self.path
         super().__init__(f"{where}: {message}")
+
+
+class SizingError(InputError):
+    """A sizing file's fault; key is the dotted key (devices.q1.nx)."""
+
+
+class SpecError(InputError):
+    """A specification file's fault; key is the row's name."""
+
+    def __init__(self, path, row, message):
+        super().__init__(path, row, message, label="row ")
+        self.row = row

@@ -92,3 +92,25 @@ def run_deck(deck, run_dir, wanted, timeout_s=600):
     if missing:
         raise NgspiceError(f"{deck.name}: printed no {', '.join(missing)}")
     return figures
+
+
+def main(argv=None):
+    """python -m haven_sizer.ngspice DECK RUN_DIR: run one deck as run_deck does (the kit's
+    .spiceinit, one thread) and print its figures; a run that prints none fails."""
+    import sys
+    args = sys.argv[1:] if argv is None else argv
+    if len(args) != 2:
+        raise SystemExit("usage: python -m haven_sizer.ngspice DECK RUN_DIR")
+    try:
+        figures = run_deck(args[0], args[1], [])
+    except NgspiceError as exc:
+        raise SystemExit(f"ngspice: {exc}")
+    if not figures:
+        raise SystemExit(f"ngspice: {args[0]} printed no figure")
+    for name, value in figures.items():
+        print(f"{name} = {value:g}")
+    return 0
+
+
+if __name__ == "__main__":
+    main()

@@ -9,16 +9,7 @@ import re
 import tomllib
 from pathlib import Path
 
-
-class SpecError(ValueError):
-    """The specification file is missing, garbled, or lacks what was asked of it."""
-
-    def __init__(self, path, row, message):
-        self.path = str(path)
-        self.row = row
-        where = f"{self.path}: row {row}" if row else self.path
-        super().__init__(f"{where}: {message}")
-
+from .errors import SpecError
 
 _AT_GHZ = re.compile(r"\bat (\d+(?:\.\d+)?) GHz\b")
 _BAND_GHZ = re.compile(r"\bfrom (\d+(?:\.\d+)?) to (\d+(?:\.\d+)?) GHz\b")

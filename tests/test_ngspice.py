@@ -50,3 +50,17 @@ def test_missing_kit_fails(cases, tmp_path, monkeypatch):
     monkeypatch.delenv("PDK_ROOT")
     with pytest.raises(ngspice.NgspiceError, match="PDK_ROOT"):
         ngspice.run_deck(cases / "ngspice" / "prints_two.sp", tmp_path, [])
+
+
+def test_command_line_fails_on_a_deck_that_prints_nothing(tmp_path):
+    deck = tmp_path / "quiet.sp"
+    deck.write_text("* quiet\nR1 a 0 1k\nV1 a 0 1\n.control\nop\n.endc\n.end\n")
+    with pytest.raises(SystemExit, match="printed no figure"):
+        ngspice.main([str(deck), str(tmp_path / "run")])
+
+
+def test_command_line_prints_the_figures(cases, tmp_path, capsys):
+    deck = tmp_path / "one.sp"
+    deck.write_text("* one\nR1 a 0 1k\nV1 a 0 1\n.control\nop\necho \"i = 2\"\n.endc\n.end\n")
+    assert ngspice.main([str(deck), str(tmp_path / "run")]) == 0
+    assert "i = 2" in capsys.readouterr().out

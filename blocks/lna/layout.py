@@ -27,8 +27,6 @@ from haven_sizer.layout.spice_reader import read_subckt  # noqa: E402
 RING_MARGIN_UM = 0.8      # clearance from the devices to the guard ring's inner edge
 PORT_REACH_UM = 0.6       # how far a port strap runs past the ring's outer edge
 NMOS_ABOVE_NPN_UM = 0.5   # gap from Q1's pSD edge to M2's Activ
-SOURCE_GAP_UM = 0.30      # gap from M2's drain fingers' ends to the source strap below
-GATE_BAR_Y_UM = (2.10, 2.70)   # poly gate bar, from M2's Activ bottom (fingers end at 2.18)
 
 
 def draw_core(ly, sized):
@@ -45,53 +43,28 @@ def draw_core(ly, sized):
     base_strip, coll_strip = npn_m1_pins[0], npn_m1_pins[-1]
     emit_strip = pcells.shapes_on(npn, "Metal2.pin")[0]
 
-    mos = pcells.nmos(ly, m2["w_um"], m2["l_um"], m2["ng"])
-    mos_box = mos.dbbox()
-    # centre M2 over Q1, its Activ (which starts at y = 0 in the PCell) above Q1's pSD
-    xm = rules.snap(npn_box.center().x - mos_box.center().x)
+    # M2 is the engine's strapped MOS, centred over Q1, its Activ above Q1's pSD; its drain
+    # bus carries Q1's current, its source bus joins a strap down to Q1's collector strip
+    probe = pcells.nmos(ly, m2["w_um"], m2["l_um"], m2["ng"]).dbbox()
+    xm = rules.snap(npn_box.center().x - probe.center().x)
     ym = rules.snap(npn_box.top + NMOS_ABOVE_NPN_UM)
-    pcells.place(top, mos, xm, ym)
-    stripes = [b.moved(xm, ym) for b in pcells.shapes_on(mos, "Metal1")]
-    fingers = [b.moved(xm, ym) for b in pcells.shapes_on(mos, "GatPoly")]
-    if len(stripes) != m2["ng"] + 1 or len(fingers) != m2["ng"]:
-        raise RuntimeError(f"nmos PCell drew {len(stripes)} stripes and {len(fingers)} fingers "
-                           f"for ng = {m2['ng']}")
-    sources, drains = stripes[0::2], stripes[1::2]
-    x_left, x_right = stripes[0].left, stripes[-1].right
+    cascode = devices.mos(top, "XM2", "nmos", m2["w_um"], m2["l_um"], m2["ng"], xm, ym,
+                          drain_bus_um=strap_um)
+    source = cascode.pins["S"][1]
+    bus = cascode.pins["D"][1]
+    gate_pin = cascode.pins["G"][1]
 
-    # source fingers down onto a Metal1 strap over Q1's collector strip
-    strap_top = ym - SOURCE_GAP_UM
     # the collector current runs down this strap, so its width is its x extent
-    coll = route.rect(top, "Metal1", min(x_left, coll_strip.left), coll_strip.bottom,
-                      max(x_right, coll_strip.right), strap_top)
+    coll = route.rect(top, "Metal1", min(source.left, coll_strip.left), coll_strip.bottom,
+                      max(source.right, coll_strip.right), source.top)
     if coll.width() < strap_um:
         raise RuntimeError("collector strap narrower than the current needs")
-    for s in sources:
-        route.rect(top, "Metal1", s.left, strap_top - 0.05, s.right, s.bottom + 0.10)
 
-    # drain fingers up on Metal2 to the drain bus, above the gate bar
-    gate_y1, gate_y2 = ym + GATE_BAR_Y_UM[0], ym + GATE_BAR_Y_UM[1]
-    bus_y1 = gate_y2 + 0.40
-    bus_y2 = bus_y1 + strap_um
-    half = (rules.VIA1_SIZE + 2 * rules.M1_ENC_VIA1) / 2
-    drain_m2 = []
-    for d in drains:
-        xc = d.center().x
-        route.via1_array(top, xc - half, d.bottom + 0.10, xc + half, d.top - 0.10)
-        drain_m2.append(route.rect(top, "Metal2", xc - half, d.bottom + 0.10, xc + half, bus_y2))
-    bus = route.rect(top, "Metal2", drain_m2[0].left, bus_y1, drain_m2[-1].right, bus_y2)
-
-    # gates: a poly bar over the finger ends, a contact row and a Metal1 gate bar
-    route.rect(top, "GatPoly", fingers[0].left, gate_y1, fingers[-1].right, gate_y2)
-    cont_y1 = gate_y1 + 0.20
-    route.cut_array(top, "Cont", rules.CONT_SIZE, rules.CONT_SPACE,
-                    fingers[0].left + rules.GATPOLY_ENC_CONT, cont_y1,
-                    fingers[-1].right - rules.GATPOLY_ENC_CONT, cont_y1 + rules.CONT_SIZE)
-    vcas_via_x2 = drain_m2[0].left - 0.60
+    # VCAS: from the gate bar's left end up to Metal2
+    vcas_via_x2 = gate_pin.right
     vcas_via_x1 = vcas_via_x2 - 0.40
-    gate_m1 = route.rect(top, "Metal1", vcas_via_x1, cont_y1 - 0.12,
-                         fingers[-1].right, cont_y1 + rules.CONT_SIZE + 0.12)
-    route.via1_array(top, vcas_via_x1, gate_m1.bottom, vcas_via_x2, gate_m1.top)
+    route.via1_array(top, vcas_via_x1, gate_pin.bottom, vcas_via_x2, gate_pin.top)
+    gate_m1 = gate_pin
 
     # base: a Metal1 pad at the left end of Q1's base strip, up to Metal2
     base_pad = route.rect(top, "Metal1", base_strip.left - 0.50, base_strip.bottom - 0.25,
@@ -111,7 +84,7 @@ def draw_core(ly, sized):
     emit = route.rect(top, "Metal2", emit_x1, low, emit_x1 + max(strap_um, 3.0), emit_strip.top)
     base = route.rect(top, "Metal2", base_pad.left, low, base_pad.left + 0.60, base_pad.top - 0.08)
     drain_w = max(strap_um, 3.0)
-    drain = route.rect(top, "Metal2", bus.center().x - drain_w / 2, bus_y1,
+    drain = route.rect(top, "Metal2", bus.center().x - drain_w / 2, bus.bottom,
                        bus.center().x + drain_w / 2, high)
     vcas = route.rect(top, "Metal2", vcas_via_x1, gate_m1.bottom, vcas_via_x2, high)
 
@@ -201,9 +174,7 @@ def draw_bias(ly, sized, netlist):
             metal, box = pin
             router.add(net, metal, box.transformed(shift), pin_currents.get((inst.name, terminal)))
     # the guard ring's Metal1 is on GND too: reserve the net now, add its pin after the ring
-    channel_top = router.y_bottom + sum(
-        router.widths.get(n, channel.TRACK_UM) + channel.PITCH_UM - channel.TRACK_UM
-        for n in set(router.nets) | {SUBSTRATE_NET})
+    channel_top = router.y_bottom + router.height([SUBSTRATE_NET])
     inner = db.DBox(devices_box.left - RING_MARGIN_UM, devices_box.bottom - RING_MARGIN_UM,
                     devices_box.right + RING_MARGIN_UM, channel_top + RING_MARGIN_UM)
     inner = db.DBox(rules.snap(inner.left), rules.snap(inner.bottom),

@@ -67,13 +67,21 @@ class Channel:
                 return rules.snap(k * STUB_GRID_UM)
         raise route.RouteError(f"net {net}: no free stub position over its pin {box}")
 
+    def _step(self, net):
+        """Height a net's track takes in the channel, its spacing included."""
+        return self.widths.get(net, TRACK_UM) + PITCH_UM - TRACK_UM
+
+    def height(self, more_nets=()):
+        """Height of the channel for its nets and more_nets (nets whose pins come later)."""
+        return rules.snap(sum(self._step(n) for n in set(self.nets) | set(more_nets)))
+
     def draw(self):
         """Draw every track and stub; return the y just above the last track."""
         y_next = self.y_bottom
         for net in sorted(self.nets):
             width = self.widths.get(net, TRACK_UM)
             y_track = rules.snap(y_next + width / 2)
-            y_next = rules.snap(y_next + width + PITCH_UM - TRACK_UM)
+            y_next = rules.snap(y_next + self._step(net))
             xs = []
             for metal, box, stubs in self.nets[net]:
                 for _ in range(stubs):

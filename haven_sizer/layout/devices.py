@@ -38,8 +38,10 @@ def _boxes(cell, layer_name, trans):
                   key=lambda b: (round(b.left, 4), round(b.bottom, 4)))
 
 
-def mos(top, name, kind, w_um, l_um, ng, x, y, bus_um=0.6):
-    """A strapped MOS; kind is 'nmos' or 'pmos'. (x, y) is the Activ's lower left corner."""
+def mos(top, name, kind, w_um, l_um, ng, x, y, bus_um=0.6, drain_bus_um=None):
+    """A strapped MOS; kind is 'nmos' or 'pmos'. (x, y) is the Activ's lower left corner.
+    bus_um is the height of the source and drain buses; drain_bus_um, where given, the drain's."""
+    drain_bus_um = bus_um if drain_bus_um is None else drain_bus_um
     ly = top.layout()
     maker = pcells.nmos if kind == "nmos" else pcells.pmos
     cell = maker(ly, w_um, l_um, ng)
@@ -78,11 +80,11 @@ def mos(top, name, kind, w_um, l_um, ng, x, y, bus_um=0.6):
         xc = d.center().x
         route.via1_array(top, xc - half, d.bottom + 0.10, xc + half, d.top - 0.10)
         drain_m2.append(route.rect(top, "Metal2", xc - half, d.bottom + 0.10, xc + half,
-                                   bus_y1 + bus_um))
+                                   bus_y1 + drain_bus_um))
     # the bus spans the whole device (not only the drain fingers) so that a one-finger device
     # still offers room for a route to land
     drain = route.rect(top, "Metal2", min(drain_m2[0].left, fingers[0].left), bus_y1,
-                       max(drain_m2[-1].right, bus_right), bus_y1 + bus_um)
+                       max(drain_m2[-1].right, bus_right), bus_y1 + drain_bus_um)
 
     pins = {"D": ("Metal2", drain), "G": ("Metal1", gate_pin), "S": ("Metal1", source), "B": None}
     box = db.DBox(gate_bar.left, source.bottom, max(bus_right, drain.right), drain.top)

@@ -8,7 +8,7 @@ only what the core needed.
 
 | run | what it is |
 |---|---|
-| core-split-typ | `make hand-core`: build/hand/core_split.sp (from blocks/lna/hand/core_split.sp.j2), plain ngspice on the kit's models, typ (hbt_typ, mos_tt), 27 C, VDD = VCAS = 1.2 V, Q1's collector current servoed to the design value |
+| q1-op-typ | `make hand-core`: build/hand/q1_op.sp (from blocks/lna/hand/q1_op.sp.j2, the deck blocks/lna/design.py reads too), plain ngspice on the kit's models, typ (hbt_typ, mos_tt), 27 C, VDD = VCAS = 1.2 V, Q1's collector current servoed to the design value |
 | signoff-core | `signoff run signoff/lna.toml`: the core bench (blocks/lna/benches/core.sp.j2) on the extracted lna_core at the five locked corners and 0, 27, 85 C |
 | first-look | the exploratory decks of the kit notes ("Kit and tool notes", section "A first look at the devices"); not project results |
 | m2-width-worst | `make hand-core`: build/hand/m2_width.sp (from blocks/lna/hand/m2_width.sp.j2), Q1 (Nx 4, 3 mA) under M2 of three widths, the worst corner's devices (hbt wcs, mos ss), 85 C, VDD = VCAS = 1.14 V |
@@ -37,21 +37,21 @@ extracted layout gives 101.9 GHz at the worst corner, 85 C (106.0 GHz on the sch
 m2-width-worst). A 96 um M2 was tried with the bias network and did not lower the change of
 Q1's current with VDD (docs/lna_bias.md).
 
-## Q1 and M2 at the design point (core-split-typ)
+## Q1 and M2 at the design point (q1-op-typ)
 
 | figure | value |
 |---|---|
 | Q1 VCE | 0.429 V |
 | Q1 gm | 91.6 mS (Ic/VT would give 116 mS; the cause of the difference was not looked into) |
 | Q1 beta | 690 |
-| Q1 cbe, cbc, cbep, cbcp | 30.0, 2.01, 4.50, 3.97 fF |
+| Q1 C_pi (cbe + cbep), C_mu (cbc + cbcp) | 34.5 fF, 5.98 fF |
 | M2 gm, VGS, Vth | 19.8 mS, 0.771 V, 0.492 V |
 | ft of Q1 alone, collector held at 0.429 V | 259.6 GHz |
 | ft of Q1 in the cascode (collector current) | 161.0 GHz |
 | ft through the cascode (drain current) | 156.2 GHz |
 | impedance at Q1's collector at 20.6 GHz | 42.4 ohm |
 
-Hand check of Q1's own ft from the same operating point: gm / (2 pi (cbe + cbc + cbep + cbcp))
+Hand check of Q1's own ft from the same operating point: gm / (2 pi (C_pi + C_mu))
 = 91.6 mS / (2 pi x 40.5 fF) = 360 GHz, 1.39 times the simulated 259.6 GHz. The hand figure
 counts only the capacitances that ngspice prints and is within a factor of 2.
 
