@@ -30,11 +30,13 @@ Case 2: supply rejection of the gain was tested only at DC
 Run: ``signoff run signoff/lna.toml``, bench bias, row bias_ripple (AC from VDD to Q1's
 collector current, 1 MHz to 5 GHz, as an S21 change for +-60 mV of ripple; limit 0.5 dB).
 
-The first lna_bias read 0.69 to 0.84 dB over the corners, peaking near 0.5 GHz, while its DC
-change met 2% at many corners: the case held. The rail reached node X (QR's collector): 0.2 V
-per volt of ripple at 0.5 GHz on the schematic, through MPO's capacitances. Fixed in the circuit: a 5 pF cap_cmim from X to GND
+The first lna_bias read 0.69 to 0.84 dB over the corners on its extracted netlist (signoff run
+of 2026-12-23, before the fix), peaking near 0.5 GHz, while its DC change met 2% at many
+corners: the case held. The rail reached node X (QR's collector): 0.2 V per volt of ripple at
+0.5 GHz in an exploratory AC run of the schematic at typ (not kept), through MPO's capacitances. Fixed in the circuit: a 5 pF cap_cmim from X to GND
 (CX), the base low-pass RF CF taken from 0.5 ns to 1 ns (still settling in 5 ns, row
-bias_settle), and a larger VCAS decoupling cap. The row is binding. The AC figure is checked
+bias_settle), and a larger VCAS decoupling cap. The row is binding and reads 0.38 dB at the
+worst point on extraction (docs/lna_bias.md, run signoff-bias). The AC figure is checked
 against a transient with 60 mV of ripple at 200 MHz (tests/test_ripple_check.py: 0.710 and
 0.712 per volt).
 

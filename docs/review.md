@@ -21,8 +21,8 @@ and passes; the second review's cases are at the end.
 
 | case | finding | test or run | state |
 |---|---|---|---|
-| 1 | a closed guard ring is a shorted turn round every spiral | blocks/lna/studies/ring_shorted_turn.sp (`make studies`): Q of Lg 15 falls to 6.6 with the ring closed; the rule (a gap through every conducting layer, no closed loop round a spiral) is in the pending rows unbuilt:lna_layout and unbuilt:rule_spiral_shield | held; not built yet (no spiral is drawn) |
-| 2 | supply rejection of the gain tested only at DC | row bias_ripple (bench bias, AC from VDD, 1 MHz to 5 GHz, limit 0.5 dB), binding; tests/test_ripple_check.py (AC against a transient at 200 MHz) | held (0.84 dB on the first bias cell); fixed in lna_bias, 0.38 dB worst on extraction |
+| 1 | a closed guard ring is a shorted turn round every spiral | blocks/lna/studies/ring_shorted_turn.sp (`make studies`): Q of Lg 15 falls to 6.6 in that run with the ring closed; the rule (a gap through every conducting layer, no closed loop round a spiral) is in the pending rows unbuilt:lna_layout and unbuilt:rule_spiral_shield | held; not built yet (no spiral is drawn) |
+| 2 | supply rejection of the gain tested only at DC | row bias_ripple (bench bias, AC from VDD, 1 MHz to 5 GHz, limit 0.5 dB), binding; tests/test_ripple_check.py (AC against a transient at 200 MHz) | held (0.84 dB on the first bias cell, signoff run before the fix); fixed in lna_bias, 0.38 dB worst on extraction (signoff-bias, docs/lna_bias.md) |
 | 3 | the extracted netlist has no wiring inductance | blocks/lna/studies/wiring_inductance.sp (`make studies`): 50 pH in each of the emitter and base paths takes S11 from -16.8 dB to -8.4 dB; the rule is in the pending row unbuilt:extraction | held; not built yet (no own extraction) |
 
 Each case that held is written up in doc/design_review.rst.
