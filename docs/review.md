@@ -34,3 +34,4 @@ Each case that held is written up in doc/design_review.rst.
 | ci-fresh-1 (2026-12-23) | `.ci/run` on a fresh clone in /tmp with HOME an empty folder: venv, `make test` (23 tests), netlists and layout from source, `signoff run signoff/lna.toml -j 2` (lna_core only; lock N/A there, as no locked folder lies beside that clone) | 40 s |
 | ci-fresh-3 (2026-12-23) | `.ci/run` on a fresh clone in /work with HOME an empty folder: venv, `make test` (128 tests), netlists and layouts of lna_core and lna_bias from source, `signoff run signoff/lna.toml -j 2` whole (lock, drc, lvs, pex, spec with bench bias at 15 corner points and 40 mismatch samples, the fault f_not_omega) | 332 s |
 | ci-fresh-4 (2026-12-23) | as ci-fresh-3, the whole of `.ci/run` held to two cores (`taskset -c 0,1 .ci/run`) | 327 s |
+| ci-fresh-6 (2026-12-23) | `bash .ci/run` on a fresh clone of commit 23141ad (after the review of the change), HOME an empty folder, held to two cores (`taskset -c 0,1`): 131 tests, both cells built from source, the whole signoff run; every own row figure equal to ci-fresh-3 | 312 s |
