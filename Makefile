@@ -21,7 +21,7 @@ venv: $(BIN)/haven-sizer
 netlists: venv
 	$(BIN)/haven-sizer lna netlist
 
-gds: venv
+gds: netlists
 	$(BIN)/haven-sizer lna layout
 
 signoff: netlists gds
@@ -43,8 +43,9 @@ hand: venv
 hand-core: netlists
 	$(RUN_DECK) build/hand/q1_op.sp build/hand/q1_op
 	$(RUN_DECK) build/hand/m2_width.sp build/hand/m2_width
+	$(RUN_DECK) build/hand/q1_gm.sp build/hand/q1_gm
 
-# The second review's cases, run as small ideal-element decks (docs/design_review.rst).
+# The second review's cases, run as small ideal-element decks (docs/design_review.md).
 studies: venv
 	for deck in blocks/lna/studies/*.sp; do \
 	  echo "== $$deck"; $(RUN_DECK) $$deck build/studies/$$(basename $$deck .sp) || exit 1; \

@@ -1,17 +1,8 @@
-"""Hand equations of a narrow-band LNA: resonance, input match, noise factor, noise sources and the
-figure of merit.
-
-Source: "A power-efficient single-stage 20.6 GHz cascode microwave amplifier in 130-nm CMOS",
-sections 3.2 and 3.3 (equations 3 to 14) and section 4 (equation 15). The project's copy of the
-paper lost most symbols of its equations in text extraction; each function below says how its
-form was rebuilt from the words of its section. The paper's MOS forms are kept for comparison;
-the bipolar forms are the ones the LNA is sized with (its input device is an npn13G2).
-
-Units are SI throughout (H, F, Hz, ohm, A, S, K). Every input that must be positive is checked;
-a value at or past its bound raises EquationError.
-"""
-
 import math
+
+# Equations 3 to 15 of "A power-efficient single-stage 20.6 GHz cascode microwave amplifier in
+# 130-nm CMOS" (sections 3.2, 3.3 and 4). The copy lost most symbols in text extraction, so each
+# form was rebuilt from its section's words, as its docstring says. SI units throughout.
 
 BOLTZMANN = 1.380649e-23      # J/K
 CHARGE = 1.602176634e-19      # C
@@ -26,6 +17,10 @@ SHORT_CHANNEL = {"sigma": 2.5, "delta": 5.0, "xi": 1.0, "c_abs": 0.4}
 
 class EquationError(ValueError):
     """An input to a hand equation is out of its range."""
+
+
+class NoMatchError(EquationError):
+    """The input match has no solution with Lg >= 0 (Ls alone resonates Ct below f0)."""
 
 
 def _positive(**values):
@@ -48,7 +43,7 @@ def omega(f):
     return 2.0 * math.pi * f
 
 
-# ---- resonance (equation 3) ----
+# ---- RESONANCE (EQUATION 3) ----
 
 def resonance_f0(l_h, c_f):
     """f0 = 1 / (2 pi sqrt(L C)), equation 3 (the paper writes it for Ld with M2's Cgd)."""
@@ -68,7 +63,7 @@ def l_for_f0(c_f, f0):
     return 1.0 / (omega(f0) ** 2 * c_f)
 
 
-# ---- input match (equation 4) ----
+# ---- INPUT MATCH (EQUATION 4) ----
 
 def zin_degenerated(f, gm, c_t, l_s, l_g, r_b=0.0):
     """Input impedance of the inductively degenerated stage, equation 4 with a base resistance:
@@ -106,7 +101,7 @@ def solve_match(f0, gm, c_t, r_source=50.0, r_b=0.0, r_series=0.0):
     l_total = l_for_f0(c_t, f0)
     l_g = l_total - l_s
     if l_g < 0:
-        raise EquationError(f"Ls = {l_s:.4g} H alone exceeds the {l_total:.4g} H that resonates "
+        raise NoMatchError(f"Ls = {l_s:.4g} H alone exceeds the {l_total:.4g} H that resonates "
                             f"Ct = {c_t:.4g} F at {f0:.4g} Hz: no Lg >= 0 matches")
     return l_s, l_g
 
@@ -121,7 +116,7 @@ def l_s_largest(f0, gm, r_real):
     return math.sqrt(r_real / gm) / omega(f0)
 
 
-# ---- noise factor, MOS forms of the paper (equations 5 to 11) ----
+# ---- NOISE FACTOR, THE PAPER'S MOS FORMS (EQUATIONS 5 TO 11) ----
 
 def q_input(f0, c_gs, r_source, omega_t, l_s):
     """Quality factor of the input loop, equation 7: Qinp = 1 / (omega0 Cgs (Rs + omega_T Ls)).
@@ -195,7 +190,7 @@ def noise_factor_matching_loss(f0, f_t, gm, r_source, r_loss):
     return 1.0 + r_loss / r_source + (2.0 / 3.0) * gm * r_source * (f0 / f_t) ** 2
 
 
-# ---- noise factor, bipolar form (used for sizing) ----
+# ---- NOISE FACTOR, BIPOLAR (USED FOR SIZING) ----
 
 def noise_factor_bipolar(f, gm, beta, r_b, c_t, r_source, r_loss=0.0):
     """Noise factor of an npn with source resistance r_source, base resistance r_b and a series
@@ -233,7 +228,7 @@ def factor_from_nf(nf):
     return 10.0 ** (nf / 10.0)
 
 
-# ---- noise sources (equations 12 and 13) and the resistor-only two-port ----
+# ---- NOISE SOURCES (EQUATIONS 12, 13) ----
 
 def thermal_noise_v2(r_ohm, t_kelvin, bandwidth_hz=1.0):
     """Equation 12: mean square noise voltage of a resistor, 4 k T R df (V^2)."""
@@ -260,7 +255,7 @@ def kelvin(t_celsius):
     return t_celsius + ZERO_C_KELVIN
 
 
-# ---- figure of merit (equation 15), a comparison only ----
+# ---- FIGURE OF MERIT (EQUATION 15) ----
 
 def figure_of_merit(s21_db, f_ghz, p_mw, nf):
     """Equation 15: FOM = S21 (dB) x f (GHz) / (P (mW) x NF (dB)). No limit uses it."""
@@ -268,7 +263,7 @@ def figure_of_merit(s21_db, f_ghz, p_mw, nf):
     return s21_db * f_ghz / (p_mw * nf)
 
 
-# ---- gain of the matched stage ----
+# ---- GAIN OF THE MATCHED STAGE ----
 
 def transducer_gain(f0, gm, c_t, r_source, r_parallel):
     """GT of the matched degenerated stage into a drain tank of parallel resistance r_parallel
@@ -278,7 +273,7 @@ def transducer_gain(f0, gm, c_t, r_source, r_parallel):
     return g_eff ** 2 * r_parallel * r_source
 
 
-# ---- output wye (C1 series, L1 shunt, C2 series) ----
+# ---- OUTPUT WYE ----
 
 def wye_match(f0, r_drain, r_load, q_drain_side):
     """C1 (series, drain side), L1 (shunt to ground) and C2 (series, load side) that match a real
@@ -299,7 +294,7 @@ def wye_match(f0, r_drain, r_load, q_drain_side):
     return c1, l1, c2
 
 
-# ---- MOS in all regions (EKV) and the self-biased reference ----
+# ---- EKV MOS AND THE SELF-BIASED REFERENCE ----
 
 def thermal_voltage(t_kelvin):
     """kT/q in V."""

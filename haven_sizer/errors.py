@@ -1,6 +1,3 @@
-"""Errors the engine raises for bad input files; each names the file and the place at fault."""
-
-
 class InputError(ValueError):
     """An input file is missing, garbled, or holds a value past its bound."""
 

@@ -1,14 +1,3 @@
-"""Render a block's Jinja2 templates (cells and benches) from its sizing.
-
-A template NAME.EXT.j2 in blocks/BLOCK/templates/ becomes build/netlists/NAME.EXT; one in
-blocks/BLOCK/benches/ (decks that signoff runs) becomes build/benches/NAME.EXT; one in
-blocks/BLOCK/hand/ (plain ngspice decks for the hand figures, run by make) becomes
-build/hand/NAME.EXT. The sizing mapping is the template's
-context, with `spec`, the block's specification (signoff/BLOCK.limits.toml, read by
-haven_sizer.spec) so that a template takes a frequency or a port impedance from the table and
-never retypes it, and a helper um() that prints a length in um without float noise.
-"""
-
 from pathlib import Path
 
 import jinja2
@@ -69,7 +58,9 @@ def project_root(block_dir):
 
 
 def render_block(block_dir, build_dir):
-    """Render a block's cell templates and bench templates from its sizing.yaml."""
+    """Render a block's templates/, benches/ and hand/ (*.j2) into build_dir's netlists/,
+    benches/ and hand/, with the sizing as context and `spec`, the block's specification, so a
+    template takes a frequency or a port impedance from the table and never retypes it."""
     block_dir = Path(block_dir)
     build_dir = Path(build_dir)
     context = sizing_mod.load(block_dir / "sizing.yaml")

@@ -1,12 +1,3 @@
-"""Batch ngspice 45 on the kit's models: one process, one thread, one run folder per deck.
-
-The kit's .spiceinit is copied beside the deck (it sets the model search path and loads the OSDI
-models) with `set num_threads=1` added, and PDK=ihp-sg13g2 is set. A deck prints its figures as
-"name = number" lines (echo). A run fails (NgspiceError) on a missing ngspice or kit, a non-zero
-exit, an error line in ngspice's output, a time-out, or a figure asked for and not printed or not
-a number: never a zero or a silent skip.
-"""
-
 import math
 import os
 import re
@@ -14,10 +5,12 @@ import shutil
 import subprocess
 from pathlib import Path
 
-KIT = "ihp-sg13g2"
+from .kit import KIT
+
 _FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 _ERROR = re.compile(r"^\s*(Error|ERROR)\b|\berror:|Fatal|doAnalyses: TRAN:  Timestep too small|"
-                    r"could not find a valid modelname|no such vector|Unknown|singular matrix",
+                    r"could not find a valid modelname|no such vector|Unknown|singular matrix|"
+                    r"\bfailed!|not available or has zero length",
                     re.IGNORECASE)
 # Lines the kit's models print on every run that hold a word the error pattern would catch.
 _BENIGN = ("Note: No compatibility mode selected",)
@@ -86,7 +79,8 @@ def run_deck(deck, run_dir, wanted, timeout_s=600):
         raise NgspiceError(f"{deck.name}: ngspice exited {result.returncode}")
     errors = error_lines(output)
     if errors:
-        raise NgspiceError(f"{deck.name}: {errors[0].strip()}")
+        shown = "; ".join(line.strip() for line in errors[:3])
+        raise NgspiceError(f"{deck.name}: {len(errors)} error line(s): {shown}")
     figures = parse_figures(output, deck.name)
     missing = [name for name in wanted if name not in figures]
     if missing:

@@ -1,13 +1,6 @@
-"""Read and check a block's sizing file (blocks/BLOCK/sizing.yaml).
-
-The file holds the kit, the run that chose the design point, design figures (currents and
-voltages, each positive) and devices, each with its kit model and parameters. Every value is
-checked against the kit's bounds (haven_sizer.kit); any fault raises SizingError naming the
-file and the key. Only PyYAML is imported, so the layout scripts can read it inside KLayout.
-"""
-
 from pathlib import Path
 
+# PyYAML only: the layout scripts import this module inside KLayout's own Python
 import yaml
 
 from .errors import SizingError

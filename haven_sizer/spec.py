@@ -1,10 +1,3 @@
-"""Read a block's specification, signoff/BLOCK.limits.toml: corners and rows, nothing retyped.
-
-A row's frequencies and port impedance are read from its words ("at 20.6 GHz", "from 19 to
-22 GHz", "50 ohm"), as the locked table states them there and nowhere else. Any missing file,
-garbled TOML, missing row or unreadable figure raises SpecError naming the file and the row.
-"""
-
 import re
 import tomllib
 from pathlib import Path
@@ -27,11 +20,19 @@ class Spec:
         if not isinstance(corners, list) or not corners:
             raise SpecError(path, None, "no [[corner]] entries")
         self.rows = {}
-        for row in rows:
-            if not isinstance(row, dict) or "name" not in row:
-                raise SpecError(path, None, "a [[spec]] row without a name")
+        for number, row in enumerate(rows, 1):
+            if not isinstance(row, dict) or not isinstance(row.get("name"), str):
+                raise SpecError(path, None, f"[[spec]] row {number} has no name")
+            if row["name"] in self.rows:
+                raise SpecError(path, row["name"], f"named twice ([[spec]] row {number})")
             self.rows[row["name"]] = row
-        self.corners = {c["name"]: c for c in corners}
+        self.corners = {}
+        for number, corner in enumerate(corners, 1):
+            if not isinstance(corner, dict) or not isinstance(corner.get("name"), str):
+                raise SpecError(path, None, f"[[corner]] {number} has no name")
+            if corner["name"] in self.corners:
+                raise SpecError(path, None, f"corner {corner['name']} is named twice")
+            self.corners[corner["name"]] = corner
 
     def row(self, name):
         if name not in self.rows:

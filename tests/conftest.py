@@ -1,5 +1,3 @@
-"""Shared paths for the tests."""
-
 from pathlib import Path
 
 import pytest

@@ -1,12 +1,12 @@
-"""The bias network's hand equations, and the reference current's hand value against ngspice."""
-
 import importlib.util
 import math
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
 from haven_sizer import equations as eq
+from haven_sizer import sizing
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -38,11 +38,13 @@ def test_reference_temperature_coefficient_has_the_same_sign(checked):
 
 def test_hand_sizes_follow_the_sizing(checked):
     _, result = checked
+    d = sizing.load(ROOT / "blocks" / "lna" / "sizing.yaml")
     sizes = result["sizes"]
-    assert sizes["n_ratio"] == 4
-    assert sizes["i_qr_ma"] == pytest.approx(0.75)
-    assert sizes["rqbf_to_rf_squares"] == pytest.approx(sizes["n_ratio"])
-    assert sizes["rqbb_to_rb_squares"] == pytest.approx(sizes["n_ratio"])
+    n_ratio = d["devices"]["q1"]["nx"] / d["devices"]["qr"]["nx"]
+    assert sizes["n_ratio"] == n_ratio
+    assert sizes["i_qr_ma"] == pytest.approx(d["design"]["ic_q1_ma"] / n_ratio)
+    assert sizes["rqbf_to_rf_squares"] == pytest.approx(n_ratio)
+    assert sizes["rqbb_to_rb_squares"] == pytest.approx(n_ratio)
 
 
 def test_weak_inversion_limit_is_vt_ln_k_over_r():
@@ -51,12 +53,18 @@ def test_weak_inversion_limit_is_vt_ln_k_over_r():
     assert current == pytest.approx(eq.thermal_voltage(t_k) * math.log(4) / 1e6, rel=0.01)
 
 
-def test_larger_resistor_gives_less_current_in_both_orders():
-    low_r = eq.beta_multiplier_current(1000.0, 4, 5e-6, 300.15)
-    high_r = eq.beta_multiplier_current(2000.0, 4, 5e-6, 300.15)
-    assert low_r > high_r
-    assert eq.beta_multiplier_current(2000.0, 4, 5e-6, 300.15) < \
-        eq.beta_multiplier_current(1000.0, 4, 5e-6, 300.15)
+@pytest.mark.parametrize("resistors", [(1000.0, 2000.0, 4000.0), (4000.0, 2000.0, 1000.0)])
+def test_current_falls_as_the_resistor_grows_in_either_order(resistors):
+    currents = [eq.beta_multiplier_current(r, 4, 5e-6, 300.15) for r in resistors]
+    for (r_a, i_a), (r_b, i_b) in zip(zip(resistors, currents), zip(resistors[1:], currents[1:])):
+        assert (i_a > i_b) == (r_a < r_b)
+
+
+def test_deep_weak_inversion_current_goes_as_one_over_r():
+    # Is far above the current: VT ln(K) / R, so doubling R halves the current
+    low_r = eq.beta_multiplier_current(1e5, 4, 1e-2, 300.15, i_high=1e-3)
+    high_r = eq.beta_multiplier_current(2e5, 4, 1e-2, 300.15, i_high=1e-3)
+    assert low_r / high_r == pytest.approx(2.0, rel=0.01)
 
 
 @pytest.mark.parametrize("x", [-20.0, -1.0, 0.0, 3.0, 30.0])
@@ -82,3 +90,34 @@ def test_fit_needs_three_points():
     bias = load_bias()
     with pytest.raises(eq.EquationError, match="three"):
         bias.fit_ekv([(1e-5, 0.25), (4e-5, 0.33)], 300.15)
+
+
+# ---- EKV FIT TOLERANCE ----
+
+def fake_fit(success, residuals):
+    return lambda *args, **kwargs: SimpleNamespace(success=success, fun=residuals,
+                                                   x=[math.log(1e-6), 0.3, 1.3])
+
+
+@pytest.mark.parametrize("worst, success, passes", [
+    (0.0499, True, True),
+    (0.0501, True, False),
+    (-0.0501, True, False),
+    (0.0, False, False),
+])
+def test_fit_tolerance_and_convergence(monkeypatch, worst, success, passes):
+    bias = load_bias()
+    monkeypatch.setattr(bias, "least_squares", fake_fit(success, [0.0, worst, 0.01]))
+    points = [(1e-5, 0.25), (4e-5, 0.33), (1.6e-4, 0.45)]
+    if passes:
+        assert bias.fit_ekv(points, 300.15)[2] == pytest.approx(1.3)
+    else:
+        with pytest.raises(eq.EquationError, match="worst residual"):
+            bias.fit_ekv(points, 300.15)
+
+
+def test_fit_refuses_points_no_diode_can_make():
+    bias = load_bias()
+    # more current at a lower VGS
+    with pytest.raises(eq.EquationError, match="worst residual"):
+        bias.fit_ekv([(1e-5, 0.45), (4e-5, 0.33), (1.6e-4, 0.25)], 300.15)

@@ -1,5 +1,3 @@
-"""The one-channel router: a track per net, one stub per grid position, errors when a pin has no room."""
-
 import klayout.db as db
 import pytest
 

@@ -1,5 +1,3 @@
-"""Hand equations against hand values, the paper's own figures and bounds."""
-
 import cmath
 import math
 
@@ -102,8 +100,38 @@ def test_mos_forms_of_the_paper():
         1 / (eq.omega(F0) * 100e-15 * 100.0))
 
 
-def test_wye_presents_the_drain_resistance():
-    c1, l1, c2 = eq.wye_match(F0, 400.0, 50.0, 1.0)
+def test_noise_factor_mos_with_xi_below_one():
+    # xi = 0.8: chi = delta xi^2 / (5 sigma) = 1.33 x 0.64 / 3.335
+    chi = 1.33 * 0.64 / (5 * 0.667)
+    expected = 1 + (0.667 / 0.8) * 0.206 / 2.0 * (1 - 2 * 0.39 * math.sqrt(chi) + chi * 5.0)
+    assert eq.noise_factor_mos(F0, 100e9, 2.0, 0.667, 1.33, 0.8, 0.39) == pytest.approx(expected)
+
+
+def test_correlation_just_below_one_and_at_one():
+    assert eq.f_min_simultaneous(F0, 100e9, 0.667, 1.33, 0.999) > 1.0
+    with pytest.raises(eq.EquationError, match="below 1"):
+        eq.f_min_simultaneous(F0, 100e9, 0.667, 1.33, 1.0)
+
+
+def test_wye_needs_the_middle_resistance_above_the_load():
+    # Rv = r_drain (1 + Q^2) = 2 r_drain at Q = 1
+    eq.wye_match(F0, 25.01, 50.0, 1.0)
+    with pytest.raises(eq.EquationError, match="must exceed r_load"):
+        eq.wye_match(F0, 25.0, 50.0, 1.0)
+
+
+def test_ekv_diode_current_at_threshold_and_in_strong_inversion():
+    t_k, i_s, n = 300.15, 2e-6, 1.3
+    vt = eq.thermal_voltage(t_k)
+    assert eq.ekv_diode_current(0.4, i_s, 0.4, n, t_k) == pytest.approx(i_s * math.log(2) ** 2)
+    # far above threshold F(x) -> (x / 2)^2
+    strong = eq.ekv_diode_current(0.4 + 2.0, i_s, 0.4, n, t_k)
+    assert strong == pytest.approx(i_s * (2.0 / (n * vt) / 2) ** 2, rel=0.01)
+
+
+@pytest.mark.parametrize("q_drain_side", [1.0, 2.0, 3.5])
+def test_wye_presents_the_drain_resistance(q_drain_side):
+    c1, l1, c2 = eq.wye_match(F0, 400.0, 50.0, q_drain_side)
     w = eq.omega(F0)
     z_load_branch = 1 / (1j * w * c2) + 50.0
     z_shunt = 1j * w * l1

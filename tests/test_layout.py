@@ -1,9 +1,6 @@
-"""The layout generator: the top cell has every port label on its metal, and the devices drawn
-by the kit's PCells have the sizing's parameters, read back from the GDS geometry."""
-
-import os
-import shutil
 import subprocess
+import sys
+from pathlib import Path
 
 import klayout.db as db
 import pytest
@@ -15,23 +12,43 @@ from haven_sizer.layout.layers import LAYERS
 PORTS = {"BASE": "Metal2", "EMIT": "Metal2", "DRAIN": "Metal2", "VCAS": "Metal2", "GND": "Metal1"}
 
 
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def haven_sizer(*args):
+    return subprocess.run([sys.executable, "-m", "haven_sizer.cli", *args], cwd=ROOT,
+                          capture_output=True, text=True, timeout=600)
+
+
 @pytest.fixture(scope="module")
 def drawn(tmp_path_factory):
-    """Draw the block's cells with its layout script in KLayout, into a folder of this test
-    (lna_bias from the netlist rendered into build/netlists, as make gds does)."""
-    from pathlib import Path
-    from haven_sizer import netlist
-    root = Path(__file__).resolve().parent.parent
-    netlist.render_block(root / "blocks" / "lna", root / "build")
-    out = tmp_path_factory.mktemp("gds")
-    klayout = shutil.which("klayout")
-    assert klayout, "klayout is not on PATH"
-    env = dict(os.environ, KLAYOUT_PATH=f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout")
-    result = subprocess.run([klayout, "-zz", "-r", str(root / "blocks" / "lna" / "layout.py"),
-                             "-rd", f"root={root}", "-rd", f"out={out}"],
-                            env=env, capture_output=True, text=True, timeout=300)
-    assert result.returncode == 0 and "Traceback" not in result.stderr, result.stderr
-    return out, sizing.load(root / "blocks" / "lna" / "sizing.yaml")
+    # a build folder two levels down that does not exist yet, as on a fresh clone
+    build = tmp_path_factory.mktemp("layout") / "fresh" / "build"
+    rendered = haven_sizer("lna", "netlist", "--build", str(build))
+    assert rendered.returncode == 0, rendered.stderr
+    result = haven_sizer("lna", "layout", "--build", str(build))
+    assert result.returncode == 0, result.stderr
+    assert "Traceback" not in result.stderr, result.stderr
+    return build / "gds", sizing.load(ROOT / "blocks" / "lna" / "sizing.yaml")
+
+
+def test_layout_without_netlists_fails_and_writes_no_gds(tmp_path):
+    result = haven_sizer("lna", "layout", "--build", str(tmp_path))
+    assert result.returncode != 0
+    assert "render the netlists first" in result.stderr
+    assert not list(tmp_path.rglob("*.gds"))
+
+
+def test_unknown_command_fails():
+    result = haven_sizer("lna", "nosuch")
+    assert result.returncode == 2
+    assert "invalid choice: 'nosuch'" in result.stderr
+
+
+def test_unknown_block_fails(tmp_path):
+    result = haven_sizer("nokit_block", "netlist", "--build", str(tmp_path))
+    assert result.returncode != 0
+    assert "no block folder blocks/nokit_block" in result.stderr
 
 
 @pytest.fixture(scope="module")

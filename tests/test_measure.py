@@ -1,5 +1,3 @@
-"""The engine's ngspice helpers that keep a least and a greatest across analyses."""
-
 import jinja2
 import pytest
 

@@ -1,5 +1,3 @@
-"""The ngspice runner: figures parsed, and every kind of failure raised, never a zero."""
-
 import pytest
 
 from haven_sizer import ngspice
@@ -33,6 +31,28 @@ def test_missing_figure_fails(tmp_path):
 def test_ngspice_error_fails(cases, tmp_path):
     with pytest.raises(ngspice.NgspiceError):
         ngspice.run_deck(cases / "ngspice" / "bad_element.sp", tmp_path, ["x"])
+
+
+def test_error_inside_control_fails_though_the_figure_prints(cases, tmp_path):
+    with pytest.raises(ngspice.NgspiceError, match=r'RHS "nosuchvec\*2" invalid'):
+        ngspice.run_deck(cases / "ngspice" / "error_then_figure.sp", tmp_path, ["x"])
+
+
+def test_failed_meas_fails(cases, tmp_path):
+    with pytest.raises(ngspice.NgspiceError, match=r"t_high .*failed!|t_high .*out of interval"):
+        ngspice.run_deck(cases / "ngspice" / "failed_meas.sp", tmp_path, ["x"])
+
+
+def test_nonzero_exit_fails(cases, tmp_path, monkeypatch):
+    # a stand-in ngspice that prints a good figure and exits 3
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    fake = bin_dir / "ngspice"
+    fake.write_text("#!/bin/sh\necho 'i_ma = 1'\nexit 3\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", str(bin_dir))
+    with pytest.raises(ngspice.NgspiceError, match="exited 3"):
+        ngspice.run_deck(cases / "ngspice" / "prints_two.sp", tmp_path / "run", ["i_ma"])
 
 
 def test_missing_deck_fails(tmp_path):

@@ -1,5 +1,3 @@
-"""Second simulations of the hand equations: ngspice AC runs of ideal elements."""
-
 import jinja2
 import pytest
 
@@ -40,4 +38,17 @@ def test_bipolar_noise_factor_against_ngspice_noise(cases, tmp_path):
     figures = run_case(cases, tmp_path, "bipolar_noise.sp", ["f_from_noise"],
                        r_source=r_s, r_series=r_b + r_loss, gm=gm, g_in_root=g_in ** 0.5,
                        f=f)
-    assert figures["f_from_noise"] == pytest.approx(hand, rel=0.02)
+    assert figures["f_from_noise"] == pytest.approx(hand, rel=1e-4)
+
+
+def test_transducer_gain_and_input_q_against_an_ideal_stage(cases, tmp_path):
+    gm, c_t, r_b, r_s, r_p = 0.0916, 85.6e-15, 14.6, 50.0, 1205.0
+    l_s, l_g = eq.solve_match(F0, gm, c_t, r_s, r_b)
+    c_d = 29.5e-15
+    c1, l1, c2 = eq.wye_match(F0, r_p, r_s, 1.0)
+    figures = run_case(cases, tmp_path, "transducer_gain.sp", ["gt_db", "q_in"],
+                       r_source=r_s, r_b=r_b, l_g=l_g, c_t=c_t, gm=gm, l_s=l_s,
+                       l_d=eq.l_for_f0(c_d, F0), c_d=c_d, r_p=r_p, c1=c1, l1=l1, c2=c2, f0=F0)
+    gain = eq.transducer_gain(F0, gm, c_t, r_s, r_p)
+    assert 10 ** (figures["gt_db"] / 10) == pytest.approx(gain, rel=0.01)
+    assert figures["q_in"] == pytest.approx(eq.q_input_matched(F0, c_t, 2 * r_s), rel=0.01)

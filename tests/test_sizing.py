@@ -1,4 +1,4 @@
-"""The sizing file: bad files and values just past their bounds fail, naming the file and key."""
+import copy
 
 import pytest
 
@@ -56,3 +56,53 @@ def test_finger_at_its_least_width_loads(cases):
 def test_other_kit_refused(cases):
     with pytest.raises(SizingError, match=r"nokit\.yaml: kit: 'nokit' is not a kit"):
         load_case(cases, "nokit")
+
+
+# ---- KIT BOUNDS, JUST INSIDE AND JUST PAST ----
+
+def with_device(cases, name, device):
+    data = copy.deepcopy(load_case(cases, "good"))
+    data["devices"][name] = device
+    return data
+
+
+@pytest.mark.parametrize("model, w_low, l_low", [
+    ("rppd", 0.5, 0.5),
+    ("rsil", 0.5, 0.5),
+    ("rhigh", 0.5, 0.96),
+    ("cap_cmim", 1.14, 1.14),
+])
+def test_passive_bounds(cases, model, w_low, l_low):
+    sizing.check(with_device(cases, "x", {"model": model, "w_um": w_low, "l_um": l_low}), "case")
+    for w, l, key in ((w_low - 0.001, l_low, "w_um"), (w_low, l_low - 0.001, "l_um")):
+        with pytest.raises(SizingError, match="past its bound") as info:
+            sizing.check(with_device(cases, "x", {"model": model, "w_um": w, "l_um": l}), "case")
+        assert info.value.key == f"devices.x.{key}"
+
+
+@pytest.mark.parametrize("model", ["sg13_lv_nmos", "sg13_lv_pmos"])
+def test_mos_length_bound(cases, model):
+    good = {"model": model, "w_um": 2.0, "l_um": 0.13, "ng": 1}
+    sizing.check(with_device(cases, "x", good), "case")
+    with pytest.raises(SizingError, match="0.129 is past its bound") as info:
+        sizing.check(with_device(cases, "x", dict(good, l_um=0.129)), "case")
+    assert info.value.key == "devices.x.l_um"
+
+
+@pytest.mark.parametrize("w_um, ng, words", [
+    (2.005, 1, "off the 0.01 um grid"),
+    (4.01, 2, "off the 0.01 um grid"),
+    (0.149, 1, "past its bound"),
+    (-0.001, 1, "past its bound"),
+])
+def test_finger_grid_and_width_just_past(cases, w_um, ng, words):
+    device = {"model": "sg13_lv_nmos", "w_um": w_um, "l_um": 0.13, "ng": ng}
+    with pytest.raises(SizingError, match=words) as info:
+        sizing.check(with_device(cases, "x", device), "case")
+    assert info.value.key == "devices.x.w_um"
+
+
+@pytest.mark.parametrize("w_um, ng", [(2.01, 1), (4.02, 2), (0.15, 1)])
+def test_finger_on_the_grid_loads(cases, w_um, ng):
+    device = {"model": "sg13_lv_nmos", "w_um": w_um, "l_um": 0.13, "ng": ng}
+    sizing.check(with_device(cases, "x", device), "case")

@@ -1,5 +1,3 @@
-"""The specification reader: figures come from the locked table's words; bad files fail."""
-
 import pytest
 
 from haven_sizer import spec
@@ -43,3 +41,23 @@ def test_missing_row_and_limit_fail(root):
         table.row("nosuch")
     with pytest.raises(spec.SpecError, match="has no numeric max"):
         table.limit("s21_f0", "max")
+
+
+@pytest.mark.parametrize("case, words", [
+    ("two_rows_one_name", r"row s21_f0: named twice \(\[\[spec\]\] row 2\)"),
+    ("corner_without_name", r"\[\[corner\]\] 1 has no name"),
+    ("no_rows", r"no \[\[spec\]\] rows"),
+    ("rows_as_table", r"no \[\[spec\]\] rows"),
+])
+def test_garbled_table_fails_naming_the_file(cases, case, words):
+    with pytest.raises(spec.SpecError, match=rf"{case}\.limits\.toml: .*{words}"):
+        spec.load(cases / "spec" / f"{case}.limits.toml")
+
+
+def test_band_must_rise(cases):
+    table = spec.load(cases / "spec" / "falling_band.limits.toml")
+    with pytest.raises(spec.SpecError, match="row s11_band: band 2.2e\\+10 to 1.9e\\+10 Hz is not rising"):
+        table.band_hz("s11_band")
+    with pytest.raises(spec.SpecError, match="row s11_flat: .*not rising"):
+        table.band_hz("s11_flat")
+    assert table.band_hz("s11_narrow") == (pytest.approx(19e9), pytest.approx(19.001e9))

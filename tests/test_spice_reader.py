@@ -1,5 +1,3 @@
-"""The layout engine's reader of the rendered schematic."""
-
 import pytest
 
 from haven_sizer.layout.spice_reader import SpiceError, number, read_subckt

@@ -1,20 +1,3 @@
-"""Hand figures of the LNA's bias network (lna_bias) and the check of its reference current.
-
-Hand sizes (from blocks/lna/sizing.yaml and the specification):
-- N, the emitter ratio of Q1 to the reference npn QR, and QR's current Ic / N, which MPO carries;
-- the base resistors of QR that match Q1's base-current drop: N (RF + RB) in squares of each
-  material, so both drops track over corners;
-- the headroom left to MPO at the worst rail and temperature (1.14 V, 0 C), from QR's VBE
-  (design review DR-6).
-
-Reference current: the self-biased reference is MN1 (diode) and MN2 (K times MN1's W/L) over
-RREF. Its hand equation (haven_sizer.equations.beta_multiplier_current, EKV) takes MN1's slope
-factor n, threshold VT0 and specific current Is fitted to three diode points of one ngspice .op
-(build/hand/bias_ref.sp) and RREF's resistance from the same run, and is held to the cell's own
-current (RREF's voltage over its resistance) within 10% at typ, 27 C, with the same sign of
-temperature coefficient from 0 to 85 C.
-"""
-
 import math
 import sys
 from pathlib import Path
@@ -27,6 +10,7 @@ from haven_sizer import netlist, ngspice, report, sizing
 TEMPS_C = (0, 27, 85)
 DIODE_UA = (10, 40, 160)
 HAND_TOLERANCE = 0.10
+EKV_FIT_TOLERANCE = 0.05  # largest log-current residual of the fit
 
 
 def deck_figures():
@@ -48,8 +32,10 @@ def fit_ekv(points, t_kelvin):
 
     fit = least_squares(residuals, [math.log(10e-6), 0.3, 1.3],
                         bounds=([math.log(1e-9), -0.5, 1.0], [math.log(1e-2), 1.0, 3.0]))
-    if not fit.success or max(abs(r) for r in fit.fun) > 0.05:
-        raise eq.EquationError(f"EKV fit to {points} did not converge within 5%")
+    worst = max(abs(r) for r in fit.fun)
+    if not fit.success or worst > EKV_FIT_TOLERANCE:
+        raise eq.EquationError(f"EKV fit to {points}: converged {fit.success}, worst residual "
+                               f"{worst:.3g} against {EKV_FIT_TOLERANCE}")
     log_is, vt0, n = fit.x
     return math.exp(float(log_is)), float(vt0), float(n)
 

@@ -1,37 +1,19 @@
-"""Hand sizes of the LNA from the engine's equations (`haven-sizer lna hand`).
-
-Inputs: the specification (signoff/lna.limits.toml: f0 and the port impedance from row s21_f0,
-the S11 band from row s11_band), the design point (blocks/lna/sizing.yaml: Q1's Nx and current,
-M2) and Q1's small-signal data at the design current from one ngspice .op of the kit's models
-(build/hand/q1_op.sp, rendered from blocks/lna/hand/q1_op.sp.j2). Output: build/hand/lna.yaml
-and a short table.
-
-Choices the equations leave open, each stated where it is made:
-- Cex, the PCSNIM capacitor across Q1's base and emitter, is picked on a 1 fF grid for the least
-  bipolar noise factor with the input spiral's loss counted: more Cex shortens Lg (less loss) but
-  refers more of the collector's shot noise to the input.
-- Spiral quality factors are assumed (SPIRAL_Q_INPUT, SPIRAL_Q_DRAIN) until the spiral model exists.
-- Ld resonates with the drain node's whole capacitance from the AC point of the same deck (M2's
-  Cgd and drain junction and the cascode's output), not with M2's Cgd alone as the paper's
-  equation 3 counts it; both are reported. The output wye sees a real load at f0 when matched, so
-  C1 adds no capacitance to the drain node there.
-"""
-
 import importlib.util
 import math
 import sys
 from pathlib import Path
 
-
 from haven_sizer import equations as eq
 from haven_sizer import netlist, ngspice, report, sizing, spec
 
-SPIRAL_Q_INPUT = 15.0     # Lg and Ls: assumed, as in the kit notes' first look
-SPIRAL_Q_DRAIN = 10.0     # Ld: assumed, as in docs/lna_core_hand.md
-WYE_Q_DRAIN_SIDE = 1.0    # the wye's drain-side L-section Q: the least that still steps up
-CIN_REACTANCE_FRACTION = 0.1   # Cin's reactance at f0 as a fraction of the port impedance
+# Spiral Q is assumed until the spiral model exists
+SPIRAL_Q_INPUT = 15.0     # Lg and Ls
+SPIRAL_Q_DRAIN = 10.0     # Ld
+WYE_Q_DRAIN_SIDE = 1.0    # the least that still steps up
+CIN_REACTANCE_FRACTION = 0.1   # of the port impedance, at f0
 CEX_GRID_F = 1e-15
 CEX_MAX_F = 1e-12
+MATCH_TOLERANCE_OHM = 1e-9
 OP_FIGURES = ("ic_q1_ma", "vce_q1_v", "q1_gm_s", "q1_beta", "q1_cpi_f", "q1_cmu_f",
               "q1_rbx_ohm", "m2_cgd_f", "m2_cdb_f", "drain_c_f", "drain_g_s")
 
@@ -42,31 +24,40 @@ def match_with_loss(f0, gm, c_t, r_source, r_b, q_spiral, passes=20):
     for _ in range(passes):
         l_s, l_g = eq.solve_match(f0, gm, c_t, r_source, r_b, r_lg)
         r_lg_new = eq.omega(f0) * l_g / q_spiral
-        if abs(r_lg_new - r_lg) < 1e-9:
-            break
+        change = abs(r_lg_new - r_lg)
+        if change < MATCH_TOLERANCE_OHM:
+            return l_s, l_g, r_lg
         r_lg = r_lg_new
-    return l_s, l_g, r_lg
+    raise eq.EquationError(f"match at Ct = {c_t:.4g} F: Lg's loss still moved "
+                           f"{change:.3g} ohm in pass {passes}")
 
 
 def pick_cex(f0, op, r_source):
-    """Cex on a grid for the least noise factor; returns a dict of the chosen point."""
+    """Cex on a grid for the least noise factor; returns a dict of the chosen point.
+
+    A grid point where Ls alone resonates Ct below f0 has no match and is counted, not chosen;
+    any other failure of the equations stops the search, naming the point."""
     gm, beta, r_b, c_pi = op["q1_gm_s"], op["q1_beta"], op["q1_rbx_ohm"], op["q1_cpi_f"]
     best = None
-    steps = int(round(CEX_MAX_F / CEX_GRID_F))
-    for k in range(steps + 1):
+    points = int(round(CEX_MAX_F / CEX_GRID_F)) + 1
+    no_match = 0
+    for k in range(points):
         c_ex = k * CEX_GRID_F
         c_t = c_pi + c_ex
         try:
             l_s, l_g, r_lg = match_with_loss(f0, gm, c_t, r_source, r_b, SPIRAL_Q_INPUT)
-        except eq.EquationError:
-            continue  # no match with Lg >= 0 at this Ct
+        except eq.NoMatchError:
+            no_match += 1
+            continue
         r_ls = eq.omega(f0) * l_s / SPIRAL_Q_INPUT
         factor = eq.noise_factor_bipolar(f0, gm, beta, r_b, c_t, r_source, r_lg + r_ls)
         if best is None or factor < best["noise_factor"]:
             best = {"c_ex": c_ex, "c_t": c_t, "l_s": l_s, "l_g": l_g, "r_lg": r_lg,
                     "r_ls": r_ls, "noise_factor": factor}
     if best is None:
-        raise eq.EquationError("no Cex on the grid gives a match")
+        raise eq.EquationError(f"none of the {points} Cex grid points gives a match")
+    best["grid_points"] = points
+    best["no_match_points"] = no_match
     return best
 
 
@@ -91,7 +82,7 @@ def hand_sizes(root, build=None):
     c1, l1, c2 = eq.wye_match(f0, r_drain, r_source, WYE_Q_DRAIN_SIDE)
     c_in = 1.0 / (w0 * CIN_REACTANCE_FRACTION * r_source)
     gain = eq.transducer_gain(f0, op["q1_gm_s"], point["c_t"], r_source, r_drain)
-    q_in = 1.0 / (w0 * point["c_t"] * 2.0 * r_source)
+    q_in = eq.q_input_matched(f0, point["c_t"], 2.0 * r_source)
     l_s_max = eq.l_s_largest(f0, op["q1_gm_s"], r_source - op["q1_rbx_ohm"])
     zin = eq.zin_degenerated(f0, op["q1_gm_s"], point["c_t"], point["l_s"], point["l_g"],
                              op["q1_rbx_ohm"] + point["r_lg"])
@@ -124,6 +115,8 @@ def hand_sizes(root, build=None):
             "r_drain_ohm": r_drain,
             "nf_db": eq.nf_db(point["noise_factor"]),
             "gt_db": 10.0 * math.log10(gain),
+            "cex_grid_points": point["grid_points"],
+            "cex_no_match_points": point["no_match_points"],
         },
         "assumed": {"spiral_q_input": SPIRAL_Q_INPUT, "spiral_q_drain": SPIRAL_Q_DRAIN,
                     "wye_q_drain_side": WYE_Q_DRAIN_SIDE,

@@ -1,16 +1,3 @@
-"""Layout of the LNA's cells in klayout.db, from blocks/lna/sizing.yaml.
-
-Run by `haven-sizer lna layout` inside KLayout (klayout -zz -r blocks/lna/layout.py
--rd root=PROJECT -rd out=FOLDER), which loads the kit's SG13_dev PCells. Writes one GDS per
-cell into FOLDER.
-
-lna_core: Q1 (npn13G2) with the cascode M2 (sg13_lv_nmos) above it. M2's source fingers come
-down onto a Metal1 strap that lands on Q1's collector strip; M2's drain fingers go up on Metal2
-to a drain bus; its gates are joined by a poly bar with contacts and a Metal1 gate bar. A ptap
-ring (GND) closes round both. BASE, EMIT, DRAIN and VCAS leave the ring on Metal2, which crosses
-the ring's Metal1; each port is labelled on its metal in the top cell.
-"""
-
 import sys
 from pathlib import Path
 
@@ -18,6 +5,7 @@ import klayout.db as db
 
 ROOT = Path(globals().get("root", "."))
 OUT = Path(globals().get("out", ROOT / "build" / "gds"))
+NETLISTS = Path(globals().get("netlists", ROOT / "build" / "netlists"))
 sys.path.insert(0, str(ROOT))
 
 from haven_sizer import sizing  # noqa: E402
@@ -29,6 +17,8 @@ PORT_REACH_UM = 0.6       # how far a port strap runs past the ring's outer edge
 NMOS_ABOVE_NPN_UM = 0.5   # gap from Q1's pSD edge to M2's Activ
 
 
+# M2 sits above Q1 so its source fingers land on Q1's collector strip through one Metal1
+# strap; the ports leave the ring on Metal2, which crosses the ring's Metal1.
 def draw_core(ly, sized):
     q1 = sized["devices"]["q1"]
     m2 = sized["devices"]["m2"]
@@ -189,19 +179,25 @@ def draw_bias(ly, sized, netlist):
     return top
 
 
+def write(cell, name):
+    # a temporary name first, so a failed run leaves no GDS that looks whole
+    path = OUT / f"{name}.gds"
+    partial = OUT / f"{name}.gds.partial"
+    cell.write(str(partial))
+    partial.replace(path)
+    print(f"wrote {path}")
+
+
 def main():
     sized = sizing.load(ROOT / "blocks" / "lna" / "sizing.yaml")
+    bias_netlist = NETLISTS / "lna_bias.spice"
+    if not bias_netlist.is_file():
+        raise FileNotFoundError(f"{bias_netlist}: render the netlists before the layout")
     OUT.mkdir(parents=True, exist_ok=True)
     ly = pcells.new_layout()
-    core = draw_core(ly, sized)
-    path = OUT / "lna_core.gds"
-    core.write(str(path))
-    print(f"wrote {path}")
+    write(draw_core(ly, sized), "lna_core")
     ly_bias = pcells.new_layout()
-    bias = draw_bias(ly_bias, sized, ROOT / "build" / "netlists" / "lna_bias.spice")
-    path = OUT / "lna_bias.gds"
-    bias.write(str(path))
-    print(f"wrote {path}")
+    write(draw_bias(ly_bias, sized, bias_netlist), "lna_bias")
 
 
 main()

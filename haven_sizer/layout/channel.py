@@ -1,13 +1,3 @@
-"""A one-channel router: every net gets a Metal4 track in a channel above the devices, and every
-pin a Metal3 stub from the pin to its net's track.
-
-Stubs stand on a grid of x positions, one stub to a position, so no two stubs of different nets
-meet; each stub starts with a via stack from its pin's metal up to Metal3 (pads of PAD_UM) and
-ends with a Via3 onto the track. Tracks lie PITCH_UM apart. Metal3 and Metal4 cross every
-device's own Metal1 and Metal2 without touching them. The router raises RouteError when a pin
-has no free grid position.
-"""
-
 import klayout.db as db
 
 from . import route, rules
@@ -35,6 +25,9 @@ def via_stack(top, x, y, low, high):
         route.rect(top, cut, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
+# Every net gets a Metal4 track in a channel above the devices and every pin a Metal3 stub up to
+# it. Stubs stand on a grid of x positions, one to a position, so stubs of different nets never
+# meet; Metal3 and Metal4 cross the devices' own Metal1 and Metal2 without touching them.
 class Channel:
     def __init__(self, top, y_bottom):
         self.top = top

@@ -1,16 +1,3 @@
-"""Kit devices placed with the straps the router lands on.
-
-Each function places one of the kit's PCells at (x, y) and returns a Placed: its bounding box
-and, for each terminal, the metal and box where a route may land (None for a terminal that
-reaches its net through the substrate: an NMOS body and an npn's substrate node).
-
-A MOS is drawn as the kit's multi-finger PCell with three straps: its source fingers run down
-onto a Metal1 bus below the device, its drain fingers go up on Metal2 to a bus above, and its
-gate fingers are joined by a poly bar with a contact row and a Metal1 gate bar that runs on to
-the left of the device, where the gate pin is (clear of the drain's Metal2). A PMOS gets an
-ntap1 strip under its source bus and an NWell over all of it; its body pin is the ntap.
-"""
-
 import klayout.db as db
 
 from . import pcells, route, rules
@@ -24,6 +11,12 @@ NWELL_MARGIN_UM = 0.50      # NWell beyond everything of a PMOS
 RES_TAB_UM = 1.2            # Metal1 tab beyond each resistor end, along the body
 RES_TAB_WIDE_UM = 2.4       # and across it: room for both ends' routes side by side
 MIN_BUS_UM = 2.4            # least length of a source or drain bus
+NPN_TAB_REACH_UM = 0.9      # npn's Metal1 tabs beyond its base and collector strips
+NPN_BASE_TAB_X = (0.2, 1.6)         # from the strips' centre: the base tab is narrow
+NPN_COLLECTOR_TAB_X = (-2.4, 0.4)   # and the collector's wide, for parallel routes
+NPN_EMITTER_REACH_UM = 2.5  # emitter's Metal2 beyond the device's right edge
+MIM_PAD_GAP_UM = 0.60       # Metal5 plate to the TopVia1 pad's Metal5, over Mn.b (0.21)
+MIM_PAD_ENC_UM = 0.50       # pad's Metal5 round the TopVia1, over TV1.c (0.10)
 
 
 class Placed:
@@ -38,6 +31,9 @@ def _boxes(cell, layer_name, trans):
                   key=lambda b: (round(b.left, 4), round(b.bottom, 4)))
 
 
+# Source fingers run down onto a Metal1 bus, drain fingers up on Metal2 to a bus, and the gate
+# fingers are joined by a poly bar whose Metal1 runs left of the device to the gate pin, clear
+# of the drain's Metal2. A terminal that reaches its net only through the substrate has pin None.
 def mos(top, name, kind, w_um, l_um, ng, x, y, bus_um=0.6, drain_bus_um=None):
     """A strapped MOS; kind is 'nmos' or 'pmos'. (x, y) is the Activ's lower left corner.
     bus_um is the height of the source and drain buses; drain_bus_um, where given, the drain's."""
@@ -153,11 +149,13 @@ def npn(top, name, nx, x, y):
     xc = base.center().x
     # the collector's tab is wide (parallel routes for the device's current), the base's narrow,
     # and they sit at different x so their routes pass each other
-    b_tab = route.rect(top, "Metal1", xc + 0.2, base.bottom - 0.9, xc + 1.6, base.top)
-    c_tab = route.rect(top, "Metal1", xc - 2.4, coll.bottom, xc + 0.4, coll.top + 0.9)
+    b_tab = route.rect(top, "Metal1", xc + NPN_BASE_TAB_X[0], base.bottom - NPN_TAB_REACH_UM,
+                       xc + NPN_BASE_TAB_X[1], base.top)
+    c_tab = route.rect(top, "Metal1", xc + NPN_COLLECTOR_TAB_X[0], coll.bottom,
+                       xc + NPN_COLLECTOR_TAB_X[1], coll.top + NPN_TAB_REACH_UM)
     # the emitter's Metal2 runs on past the device's right edge, room for parallel stubs
-    e_tab = route.rect(top, "Metal2", emit.left, emit.bottom, local.transformed(trans).right + 2.5,
-                       emit.top)
+    e_tab = route.rect(top, "Metal2", emit.left, emit.bottom,
+                       local.transformed(trans).right + NPN_EMITTER_REACH_UM, emit.top)
     pins = {"C": ("Metal1", db.DBox(c_tab.left, coll.top, c_tab.right, c_tab.top)),
             "B": ("Metal1", db.DBox(b_tab.left, b_tab.bottom, b_tab.right, base.bottom)),
             "E": ("Metal2", db.DBox(emit.right, emit.bottom, e_tab.right, emit.top)), "BN": None}
@@ -176,10 +174,11 @@ def mim(top, name, w_um, l_um, x, y):
     plate = pcells.shapes_on(cell, "Metal5")[0].transformed(trans)
     top_plate = pcells.shapes_on(cell, "TopMetal1")[0].transformed(trans)
     yc = plate.center().y
-    via_x1 = plate.right + 0.60 + 0.5
+    via_x1 = plate.right + MIM_PAD_GAP_UM + MIM_PAD_ENC_UM
     via = route.rect(top, "TopVia1", via_x1, yc - rules.TOPVIA1_SIZE / 2,
                      via_x1 + rules.TOPVIA1_SIZE, yc + rules.TOPVIA1_SIZE / 2)
-    pad = route.rect(top, "Metal5", via.left - 0.5, via.bottom - 0.5, via.right + 0.5, via.top + 0.5)
+    pad = route.rect(top, "Metal5", via.left - MIM_PAD_ENC_UM, via.bottom - MIM_PAD_ENC_UM,
+                     via.right + MIM_PAD_ENC_UM, via.top + MIM_PAD_ENC_UM)
     half_tm1 = rules.TM1_WIDTH / 2
     route.rect(top, "TopMetal1", top_plate.right - 2.0, yc - half_tm1,
                via.right + rules.TM1_ENC_TOPVIA1, yc + half_tm1)

@@ -1,14 +1,9 @@
-"""A ptap guard ring: four of the kit's ptap1 tiles round a box, with a closed Metal1 ring over them.
-
-The ring ties the substrate to the net of its label. The tiles abut at the corners (the
-bottom and top tiles span the full width, the sides fit between them), so no two tiles'
-contacts overlap; the kit's ptap1 draws its Metal1 inset from the tile's edges, so a Metal1
-ring of the full width is drawn over the four to close it.
-"""
-
 from . import pcells, route, rules
 
 
+# Four ptap1 tiles abut at the corners (the bottom and top span the full width, the sides fit
+# between), so no two tiles' contacts overlap. The PCell insets its Metal1 from the tile's
+# ends, so a full-width Metal1 ring is drawn over the four to close it.
 def ptap_ring(top, inner, width_um=0.5):
     """Draw a ring of width_um whose inner edge is the DBox inner; return the ring's outer DBox."""
     if width_um < 2 * rules.ACTIV_ENC_CONT + rules.CONT_SIZE:
@@ -26,7 +21,8 @@ def ptap_ring(top, inner, width_um=0.5):
     pcells.place(top, horizontal, x1, inner.top)
     pcells.place(top, vertical, x1, inner.bottom)
     pcells.place(top, vertical, inner.right, inner.bottom)
-    inset = 0.07  # Metal1 kept within the tile's Activ, as the PCell draws it at the ends
+    # Metal1 kept within the tile's Activ, as the PCell draws it at the ends
+    inset = rules.ACTIV_ENC_CONT
     route.rect(top, "Metal1", x1 + inset, y1 + inset, x2 - inset, inner.bottom)
     route.rect(top, "Metal1", x1 + inset, inner.top, x2 - inset, y2 - inset)
     route.rect(top, "Metal1", x1 + inset, inner.bottom, inner.left, inner.top)

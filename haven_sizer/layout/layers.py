@@ -1,5 +1,3 @@
-"""GDS layer numbers of IHP SG13G2 used by the engine ("SG13G2 Layer Table", drawing/pin/text purposes)."""
-
 import klayout.db as db
 
 # name: (layer, datatype)

@@ -1,10 +1,3 @@
-"""The kit's SG13_dev PCells, placed with parameters in um.
-
-The PCells come from the kit's KLayout library, which loads only inside KLayout started with
-KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout (haven-sizer BLOCK layout does this).
-The kit's PCells take their lengths as strings such as '48u'.
-"""
-
 import klayout.db as db
 
 LIBRARY = "SG13_dev"

@@ -1,5 +1,3 @@
-"""Wires, contact and via arrays and port labels, drawn in um on klayout.db cells."""
-
 import math
 
 import klayout.db as db

@@ -1,8 +1,5 @@
-"""Drawing rules the engine's primitives respect, in um, as the rule comments of the kit's
-KLayout DRC deck state them (libs.tech/klayout/tech/drc/rule_decks: the Cont, Activ, GatPoly,
-pSD, Metal1, Via1 and Metaln tables). signoff runs that deck and is the judge; these values only
-size what the primitives draw."""
-
+# Rule values from the rule comments of the kit's KLayout DRC deck (Cont, Activ, GatPoly, pSD,
+# Metal1, Via1 and Metaln tables). They only size what the primitives draw; signoff runs the deck.
 GRID = 0.005             # every coordinate is snapped onto this grid
 
 CONT_SIZE = 0.16         # Cnt.a

@@ -1,11 +1,3 @@
-"""Read one subcircuit of a SPICE netlist: its ports and its instances with nets and parameters.
-
-The layout of a cell is drawn from the same rendered schematic that LVS compares it with, so
-the two hold one list of devices and nets. Only the forms the engine's templates write are
-read: `.subckt NAME PORTS`, `XNAME NET... MODEL key=value...` and `.ends`; '+' continuation
-lines are joined and '*' comments skipped. Anything else inside the subcircuit is an error.
-"""
-
 import re
 from pathlib import Path
 

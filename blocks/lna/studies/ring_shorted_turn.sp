@@ -1,7 +1,5 @@
-* Study for the second review's case 1: a closed guard ring round a spiral is a shorted turn.
-* Lg = 0.45 nH with Q = 15 at 20.6 GHz (3.88 ohm), a Metal1 ring of 0.3 nH and 20 ohm coupled with
-* k = 0.4, closed (RRING = 20 ohm) and broken by a gap (RRING = 1 Gohm). Ideal elements: a
-* study of the case's own numbers, not of a drawn spiral. Run: make studies.
+* ring_shorted_turn: a closed guard ring round Lg, ideal elements
+* ring 0.3 nH, 20 ohm, k = 0.4 to Lg; cut by a gap means RRING = 1 Gohm
 
 * 2 pi x 20.6 GHz x 0.45 nH / 15
 .param rlg = 3.883

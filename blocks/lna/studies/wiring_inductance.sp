@@ -1,8 +1,5 @@
-* Study for the second review's case 3: wiring inductance left out of the extracted view.
-* The small-signal input of the degenerated stage at the first hand sizes (docs/lna_hand.md, run
-* hand-typ: gm 91.6 mS, Ct 85.6 fF, rbx 14.6 ohm, Ls 27.7 pH, Lg 0.670 nH with Q = 15), then with
-* 50 pH of wire in the emitter path and 50 pH in the base path (about 70 um at 0.7 pH/um).
-* S11 to 50 ohm at 19, 20.6 and 22 GHz. Ideal elements: a study, not a bench. Run: make studies.
+* wiring_inductance: the degenerated input at the first hand sizes, then with 2 x 50 pH of wire
+* first hand sizes (docs/lna_hand.md, run hand-typ); 50 pH is about 70 um of wire at 0.7 pH/um
 .param gm = 91.6m
 .param ct = 85.6f
 .param rb = 14.6

@@ -1,16 +1,14 @@
-* Test case: the bipolar noise factor's two input generators as circuit elements, for a second
-* simulation of haven_sizer.equations.noise_factor_bipolar (tests/test_second_sim.py). The
-* whole circuit is at 290 K, so the source resistor is too. vn: the thermal noise of rb + r_loss
-* and of a resistor 1/(2 gm) (the collector's shot noise referred to the input) in series; in:
-* the thermal noise of a 1 ohm resistor, turned into a current of 4kT G_in by a noiseless VCCS,
-* G_in = (gm/2)(1/beta + (omega Ct/gm)^2). The amplifier behind them is ideal and open.
+* Test case: the bipolar noise factor's two input generators as elements, the whole circuit at 290 K
 .temp 16.85
 VS src 0 dc 0 ac 1
 RS src a {{ r_source }}
 RSER a b {{ r_series }}
+* vn: rb + r_loss, then 1/(2 gm) for the collector's shot noise
 RVN b c {{ 1 / (2 * gm) }}
+* in = 4kT G_in from a 1 ohm resistor through a noiseless VCCS. It enters at the base, ahead of
+* RVN, because in the hand formula it flows through Rs + rb + r_loss only.
 RIN n 0 1
-GIN c 0 n 0 {{ g_in_root }}
+GIN b 0 n 0 {{ g_in_root }}
 RLOAD c 0 1e15 noisy=0
 .control
 noise v(c) VS lin 1 {{ f }} {{ f }}

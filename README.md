@@ -16,8 +16,9 @@ specification is signoff/lna.limits.toml and what is not met or not built yet is
 
 Narrow targets: `make netlists`, `make gds`, `make signoff`, `make hand` (the LNA's first hand
 sizes and the bias network's hand check: docs/lna_hand.md, docs/lna_bias.md), `make hand-core`
-(docs/lna_core_hand.md), `make studies` (the second review's cases: doc/design_review.rst) and
-`make test-equations` (the hand equations' tests alone). CI is `.ci/run`.
+(docs/lna_core_hand.md), `make studies` (the second review's cases: docs/design_review.md) and
+`make test-equations` (the hand equations' tests alone). CI is `.ci/run`, which also runs
+`make hand-core studies`, whose figures the docs quote.
 
 ## What the machine must have
 
@@ -41,6 +42,5 @@ the engine's sizing and layout modules.
 | haven_sizer/ | the engine: sizing checks, template rendering, layout primitives; it knows no block |
 | blocks/lna/ | the LNA: sizing.yaml, templates/ (cells), benches/ (signoff's decks), hand/ (hand-figure decks), studies/ (review cases), design.py and bias.py (hand sizes), layout.py |
 | signoff/ | lna.limits.toml (locked specification), lna.toml (cells, benches, own rows), pending |
-| docs/ | hand estimates, the bias network, the review table (docs/review.md) |
-| doc/ | design_review.rst: the second review's cases that held |
-| tests/ | pytest tests; cases/ holds inputs we wrote, fixtures/ files from elsewhere, faults/ planted bugs |
+| docs/ | hand estimates, the bias network, the review table (docs/review.md), the second review's cases that held (docs/design_review.md) |
+| tests/ | pytest tests; cases/ holds inputs we wrote and faults/ planted bugs. Files from elsewhere would go in tests/fixtures/, which holds none yet and so does not exist |

@@ -12,7 +12,8 @@ specification), and VCAS for the cascode gate. Schematic: blocks/lna/templates/l
 | signoff-bias | `signoff run signoff/lna.toml` on 2026-12-23: bench bias on the extracted lna_bias at the five locked corners and 0, 27, 85 C, and 40 mismatch samples at typ |
 | sweep-bias | the same bench on the schematic in plain ngspice, corner by corner, while sizing (exploratory; the decks were not kept) |
 | hand-bias | `make hand` (blocks/lna/bias.py): build/hand/bias_ref.sp at typ, 0, 27, 85 C |
-| ripple-check | tests/test_ripple_check.py: build/hand/ripple_check.sp, typ, 27 C |
+| mc-bias-corners | `signoff sim signoff/lna.toml bias --samples 40 --corner worst,slow_lowr,typ --at temp=0` on 2026-12-24: 40 mismatch samples of the extracted lna_bias at three corners, 0 C |
+| bench-checks | `pytest tests/test_ripple_check.py tests/test_bias_bench.py tests/test_measure_steps.py` on 2026-12-24: the hand decks ripple_check and replica_check (typ, 27 C) and the measure macros on ideal RC, RLC and current-ramp cases |
 
 ## Circuit
 
@@ -45,12 +46,24 @@ resistor model) cancels most of it: -24% to +28% (signoff-bias), with Q1's curre
 | bias_ripple | <= 0.5 dB | 0.38 dB most (slow_lowr, 0 C) | met, binding (second review, case 2) |
 | bias_ic | -10% to +10% | -23.9% to +26.6% | not met: stretch, miss:bias_ic |
 | bias_ic_vdd | <= 2% | 1.31% to 3.78% (worst slow_lowr, 0 C) | not met: stretch, miss:bias_ic_vdd |
-| bias_mc_ic | -15% to +15%, 40 samples | -21.7% to +15.2%, 7 outside | not met: stretch, miss:bias_mc_ic |
+| bias_mc_ic | -15% to +15%, 40 samples | -21.7% to +15.2%, 7 outside (typ, 27 C) | not met: stretch, miss:bias_mc_ic |
 
 Limits: bias_idd at 1.5 mA keeps the bias to half of Q1's current, with the LNA's idd limit of
 10 mA; bias_ripple's 0.5 dB is the specification's supply_s21 limit applied to the ripple
 (second review, case 2); bias_ic_vdd's 2% is about a third of the 6% of gm that moves S21 by
 0.5 dB (20 log10(1.06) = 0.51 dB), since S21 goes as Q1's gm and so as its current.
+
+signoff runs the mismatch row at typ, 27 C only. Run mc-bias-corners took the same 40 samples to
+the other corners at 0 C, which no row gates yet:
+
+| corner, 0 C (mc-bias-corners) | Q1's current, of its design value | outside 15% | least saturation margin |
+|---|---|---|---|
+| typ | -23.1% to +14.2% | 7 of 40 | 19.4 mV (MN2, 1.14 V) |
+| worst | -36.9% to -9.7% | 35 of 40 | 4.4 mV (MN2) |
+| slow_lowr | -4.8% to +45.7% | 18 of 40 | 23.8 mV (MN2, 1.14 V) |
+
+MN2's margin, 6.3 mV at the worst corner without mismatch, falls to 4.4 mV in the samples. It
+stays above 0, but this is the thinnest point of the cell.
 
 ## Why three rows are out of reach as drawn
 
@@ -93,5 +106,54 @@ of the temperature coefficient.
 
 ## Ripple figure against a transient (ripple-check)
 
-Q1's collector current per volt of rail ripple at 200 MHz: 0.710 /V from the AC run and
-0.712 /V from a transient with 60 mV of ripple (tests/test_ripple_check.py, within 10%).
+The check deck holds the bench's load and the bench's ripple section (one macro each), so the
+figure it prints is the bench's ripple_s21_db with the AC sweep cut to 200 MHz, near the worst of
+the bench's sweep. Both rails then carry 60 mV of sine ripple at 200 MHz in a transient, and the
+test computes 20 log10(1 + dI/Ic) from the transient's half peak-to-peak current dI, without the
+bench's macro. The two must agree within 2%, so a doubled or halved figure fails.
+
+| figure at 200 MHz, typ, 27 C (bench-checks) | AC (bench's macro) | transient |
+|---|---|---|
+| Q1's current change per volt, of Ic (from the dB figure and from dI) | 0.710 /V | 0.712 /V |
+| S21 change for +-60 mV | 0.362 dB | 0.363 dB |
+
+The same check at 10 MHz fails, and stays in as a listed miss (miss:bias_ripple_thermal). At
+10 MHz the AC figure is 0.112 dB and the transient's 0.179 dB. In an exploratory run with the
+self-heating of Q1 and QR switched off (selft=0, not kept) the two read 0.139 and 0.146 dB. The
+self-heating raises the transient's ripple, as it should, because more VCE means more heat and
+more current, but it lowers the AC figure. A probe of Q1 alone (docs/lna_core_hand.md, run
+q1-gm-typ) saw the same wrong-way move of dIc/dVBE in AC at 1 MHz. The cause inside ngspice was
+not found. The bench's worst point lies near 0.5 GHz, above the range where the two part, so
+bias_ripple's figure is not changed by it at typ, but below about 30 MHz the AC figure must not
+be trusted.
+
+## Checks of the bench's figures (bench-checks)
+
+The bench's load (lna_bias with Q1, the sense VSQ, M2 and both rail sources) is one macro shared
+with the hand decks ripple_check and replica_check, and tests/test_bias_bench.py holds their load
+lines equal. The settling, start-up and ripple figures are read by the engine's measure macros,
+which the next blocks reuse.
+
+| figure | how it is read | checked against |
+|---|---|---|
+| settle_ns | last time after the step at which \|v(vbase) - end\| crosses 2% of the step's own size, on either edge | an RC step (tau ln 50) and series RLC steps at zeta 0.25 and 0.35 (exact times from the second-order response), each stepped up and down, within 0.2% |
+| startup_us | first time i(VSQ) reaches 90% of its operating value from the .op, of either sign | a current ramp from 1 us to 3 us (90% at 2.8 us) and a ramp with a dip and a second arrival (first at 1.9 us), both senses, within 0.1%, and a ramp to 89% that must fail |
+| ripple_s21_db | 20 log10(1 + \|dIc/dVDD\| 60 mV / Ic), worst over the AC sweep | the transient above, and the dB macro alone on given values of either sign |
+| sat_min_mv | the least of the replica margins at the corner's rail and at 1.14 V | each replica margin against the device's own vds - vdss in the schematic, below |
+
+The two RLC cases end on opposite edges of the band (zeta 0.35 on the overshoot, zeta 0.25 on the
+undershoot), so a reading of one edge only fails one direction of each. With the upper edge only,
+the RC step up never reaches the band and fails, and so does the RC step down with the lower edge
+only.
+
+The bench reads each MOS's VDS - VDSsat from a replica because signoff renumbers the devices of the
+extracted cell. On the schematic the replica_check deck runs the bench's replica macro and reads
+the devices' own vds and vdss by name. The test holds them within 0.5 mV, and sat_min_mv equal to
+the least of the 26 margins printed.
+
+| device (typ, 27 C, bench-checks) | replica | own vds - vdss |
+|---|---|---|
+| MN2, 1.2 V | 27.8155 mV | 27.8159 mV |
+| MN2, 1.14 V | 25.5099 mV | 25.5099 mV |
+| MP1, 1.2 V | 29.1793 mV | 29.1787 mV |
+| MP1, 1.14 V | 26.5319 mV | 26.5317 mV |

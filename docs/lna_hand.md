@@ -59,15 +59,17 @@ that the plan expects from PCSNIM ("haven-sizer: architecture", section 2). Two 
   its second simulation checks the algebra of that model, not the model against the kit's device.
 - Ld resonates the drain node's whole capacitance (29.49 fF, from the AC point of the
   same deck: M2's Cgd and drain junction and the cascode's output). The paper's equation 3 counts
-  M2's Cgd alone (20.22
-2.952 fF), which would make Ld 2.952 nH. The spiral's own capacitance and
-  the wiring are not in it yet.
+  M2's Cgd alone (20.22 fF), which would make Ld 2.952 nH. The spiral's own capacitance and the
+  wiring are not in it yet.
 - The wye's drain-side Q of 1 gives a C1 of a few fF against a 1.2 kohm drain resistance: a value
   this small is not practical as a cap_cmim; the optimiser and the layout will move it.
 
 ## Checks of these equations (pytest)
 
-| check | test | result in the run of make test, 2026-12-23 |
+Run make-test-1224: `make test` on 2026-12-24. Each second simulation is an ngspice deck of ideal
+elements in tests/cases/ngspice/.
+
+| check | test | result |
 |---|---|---|
 | 1 nH at 20.6 GHz needs 59.7 fF, and back | tests/test_equations.py | pass |
 | FOM of the published cascode, 2.91 | tests/test_equations.py | pass |
@@ -75,5 +77,9 @@ that the plan expects from PCSNIM ("haven-sizer: architecture", section 2). Two 
 | resistor-only F: 2.88, 3.09, 3.49 dB at 0, 27, 85 C | tests/test_equations.py | pass |
 | ideal LC in ngspice peaks at f0 within 0.5% | tests/test_second_sim.py | pass |
 | the match's Ls and Lg give 50 ohm and 0 ohm in an ngspice AC run, within 2% | tests/test_second_sim.py | pass |
-| the bipolar noise factor against ngspice .noise of its two input generators as elements, at 290 K, within 2% (1.590 at the first hand point) | tests/test_second_sim.py | pass |
+| bipolar noise factor against ngspice .noise of its two input generators as elements, at 290 K, within 1e-4 | tests/test_second_sim.py | pass: 1.59017 from .noise, 1.590169 by hand (gm 91.6 mS, beta 690, rb 14.6 ohm, Ct 85.6 fF, r_loss 5.8 ohm) |
+| transducer gain and input Q against an ideal stage (Rs, rb, Lg, Ct, gm, Ls, the drain tank's Rp, the wye into 50 ohm), within 1% | tests/test_second_sim.py | pass: 26.147 dB and Q 0.9026 from ngspice, 26.147 dB and 0.9026 by hand (Rp 1205 ohm) |
 | planted fault f_not_omega caught by make test-equations | signoff run signoff/lna.toml --only faults | pass (caught) |
+
+The base shot-noise term is 0.41% of F at that point, so the .noise check must hold far tighter
+than that to see the term doubled.

@@ -16,6 +16,14 @@ and passes; the second review's cases are at the end.
 | DR-8 | P1dB length is set by the bias filter | row bias_settle: Q1's base settles within 2% in at most 5 ns after a 4 uA step of its base current, every corner, on extraction; pytest: 5 ns against 50 ns at one level within 0.1 dB and KLU against the default solver, with the p1db bench | settling met (docs/lna_bias.md); the p1db bench and its pytest are open |
 | DR-9 | fault runs and builds were not budgeted | .ci/run wall time on this machine with the signoff run held to 2 cores (-j 2), below | measured, see below; one fault (f_not_omega, a command) is listed |
 | DR-10 | 500 mismatch samples overrun one command | pytest: k_min on the bench grid against a 10 MHz grid at one point; make mc time recorded | open (unbuilt:proof_mc500) |
+| DR-11 | supply rejection is lost through VCE, not only through Q1's current | own binding rows ripple (AC, one frequency by transient) and VCE on the LNA's benches | open: the LNA's benches are not built (unbuilt:netlist_templates). The bias cell's ripple check found the AC figure unsafe below about 30 MHz (miss:bias_ripple_thermal), so the LNA's transient check must sit at a low frequency |
+| DR-12 | the hand match puts rb on the wrong side of Cex | pytest: the hand sizes give S11 at most -15 dB on the kit's device at each candidate point | open. The probe of q1-gm-typ (docs/lna_core_hand.md) adds that q1_cpi_f holds cbep, a base-collector part, and q1_rbx_ohm is RBI/qb, not RBX |
+| DR-13 | a three-turn Ls of 0.15 nH is below the kit PCell's floor | a drawn three-turn spiral through the kit's LVS deck reads nr_r = 3 and d as drawn | open |
+| DR-14 | M2's gate lead and the decoupling grounds take K below 1 | own binding row (k_min, s11_band) with a failing 50 pH stand-in and a zero-lead case equal to sp.k_min | open |
+| DR-15 | RB costs NF, and its settling with Cin is not measured | settling row on a bench with Cin and Lg | open |
+| DR-16 | the optimiser never sees the drain capacitance that the layout adds | the re-centring loop run once on the first layout, in docs | open (unbuilt:optimiser, unbuilt:extraction) |
+| DR-17 | the K sweep stops at 56.2 GHz | pytest: a stand-in with a Q = 20 dip at 58 GHz is reported | open (the sp bench is not built) |
+| DR-18 | second simulations cannot catch a factor of 2 | the repairs below, each with its test | repaired, two cases listed as misses (below) |
 
 ## Second review of the plan (cases 1 to 3)
 
@@ -25,7 +33,34 @@ and passes; the second review's cases are at the end.
 | 2 | supply rejection of the gain tested only at DC | row bias_ripple (bench bias, AC from VDD, 1 MHz to 5 GHz, limit 0.5 dB), binding; tests/test_ripple_check.py (AC against a transient at 200 MHz) | held (0.84 dB on the first bias cell, signoff run before the fix); fixed in lna_bias, 0.38 dB worst on extraction (signoff-bias, docs/lna_bias.md) |
 | 3 | the extracted netlist has no wiring inductance | blocks/lna/studies/wiring_inductance.sp (`make studies`): 50 pH in each of the emitter and base paths takes S11 from -16.8 dB to -8.4 dB; the rule is in the pending row unbuilt:extraction | held; not built yet (no own extraction) |
 
-Each case that held is written up in doc/design_review.rst.
+Each case that held is written up in docs/design_review.md.
+
+## DR-18: repairs of the review of build steps 1 and 2
+
+Run make-test-1224: `make test` on 2026-12-24, 229 tests collected (131 before), 227 passed and 2
+expected failures, each a listed miss.
+
+| item | repair | test |
+|---|---|---|
+| bipolar noise factor | the input current generator enters at the base, so the deck models the hand formula's circuit; held to 1e-4 (8.4e-7 found) | tests/test_second_sim.py |
+| transducer gain, input Q | an ideal stage (Rs, rb, Lg, Ct, gm, Ls, the drain tank, the wye into 50 ohm) against transducer_gain and q_input_matched within 1%; design.py calls q_input_matched | tests/test_second_sim.py |
+| core ft | the bench's circuit and figure are macros shared with a check deck, which also finds where abs(h21) falls through 1 | tests/test_core_ft.py; the 5% case fails (116.7 against 156.2 GHz) and is miss:core_ft_unity |
+| Q1's gm 91.6 against 116 mS | the model's high-injection knee (IKF 9 mA) takes 0.82 of it, self-heating and NF the rest | run q1-gm-typ, docs/lna_core_hand.md |
+| bias bench figures | one load macro for the bench and its check decks; ripple compared in dB with a transient; settling read on both edges and tested on RC and RLC steps both ways; start-up tested on ramps of known delay; each replica margin against the device's own vds - vdss | tests/test_ripple_check.py, tests/test_bias_bench.py, tests/test_measure_steps.py; the ripple check at 10 MHz fails and is miss:bias_ripple_thermal |
+| runner guards | an Error line after which ngspice prints its figure and exits 0, a failed meas ("failed!" is now an error), a non-zero exit: each fails with its message | tests/test_ngspice.py |
+| just-past cases | rppd, rsil, rhigh and cap_cmim bounds, the pmos length, the finger grid (2.005 um), a width just below 0, a band from 22 to 19 GHz and a flat one, c_abs at 1, the wye's middle resistance at r_load, the ptap ring width, the EKV fit's 5% residual | tests/test_sizing.py, tests/test_spec.py, tests/test_equations.py, tests/test_bias_hand.py |
+| garbled input | two rows of one name, a corner with no name, an empty or non-list rows table, match_with_loss unsettled after its passes, and pick_cex stopping on any failure but "no match", whose points it counts | tests/test_spec.py, tests/test_design.py |
+| mutant survivors | each of the 12 distinct survivors has a test that kills it (below) | the tests named above, tests/test_report.py, tests/test_layout.py |
+| fresh clone | make gds depends on netlists; the layout takes the netlist folder from the command line, refuses to start without it and writes each GDS under a temporary name first; the layout test renders into its own temporary folder; .ci/run runs make hand-core studies | tests/test_layout.py, .ci/run |
+| pending rows | miss:bias_mc_ic gives the corners (run mc-bias-corners, docs/lna_bias.md) | signoff/pending |
+| docs and style | docs/design_review.md replaces the reStructuredText file; module docstrings and deck headers removed; layout numbers named by their rule | none |
+
+The 12 survivors were applied again one at a time to a copy of the tree on 2026-12-24 with
+`python -m pytest -q -x` as the judge: all 12 were killed. The cli.py `parents=True` survivor no
+longer exists, because the layout command now refuses to run without the netlist folder, so the
+build folder always exists there; the same mutant in netlist.py's render_folder was tried instead
+and killed. No new mutant draw was made at this review.
+
 
 ## DR-9: CI wall time
 
