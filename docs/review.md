@@ -70,3 +70,4 @@ and killed. No new mutant draw was made at this review.
 | ci-fresh-3 (2026-12-23) | `.ci/run` on a fresh clone in /work with HOME an empty folder: venv, `make test` (128 tests), netlists and layouts of lna_core and lna_bias from source, `signoff run signoff/lna.toml -j 2` whole (lock, drc, lvs, pex, spec with bench bias at 15 corner points and 40 mismatch samples, the fault f_not_omega) | 332 s |
 | ci-fresh-4 (2026-12-23) | as ci-fresh-3, the whole of `.ci/run` held to two cores (`taskset -c 0,1 .ci/run`) | 327 s |
 | ci-fresh-6 (2026-12-23) | `bash .ci/run` on a fresh clone of commit 23141ad (after the review of the change), HOME an empty folder, held to two cores (`taskset -c 0,1`): 131 tests, both cells built from source, the whole signoff run; every own row figure equal to ci-fresh-3 | 312 s |
+| ci-fresh-7 (2026-12-24) | `bash .ci/run` on a fresh clone of commit 9b30930 (the DR-18 repairs), HOME an empty folder, held to two cores (`taskset -c 0,1`): 229 tests, both cells and `make hand-core studies` from source, the whole signoff run. Other simulations shared the two cores during this run, so the time is an upper figure | 470 s |
