@@ -6,9 +6,9 @@ SIGNOFF_JOBS ?= 2
 # One deck, one run folder, one thread, the kit's .spiceinit beside it (haven_sizer.ngspice).
 RUN_DECK := $(BIN)/python -m haven_sizer.ngspice
 
-.PHONY: all venv netlists gds signoff test test-equations hand hand-core studies clean
+.PHONY: all venv netlists gds signoff test test-equations hand hand-core studies spiral-probe operating-point touchstone clean
 
-all: signoff
+all: touchstone signoff
 
 $(BIN)/haven-sizer: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -50,6 +50,19 @@ studies: venv
 	for deck in blocks/lna/studies/*.sp; do \
 	  echo "== $$deck"; $(RUN_DECK) $$deck build/studies/$$(basename $$deck .sp) || exit 1; \
 	done
+
+# DR-13: three-turn Ls spirals through the kit's DRC and LVS (docs/lna_spiral_probe.md).
+spiral-probe: venv
+	$(BIN)/python blocks/lna/studies/spiral_probe.py --out build/spiral_probe --density
+
+# Operating points of the LNA at typ and worst, 0 and 85 C (docs/lna_operating_point.md).
+operating-point: netlists
+	$(BIN)/python blocks/lna/studies/operating_point.py build/operating_point
+
+# S-parameters of the LNA's schematic at every locked corner, at its own temperature and rail,
+# one run folder each, into build/touchstone/lna_CORNER.s2p (haven_sizer.sparams).
+touchstone: netlists
+	$(BIN)/python -m haven_sizer.sparams signoff/lna.limits.toml build/touchstone build/netlists/*.spice
 
 clean:
 	rm -rf build

@@ -37,3 +37,21 @@ DEVICE_PARAMETERS = {
 # The kit's PCells draw no contacts on a finger off the 10 nm grid (signoff help drawn).
 MOS_FINGER_MIN_UM = 0.15
 MOS_FINGER_GRID_UM = 0.01
+
+# cap_cmim per unit area and edge (the kit's cornerCAP.lib cap_carea at typ, and cmim_core's CJSW)
+CMIM_F_PER_UM2 = 1.5e-15
+CMIM_F_PER_UM = 0.04e-15
+
+
+def cmim_capacitance(w_um, l_um):
+    """Capacitance of a cap_cmim of w_um by l_um at typ, from its area and edge."""
+    return CMIM_F_PER_UM2 * w_um * l_um + CMIM_F_PER_UM * 2 * (w_um + l_um)
+
+
+def cmim_side_um(c_f, grid_um=0.01):
+    """Side of the square cap_cmim nearest to c_f, on the grid."""
+    if not c_f > 0:
+        raise ValueError(f"capacitance {c_f!r}: must be above 0")
+    edge = 4 * CMIM_F_PER_UM
+    side = (-edge + (edge ** 2 + 4 * CMIM_F_PER_UM2 * c_f) ** 0.5) / (2 * CMIM_F_PER_UM2)
+    return round(side / grid_um) * grid_um

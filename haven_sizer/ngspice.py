@@ -75,11 +75,12 @@ def run_deck(deck, run_dir, wanted, timeout_s=600):
         raise NgspiceError(f"{deck.name}: ngspice timed out after {timeout_s} s") from exc
     output = result.stdout + result.stderr
     (run_dir / (deck.stem + ".out")).write_text(output)
-    if result.returncode != 0:
-        raise NgspiceError(f"{deck.name}: ngspice exited {result.returncode}")
     errors = error_lines(output)
+    shown = "; ".join(line.strip() for line in errors[:3])
+    if result.returncode != 0:
+        raise NgspiceError(f"{deck.name}: ngspice exited {result.returncode}"
+                           + (f": {shown}" if errors else ""))
     if errors:
-        shown = "; ".join(line.strip() for line in errors[:3])
         raise NgspiceError(f"{deck.name}: {len(errors)} error line(s): {shown}")
     figures = parse_figures(output, deck.name)
     missing = [name for name in wanted if name not in figures]

@@ -6,6 +6,9 @@ import yaml
 from .errors import SizingError
 from .kit import DEVICE_PARAMETERS, KIT, MOS_FINGER_GRID_UM, MOS_FINGER_MIN_UM
 
+# until the spiral model exists, an inductor is its inductance and an assumed Q at f0
+INDUCTOR_PARAMETERS = ("l_nh", "q")
+
 
 def load(path):
     """Return the sizing as a dict after checking every value; raise SizingError otherwise."""
@@ -39,6 +42,24 @@ def check(data, path):
         raise SizingError(path, "devices", "expected a mapping of named devices")
     for name, device in devices.items():
         _check_device(path, name, device)
+    inductors = data.get("inductors", {})
+    if not isinstance(inductors, dict):
+        raise SizingError(path, "inductors", "expected a mapping of named inductors")
+    for name, inductor in inductors.items():
+        _check_inductor(path, name, inductor)
+
+
+def _check_inductor(path, name, inductor):
+    key = f"inductors.{name}"
+    if not isinstance(inductor, dict):
+        raise SizingError(path, key, "expected a mapping")
+    for param in inductor:
+        if param not in INDUCTOR_PARAMETERS:
+            raise SizingError(path, f"{key}.{param}", "unknown parameter of an inductor")
+    for param in INDUCTOR_PARAMETERS:
+        if param not in inductor:
+            raise SizingError(path, f"{key}.{param}", "missing")
+        _number(path, f"{key}.{param}", inductor[param], "float", 0.0, None, strict_low=True)
 
 
 def _check_device(path, name, device):

@@ -7,6 +7,7 @@ from .errors import SpecError
 _AT_GHZ = re.compile(r"\bat (\d+(?:\.\d+)?) GHz\b")
 _BAND_GHZ = re.compile(r"\bfrom (\d+(?:\.\d+)?) to (\d+(?:\.\d+)?) GHz\b")
 _OHM = re.compile(r"\b(\d+(?:\.\d+)?) ohm\b")
+_RANGE_V = re.compile(r"\bfrom (\d+(?:\.\d+)?) to (\d+(?:\.\d+)?) V\b")
 
 
 class Spec:
@@ -68,6 +69,16 @@ class Spec:
         low, high = (float(v) * 1e9 for v in found[0])
         if not low < high:
             raise SpecError(self.path, name, f"band {low:g} to {high:g} Hz is not rising")
+        return low, high
+
+    def range_v(self, name):
+        """The voltage range a row names ('from V1 to V2 V'), as (low, high)."""
+        found = _RANGE_V.findall(self._about(name))
+        if len(found) != 1:
+            raise SpecError(self.path, name, "does not name one range 'from V1 to V2 V'")
+        low, high = (float(v) for v in found[0])
+        if not low < high:
+            raise SpecError(self.path, name, f"range {low:g} to {high:g} V is not rising")
         return low, high
 
     def port_ohm(self, name):

@@ -8,8 +8,10 @@ import pytest
 from haven_sizer import sizing
 from haven_sizer.layout import route
 from haven_sizer.layout.layers import LAYERS
+from haven_sizer.layout.spice_reader import read_subckt
 
 PORTS = {"BASE": "Metal2", "EMIT": "Metal2", "DRAIN": "Metal2", "VCAS": "Metal2", "GND": "Metal1"}
+POLY_RES = (128, 0)   # the kit's PolyRes: a poly resistor's body
 
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -29,7 +31,7 @@ def drawn(tmp_path_factory):
     result = haven_sizer("lna", "layout", "--build", str(build))
     assert result.returncode == 0, result.stderr
     assert "Traceback" not in result.stderr, result.stderr
-    return build / "gds", sizing.load(ROOT / "blocks" / "lna" / "sizing.yaml")
+    return build, sizing.load(ROOT / "blocks" / "lna" / "sizing.yaml")
 
 
 def test_layout_without_netlists_fails_and_writes_no_gds(tmp_path):
@@ -53,18 +55,26 @@ def test_unknown_block_fails(tmp_path):
 
 @pytest.fixture(scope="module")
 def core_gds(drawn):
-    out, sized = drawn
+    build, sized = drawn
     ly = db.Layout()
-    ly.read(str(out / "lna_core.gds"))
+    ly.read(str(build / "gds" / "lna_core.gds"))
     return ly, sized
 
 
 @pytest.fixture(scope="module")
 def bias_gds(drawn):
-    out, sized = drawn
+    build, sized = drawn
     ly = db.Layout()
-    ly.read(str(out / "lna_bias.gds"))
+    ly.read(str(build / "gds" / "lna_bias.gds"))
     return ly, sized
+
+
+@pytest.fixture(scope="module")
+def bias_sizes(drawn):
+    # the sizing's entries of lna_bias's instances (XMN1 is mn1)
+    build, sized = drawn
+    _, instances = read_subckt(build / "netlists" / "lna_bias.spice", "lna_bias")
+    return {inst.name[1:].lower(): sized["devices"][inst.name[1:].lower()] for inst in instances}
 
 
 def li(ly, name):
@@ -93,6 +103,7 @@ def test_every_port_is_labelled_on_its_metal_in_the_top_cell(core_gds):
     assert name == "lna_core"
     for port, metal in PORTS.items():
         assert found.get(port) == (metal, True), f"{port}: {found.get(port)}"
+    assert sorted(found) == sorted(PORTS)
 
 
 def test_bias_ports_are_labelled_on_metal4_tracks(bias_gds):
@@ -103,11 +114,11 @@ def test_bias_ports_are_labelled_on_metal4_tracks(bias_gds):
         assert found.get(port) == ("Metal4", True), f"{port}: {found.get(port)}"
 
 
-def test_bias_devices_follow_the_sizing(bias_gds):
-    ly, sized = bias_gds
+def test_bias_devices_follow_the_sizing(bias_gds, bias_sizes):
+    ly, _ = bias_gds
     top = ly.top_cell()
-    d = sized["devices"]
-    mos = [k for k, v in d.items() if v["model"] in ("sg13_lv_nmos", "sg13_lv_pmos") and k not in ("m2",)]
+    d = bias_sizes
+    mos = [k for k, v in d.items() if v["model"] in ("sg13_lv_nmos", "sg13_lv_pmos")]
     activ = db.Region(top.begin_shapes_rec(li(ly, "Activ")))
     poly = db.Region(top.begin_shapes_rec(li(ly, "GatPoly")))
     gates = (activ & poly).merged()
@@ -146,6 +157,36 @@ def test_nmos_has_the_sizing_fingers_width_and_length(core_gds):
     length_um = {round(p.bbox().width() * ly.dbu, 4) for p in gates.each()}
     assert width_um == pytest.approx(m2["w_um"], abs=1e-6)
     assert length_um == {m2["l_um"]}
+
+
+def test_core_holds_cg_as_one_mim_of_its_size(core_gds):
+    ly, sized = core_gds
+    cg = sized["devices"]["cg"]
+    mims = db.Region(ly.top_cell().begin_shapes_rec(li(ly, "MIM"))).merged()
+    assert mims.count() == 1
+    assert mims.area() == mims.bbox().area(), "the MIM is not one rectangle"
+    box = mims.bbox().to_dtype(ly.dbu)
+    assert (box.width(), box.height()) == pytest.approx((cg["w_um"], cg["l_um"]), abs=1e-6)
+
+
+def test_core_holds_rg_as_one_rppd_body_of_its_size(core_gds):
+    ly, sized = core_gds
+    rg = sized["devices"]["rg"]
+    bodies = db.Region(ly.top_cell().begin_shapes_rec(ly.find_layer(*POLY_RES))).merged()
+    assert bodies.count() == 1
+    resistor = cell_named(ly, "rppd")
+    body = db.Region(resistor.begin_shapes_rec(ly.find_layer(*POLY_RES))).merged()
+    assert body.count() == 1
+    assert body.area() == body.bbox().area(), "the body is not one rectangle"
+    body = body.bbox().to_dtype(ly.dbu)
+    ends = [p.bbox().to_dtype(ly.dbu) for p in
+            db.Region(resistor.begin_shapes_rec(li(ly, "Metal1.pin"))).merged().each()]
+    assert len(ends) == 2
+    # the current runs from one end's contacts to the other's, so l lies along that line
+    first, second = (e.center() for e in ends)
+    along_y = abs(first.y - second.y) > abs(first.x - second.x)
+    width, length = (body.width(), body.height()) if along_y else (body.height(), body.width())
+    assert (width, length) == pytest.approx((rg["w_um"], rg["l_um"]), abs=1e-6)
 
 
 def test_label_off_its_metal_is_refused():

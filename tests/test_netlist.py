@@ -1,5 +1,7 @@
 import re
 
+import pytest
+
 from haven_sizer import netlist, sizing
 
 
@@ -20,8 +22,13 @@ def test_core_instances_follow_the_sizing(root, tmp_path):
     q1 = data["devices"]["q1"]
     m2 = data["devices"]["m2"]
     assert re.search(rf"^XQ1 COL BASE EMIT GND npn13G2 Nx={q1['nx']} ", text, re.M)
-    assert re.search(rf"^XM2 DRAIN VCAS COL GND sg13_lv_nmos w={netlist.um(m2['w_um'])}u "
+    assert re.search(rf"^XM2 DRAIN GATE COL GND sg13_lv_nmos w={netlist.um(m2['w_um'])}u "
                      rf"l={netlist.um(m2['l_um'])}u ng={m2['ng']}$", text, re.M)
+    rg, cg = data["devices"]["rg"], data["devices"]["cg"]
+    assert re.search(rf"^XRG VCAS GATE GND rppd w={netlist.um(rg['w_um'])}u l={netlist.um(rg['l_um'])}u$",
+                     text, re.M)
+    assert re.search(rf"^XCG GATE GND cap_cmim w={netlist.um(cg['w_um'])}u l={netlist.um(cg['l_um'])}u$",
+                     text, re.M)
     assert ".subckt lna_core BASE EMIT DRAIN VCAS GND" in text
 
 
@@ -50,3 +57,19 @@ def test_render_block_makes_a_build_folder_that_does_not_exist(root, tmp_path):
     netlist.render_block(root / "blocks" / "lna", build)
     assert (build / "netlists" / "lna_core.spice").is_file()
     assert (build / "benches" / "core.sp").is_file()
+
+
+def test_lna_inductors_carry_the_sizing_and_their_loss(root, tmp_path):
+    netlist.render_block(root / "blocks" / "lna", tmp_path)
+    text = (tmp_path / "netlists" / "lna.spice").read_text()
+    data = sizing.load(root / "blocks" / "lna" / "sizing.yaml")
+    for name, inductor in data["inductors"].items():
+        body = re.search(rf"^\.subckt lna_{name} LA LB SUB\n(.*?)^\.ends lna_{name}$", text,
+                         re.M | re.S).group(1)
+        l_h = float(re.search(r"^L1 LA N1 (\S+)$", body, re.M).group(1))
+        r_ohm = float(re.search(r"^R1 N1 LB (\S+)$", body, re.M).group(1))
+        assert l_h == pytest.approx(inductor["l_nh"] * 1e-9, rel=1e-5)
+        # series loss of Q at 20.6 GHz: 2 pi f L / Q, by hand for Ld (0.923 nH, Q 10): 11.95 ohm
+        assert r_ohm == pytest.approx(2 * 3.14159265 * 20.6e9 * l_h / inductor["q"], rel=1e-5)
+    assert re.search(r"^XBIAS VDD GND BASE VCAS lna_bias$", text, re.M)
+    assert ".subckt lna RFIN RFOUT VDD GND" in text

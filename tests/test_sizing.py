@@ -106,3 +106,26 @@ def test_finger_grid_and_width_just_past(cases, w_um, ng, words):
 def test_finger_on_the_grid_loads(cases, w_um, ng):
     device = {"model": "sg13_lv_nmos", "w_um": w_um, "l_um": 0.13, "ng": ng}
     sizing.check(with_device(cases, "x", device), "case")
+
+
+# ---- INDUCTORS ----
+
+@pytest.mark.parametrize("inductor, key", [
+    ({"l_nh": 0.15, "q": 0.0}, "inductors.ls.q"),
+    ({"l_nh": -0.001, "q": 15}, "inductors.ls.l_nh"),
+    ({"l_nh": 0.15}, "inductors.ls.q"),
+    ({"l_nh": 0.15, "q": 15, "turns": 3}, "inductors.ls.turns"),
+    ("0.15 nH", "inductors.ls"),
+])
+def test_garbled_inductor_fails(cases, inductor, key):
+    data = copy.deepcopy(load_case(cases, "good"))
+    data["inductors"] = {"ls": inductor}
+    with pytest.raises(SizingError) as info:
+        sizing.check(data, "case")
+    assert info.value.key == key
+
+
+def test_inductor_just_above_zero_loads(cases):
+    data = copy.deepcopy(load_case(cases, "good"))
+    data["inductors"] = {"ls": {"l_nh": 0.001, "q": 0.1}}
+    sizing.check(data, "case")

@@ -11,6 +11,7 @@ def test_locked_table_gives_f0_port_and_band(root):
     assert table.limit("s21_f0", "min") == 8
     assert table.limit("idd", "max") == 10
     assert table.temperatures_c("nf_f0") == [0, 27, 85]
+    assert table.range_v("supply_s21") == (pytest.approx(1.14), pytest.approx(1.26))
 
 
 def test_missing_file_fails(cases):
@@ -61,3 +62,12 @@ def test_band_must_rise(cases):
     with pytest.raises(spec.SpecError, match="row s11_flat: .*not rising"):
         table.band_hz("s11_flat")
     assert table.band_hz("s11_narrow") == (pytest.approx(19e9), pytest.approx(19.001e9))
+
+
+def test_voltage_range_must_rise_and_be_named(cases):
+    table = spec.load(cases / "spec" / "falling_band.limits.toml")
+    with pytest.raises(spec.SpecError, match="does not name one range"):
+        table.range_v("s11_band")
+    table = spec.load(cases / "spec" / "falling_range.limits.toml")
+    with pytest.raises(spec.SpecError, match="row supply_s21: range 1.26 to 1.14 V is not rising"):
+        table.range_v("supply_s21")

@@ -15,13 +15,23 @@ from haven_sizer.layout.spice_reader import read_subckt  # noqa: E402
 RING_MARGIN_UM = 0.8      # clearance from the devices to the guard ring's inner edge
 PORT_REACH_UM = 0.6       # how far a port strap runs past the ring's outer edge
 NMOS_ABOVE_NPN_UM = 0.5   # gap from Q1's pSD edge to M2's Activ
+RG_TO_GATE_POLY_UM = 0.30 # RG's implants to M2's gate poly, over pSD.j (0.30)
+RG_PIN_TAB_UM = 0.20      # Metal1 above RG's far pin, room for a row of Via1
+VCAS_STRAP_UM = 0.60
+GROUND_STACK_PITCH_UM = 1.0
+# how far CG's top plate pad reaches right of its bottom plate (devices.mim)
+CG_PAD_REACH_UM = devices.MIM_PAD_GAP_UM + 2 * devices.MIM_PAD_ENC_UM + rules.TOPVIA1_SIZE
 
 
 # M2 sits above Q1 so its source fingers land on Q1's collector strip through one Metal1
-# strap; the ports leave the ring on Metal2, which crosses the ring's Metal1.
+# strap; the ports leave the ring on Metal2, which crosses the ring's Metal1. RG stands on the
+# left end of M2's gate bar, and CG lies left of the ring with its top plate's pad beside the
+# gate pin and its bottom plate over the ring's left side.
 def draw_core(ly, sized):
     q1 = sized["devices"]["q1"]
     m2 = sized["devices"]["m2"]
+    rg = sized["devices"]["rg"]
+    cg = sized["devices"]["cg"]
     ic_ma = sized["design"]["ic_q1_ma"]
     strap_um = route.width_for(ic_ma)
     top = ly.create_cell("lna_core")
@@ -50,22 +60,61 @@ def draw_core(ly, sized):
     if coll.width() < strap_um:
         raise RuntimeError("collector strap narrower than the current needs")
 
-    # VCAS: from the gate bar's left end up to Metal2
-    vcas_via_x2 = gate_pin.right
-    vcas_via_x1 = vcas_via_x2 - 0.40
-    route.via1_array(top, vcas_via_x1, gate_pin.bottom, vcas_via_x2, gate_pin.top)
-    gate_m1 = gate_pin
+    # RG on the gate bar, clear of M2's gate poly
+    damping = pcells.resistor(ly, "rppd", rg["w_um"], rg["l_um"])
+    rg_box = damping.dbbox()
+    gate_poly_left = gate_pin.left + devices.GATE_REACH_UM
+    rg_trans = db.DTrans(rules.snap(gate_poly_left - RG_TO_GATE_POLY_UM - rg_box.right),
+                         rules.snap(gate_pin.top - rg_box.bottom))
+    top.insert(db.DCellInstArray(damping.cell_index(), rg_trans))
+    rg_near, rg_far = sorted((b.transformed(rg_trans) for b in
+                              pcells.shapes_on(damping, "Metal1.pin")), key=lambda b: b.bottom)
+    rg_link = route.rect(top, "Metal1", rg_near.left, gate_pin.bottom, rg_near.right, rg_near.top)
+
+    # VCAS: RG's far end up to Metal2
+    vcas_via = db.DBox(rg_far.left, rg_far.bottom, rg_far.right, rg_far.top + RG_PIN_TAB_UM)
+    route.via1_array(top, vcas_via.left, vcas_via.bottom, vcas_via.right, vcas_via.top)
 
     # base: a Metal1 pad at the left end of Q1's base strip, up to Metal2
     base_pad = route.rect(top, "Metal1", base_strip.left - 0.50, base_strip.bottom - 0.25,
                           base_strip.left + 0.40, base_strip.top)
     route.via1_array(top, base_pad.left, base_pad.bottom, base_pad.right, base_pad.top - 0.08)
 
-    # the guard ring round all of it
+    # the guard ring round all of it. Its left side moves further out where CG's pad, which
+    # follows the plate's edge at the ring, would otherwise land past the gate bar's left end.
     inner = top.dbbox().enlarged(RING_MARGIN_UM, RING_MARGIN_UM)
-    inner = db.DBox(rules.snap(inner.left), rules.snap(inner.bottom),
+    inner_left = min(inner.left, gate_pin.left + channel.PAD_UM - CG_PAD_REACH_UM)
+    inner = db.DBox(rules.snap(inner_left), rules.snap(inner.bottom),
                     rules.snap(inner.right), rules.snap(inner.top))
     ring = guardring.ptap_ring(top, inner)
+
+    # CG's plate ends at the ring's inner edge, so it covers the ring's left side
+    plate = pcells.cmim(ly, cg["w_um"], cg["l_um"]).dbbox()
+    gate_y = rules.snap(gate_pin.center().y)
+    decoupling = devices.mim(top, "XCG", cg["w_um"], cg["l_um"], inner.left - plate.width(),
+                             rules.snap(gate_y - plate.height() / 2))
+    pad = decoupling.pins["PLUS"][1]
+    bottom_plate = decoupling.pins["MINUS"][1]
+
+    # GATE: a stack from the gate bar up to CG's pad, clear of the pad's TopVia1
+    gate_x = rules.snap(pad.right - channel.PAD_UM / 2)
+    if gate_x + channel.PAD_UM / 2 > gate_pin.right:
+        raise route.RouteError("CG's pad lies past M2's gate pin")
+    route.rect(top, "Metal1", min(gate_x - channel.PAD_UM / 2, rg_link.left), gate_pin.bottom,
+               max(gate_x, gate_pin.left) + channel.PAD_UM, gate_pin.top)
+    channel.via_stack(top, gate_x, gate_y, "Metal1", "Metal5")
+
+    # CG's ground: stacks from the ring's left side up to the bottom plate, where both are
+    ground_x = rules.snap((ring.left + rules.ACTIV_ENC_CONT + inner.left) / 2)
+    low_y = max(ring.bottom + rules.ACTIV_ENC_CONT, bottom_plate.bottom) + channel.PAD_UM / 2
+    high_y = min(ring.top - rules.ACTIV_ENC_CONT, bottom_plate.top) - channel.PAD_UM / 2
+    if high_y < low_y:
+        raise route.RouteError("CG's bottom plate does not reach over the guard ring")
+    count = int((high_y - low_y) // GROUND_STACK_PITCH_UM) + 1
+    first_y = (low_y + high_y) / 2 - (count - 1) * GROUND_STACK_PITCH_UM / 2
+    for k in range(count):
+        channel.via_stack(top, ground_x, rules.snap(first_y + k * GROUND_STACK_PITCH_UM),
+                          "Metal1", "Metal5")
 
     # ports out over the ring on Metal2
     low = ring.bottom - PORT_REACH_UM
@@ -76,7 +125,9 @@ def draw_core(ly, sized):
     drain_w = max(strap_um, 3.0)
     drain = route.rect(top, "Metal2", bus.center().x - drain_w / 2, bus.bottom,
                        bus.center().x + drain_w / 2, high)
-    vcas = route.rect(top, "Metal2", vcas_via_x1, gate_m1.bottom, vcas_via_x2, high)
+    vcas_x = vcas_via.center().x
+    vcas = route.rect(top, "Metal2", vcas_x - VCAS_STRAP_UM / 2, vcas_via.bottom,
+                      vcas_x + VCAS_STRAP_UM / 2, high)
 
     route.label(top, "Metal2", "BASE", base.center().x, low + 0.30)
     route.label(top, "Metal2", "EMIT", emit.center().x, low + 0.30)

@@ -1,0 +1,64 @@
+* ripple_lna_check: the ripple bench's figure at one frequency against a transient with an RF tone and the ripple (from blocks/lna/hand/ripple_lna_check.sp.j2)
+{%- from "lna_network.jinja" import network %}
+{%- from "lna_bench.jinja" import lna_nodeset %}
+{%- from "ripple_bench.jinja" import ripple_figures, ripple_v %}
+{%- set z0 = spec.port_ohm("s21_f0") %}
+{%- set f0 = spec.frequency_hz("s21_f0") %}
+{%- set f_ripple = f_ripple | default(200e6) %}
+{%- set periods = 3 %}
+{%- set settle = 20e-9 %}  {# five times RB (Cin + Cex) #}
+{%- set amplitude = 0.001 %}
+.lib cornerHBT.lib hbt_typ
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include ../../netlists/lna_core.spice
+.include ../../netlists/lna_bias.spice
+.include ../../netlists/lna.spice
+.param vdd = 1.2
+XDUT rfin rfout vdd 0 lna
+VDD vdd 0 dc {vdd} ac 0 sin({vdd} 0 {{ "%g" % f_ripple }})
+VRF src 0 dc 0 sin(0 0 {{ "%g" % f0 }})
+RSRC src rfin {{ "%g" % z0 }}
+ROUT rfout 0 {{ "%g" % z0 }}
+{{- lna_nodeset() }}
+
+* ---- REPLICA ON IDEAL BIAS ----
+.subckt lna_replica RFIN RFOUT VDD BASE VCAS GND
+{{- network(devices) }}
+.ends lna_replica
+XREP prfin prfout pvdd pbase pvcas 0 lna_replica
+VPDD pvdd 0 {vdd}
+VPB pbfeed 0 0.85
+LPB pbfeed pbase 1
+VPCAS pvcas 0 {vdd}
+.nodeset v(xrep.xcore.col)=0.45 v(xrep.xcore.gate)={vdd-0.02} v(xrep.emit)=0 v(xrep.drain)={vdd-0.05}
+V1 prfin 0 dc 0 ac 1 portnum 1 z0 {{ "%g" % z0 }}
+V2 prfout 0 dc 0 ac 1 portnum 2 z0 {{ "%g" % z0 }}
+.control
+* ---- THE BENCH'S FIGURE AT ONE FREQUENCY ----
+{{- ripple_figures(spec, "lin 1 %g %g" % (f_ripple, f_ripple), lowest=False) }}
+alter VDD acmag = 0
+
+* ---- TRANSIENT: THE TONE WITH THE RIPPLE ----
+* the window holds whole ripple periods and so whole RF cycles
+alter @VRF[sin] = [ 0 {{ amplitude }} {{ "%g" % f0 }} ]
+alter @VDD[sin] = [ $vdd_op {{ ripple_v }} {{ "%g" % f_ripple }} ]
+save v(rfout)
+tran {{ "%g" % (1 / f0 / 40) }} {{ "%g" % (settle + periods / f_ripple) }} {{ "%g" % settle }}
+linearize v(rfout)
+{%- for tag, f in (("c", f0), ("u", f0 + f_ripple), ("l", f0 - f_ripple)) %}
+let {{ tag }}r = 2*mean(v(rfout)*cos(2*pi*{{ "%.9g" % f }}*time))
+let {{ tag }}i = -2*mean(v(rfout)*sin(2*pi*{{ "%.9g" % f }}*time))
+{%- endfor %}
+* sidebands over the carrier; AM gives u + conj(l) = index, PM gives 0
+let c2 = cr^2 + ci^2
+let ar = (ur*cr + ui*ci + lr*cr + li*ci)/c2
+let ai = (ui*cr - ur*ci - li*cr + lr*ci)/c2
+let index = sqrt(ar^2 + ai^2)
+let carrier_v = sqrt(c2)
+let tran_ripple_db = 20*log10(1 + index)
+echo "carrier_v = $&carrier_v"
+echo "tran_ripple_db = $&tran_ripple_db"
+.endc
+.end

@@ -1,0 +1,15 @@
+kind = "analog"
+kit = "ihp-sg13g2"
+
+[[corner]]
+name = "odd"
+process = "ss"
+vdd = 1.14
+temp = 85
+res = "high"
+
+[[spec]]
+name = "s21_f0"
+about = "forward gain S21 at 20.6 GHz, 50 ohm ports"
+figure = "sp.s21_f0_db"
+min = 8

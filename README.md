@@ -11,14 +11,17 @@ specification is signoff/lna.limits.toml and what is not met or not built yet is
 
 | command | what it does |
 |---|---|
-| `make` | makes the venv (.venv, Python 3.11, the packages of pyproject.toml), renders the netlists and benches into build/, draws the layouts into build/gds/, and runs `signoff run signoff/lna.toml -j 2` |
+| `make` | makes the venv (.venv, Python 3.11, the packages of pyproject.toml), renders the netlists and benches into build/, draws the layouts into build/gds/, writes the LNA's S-parameters at every locked corner into build/touchstone/ (Touchstone, from its schematic), and runs `signoff run signoff/lna.toml -j 2` |
 | `make test` | makes the venv and runs the project's tests (pytest) |
 
 Narrow targets: `make netlists`, `make gds`, `make signoff`, `make hand` (the LNA's first hand
 sizes and the bias network's hand check: docs/lna_hand.md, docs/lna_bias.md), `make hand-core`
 (docs/lna_core_hand.md), `make studies` (the second review's cases: docs/design_review.md) and
-`make test-equations` (the hand equations' tests alone). CI is `.ci/run`, which also runs
-`make hand-core studies`, whose figures the docs quote.
+`make test-equations` (the hand equations' tests alone), `make spiral-probe` (the least three-turn
+degeneration spiral through the kit's DRC and LVS: docs/lna_spiral_probe.md), `make
+operating-point` (the LNA's candidate operating points: docs/lna_operating_point.md) and `make
+touchstone`. CI is `.ci/run`, which also runs `make hand-core studies`, whose figures the docs
+quote.
 
 ## What the machine must have
 
@@ -40,7 +43,7 @@ the engine's sizing and layout modules.
 | path | holds |
 |---|---|
 | haven_sizer/ | the engine: sizing checks, template rendering, layout primitives; it knows no block |
-| blocks/lna/ | the LNA: sizing.yaml, templates/ (cells), benches/ (signoff's decks), hand/ (hand-figure decks), studies/ (review cases), design.py and bias.py (hand sizes), layout.py |
+| blocks/lna/ | the LNA: sizing.yaml, templates/ (cells and the macros the benches share), benches/ (signoff's decks: op, sp, noise, supply, ripple, p1db, core, bias), hand/ (hand-figure and check decks), studies/ (review cases, the spiral probe, the operating-point study), design.py and bias.py (hand sizes), layout.py |
 | signoff/ | lna.limits.toml (locked specification), lna.toml (cells, benches, own rows), pending |
 | docs/ | hand estimates, the bias network, the review table (docs/review.md), the second review's cases that held (docs/design_review.md) |
 | tests/ | pytest tests; cases/ holds inputs we wrote and faults/ planted bugs. Files from elsewhere would go in tests/fixtures/, which holds none yet and so does not exist |

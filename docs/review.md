@@ -6,23 +6,23 @@ and passes; the second review's cases are at the end.
 
 | id | finding | test or run | state |
 |---|---|---|---|
-| DR-1 | the kit's LVS deck would misread our own spirals | pytest: the deck reads every drawn spiral's w, s, d, nr_r as sized, within 1% | open: no spiral is drawn yet (unbuilt:spiral_model, unbuilt:lna_layout) |
-| DR-2 | halving le cannot move the HBT | Q1 is sized by Nx in blocks/lna/sizing.yaml (devices.q1.nx); tests/test_layout.py reads the emitter count back from the GDS (EmWind shapes = Nx); the schematic template prints le=0.9u fixed. The [[fault]] hbt_emitter_halved and the le-only miss row come with the LNA's sp bench | partly done: sizing by Nx done; fault open (unbuilt:fault_hbt_emitter_halved) |
+| DR-1 | the kit's LVS deck would misread our own spirals | pytest: the deck reads every drawn spiral's w, s, d, nr_r as sized, within 1% | partly: the three-turn probe spiral is read as drawn (tests/test_spiral_probe.py, docs/lna_spiral_probe.md); the LNA's own spirals wait for build step 4 (unbuilt:spiral_model) |
+| DR-2 | halving le cannot move the HBT | Q1 sized by Nx (blocks/lna/sizing.yaml); [[fault]] hbt_emitter_halved (tests/faults/hbt_emitter_halved.patch) on spec:s11_band, measured before it was declared (tests/test_faults.py, docs/lna_operating_point.md); the le-only patch tests/faults/hbt_le_halved.patch is a test case and miss:hbt_le_only | done; the le-only case is a listed miss, as planned |
 | DR-3 | a layout-only Ls cut is an error, not a catch | [[fault]] ls_turns_cut (fails spec:s11_band) and ls_turns_cut_layout (fails lvs) | open (unbuilt:fault_ls_turns_cut) |
-| DR-4 | NF source temperature | hand value F = 1 + (R/Rs)(T/290): haven_sizer.equations.noise_factor_resistor, tests/test_equations.py (2.88, 3.09, 3.49 dB at 0, 27, 85 C, to 0.005 dB). The ngspice .noise bench against it, within 0.05 dB | hand value written and tested; the noise bench is open (unbuilt:proof_nf_hand) |
+| DR-4 | NF source temperature | the noise bench holds its source at 290 K by a dtemp from the circuit temperature; tests/test_noise_bench.py reads a series 50 ohm at 2.88, 3.09, 3.49 dB at 0, 27, 85 C within 0.05 dB and the source's own 290 K (docs/lna_benches.md) | done |
 | DR-5 | own extraction may hold under half of Magic's wiring C | pytest on the first layout with spirals: own wiring C against Magic's total | open (unbuilt:extraction) |
 | DR-6 | bias mirror headroom at 1.14 V | bench bias (blocks/lna/benches/bias.sp.j2) on the extracted lna_bias at every locked corner and 0, 27, 85 C: row bias_saturation, the least VDS - VDSsat of every mirror and reference MOS at the corner's rail and at 1.14 V; row bias_ic, Q1's current within 10%; Q1's base-current drop matched by N (RF + RB) in QR's base path (docs/lna_bias.md) | saturation met (least margin in docs/lna_bias.md); Q1's current within 10% not met: a stretch row and miss:bias_ic |
 | DR-7 | the highest reference current was never simulated | the locked corners slow_lowr and fast_highr in every run of bench bias: rows bias_idd, bias_saturation, bias_ic; the LNA's idd row comes with the LNA | bias cell run at both crossed corners; the highest bias current and Q1 current fall at the low-resistance corners (best, slow_lowr), docs/lna_bias.md; the LNA's idd is open (the LNA is not built) |
-| DR-8 | P1dB length is set by the bias filter | row bias_settle: Q1's base settles within 2% in at most 5 ns after a 4 uA step of its base current, every corner, on extraction; pytest: 5 ns against 50 ns at one level within 0.1 dB and KLU against the default solver, with the p1db bench | settling met (docs/lna_bias.md); the p1db bench and its pytest are open |
+| DR-8 | P1dB length is set by the bias filter | row bias_settle (bias cell); the p1db bench (16 levels of 5 ns, saves v(rfout) and i(VDD), prints idd_drift_pct); tests/test_p1db_bench.py: 5 ns against 50 ns within 0.1 dB, KLU against the default solver | done: the window error is at most 0.0068 dB over the corners, and KLU and the default solver agree to every printed digit (docs/lna_p1db.md) |
 | DR-9 | fault runs and builds were not budgeted | .ci/run wall time on this machine with the signoff run held to 2 cores (-j 2), below | measured, see below; one fault (f_not_omega, a command) is listed |
-| DR-10 | 500 mismatch samples overrun one command | pytest: k_min on the bench grid against a 10 MHz grid at one point; make mc time recorded | open (unbuilt:proof_mc500) |
-| DR-11 | supply rejection is lost through VCE, not only through Q1's current | own binding rows ripple (AC, one frequency by transient) and VCE on the LNA's benches | open: the LNA's benches are not built (unbuilt:netlist_templates). The bias cell's ripple check found the AC figure unsafe below about 30 MHz (miss:bias_ripple_thermal), so the LNA's transient check must sit at a low frequency |
-| DR-12 | the hand match puts rb on the wrong side of Cex | pytest: the hand sizes give S11 at most -15 dB on the kit's device at each candidate point | open. The probe of q1-gm-typ (docs/lna_core_hand.md) adds that q1_cpi_f holds cbep, a base-collector part, and q1_rbx_ohm is RBI/qb, not RBX |
-| DR-13 | a three-turn Ls of 0.15 nH is below the kit PCell's floor | a drawn three-turn spiral through the kit's LVS deck reads nr_r = 3 and d as drawn | open |
-| DR-14 | M2's gate lead and the decoupling grounds take K below 1 | own binding row (k_min, s11_band) with a failing 50 pH stand-in and a zero-lead case equal to sp.k_min | open |
-| DR-15 | RB costs NF, and its settling with Cin is not measured | settling row on a bench with Cin and Lg | open |
+| DR-10 | 500 mismatch samples overrun one command | pytest: k_min on the bench grid against a 10 MHz grid at one point (tests/test_sp_bench.py); make mc time recorded | k_min grid check done; make mc open (unbuilt:proof_mc500) |
+| DR-11 | supply rejection is lost through VCE, not only through Q1's current | own binding rows vce_q1 (op bench, 1.14 V) and ripple (ripple bench: every bias path at once, AC, with one frequency checked by a transient with an RF tone, tests/test_ripple_lna.py) | rows met on the schematic at every corner (docs/lna_operating_point.md); the transient check at 200 MHz reads 0.129 dB against the bench's 0.139 dB (within 10%). Below about 30 MHz the AC figure is unchecked (miss:bias_ripple_thermal) |
+| DR-12 | the hand match puts rb on the wrong side of Cex | pytest: the hand sizes give S11 at most -15 dB on the kit's device at each candidate point (tests/test_hand_device.py) | done: blocks/lna/design.py sizes Cex and Lg from an AC run of the device (docs/lna_hand.md) |
+| DR-13 | a three-turn Ls of 0.15 nH is below the kit PCell's floor | a drawn three-turn spiral through the kit's LVS deck reads nr_r = 3 and d as drawn | done: w = s = 2 um, d = 7.65 um, 0.156 nH at Q 4.9, DRC clean and read as drawn (make spiral-probe, docs/lna_spiral_probe.md) |
+| DR-14 | M2's gate lead and the decoupling grounds take K below 1 | own binding row (k_min, s11_band) with a failing 50 pH stand-in and a zero-lead case equal to sp.k_min | partly: M2's gate is decoupled inside lna_core (RG, CG on the core's ground, DRC and LVS clean) and Ld's cold end locally (RDL, CDL); the row on $SIGNOFF_NETLIST waits for the own extraction (unbuilt:extraction) |
+| DR-15 | RB costs NF, and its settling with Cin is not measured | own row p1db_settle on the p1db bench, which holds Cin and Lg | met on the schematic: 1.52 ns at most against 5 ns, with Cin cut to 0.25 pF (docs/lna_p1db.md); the extracted item waits for the layout |
 | DR-16 | the optimiser never sees the drain capacitance that the layout adds | the re-centring loop run once on the first layout, in docs | open (unbuilt:optimiser, unbuilt:extraction) |
-| DR-17 | the K sweep stops at 56.2 GHz | pytest: a stand-in with a Q = 20 dip at 58 GHz is reported | open (the sp bench is not built) |
+| DR-17 | the K sweep stops at 56.2 GHz | pytest: a stand-in with a Q = 20 dip at 58 GHz is reported | done: the sp bench sweeps every 100 MHz to 60 GHz and reports the stand-in's dip (tests/test_sp_bench.py) |
 | DR-18 | second simulations cannot catch a factor of 2 | the repairs below, each with its test | repaired, two cases listed as misses (below) |
 
 ## Second review of the plan (cases 1 to 3)
@@ -49,7 +49,7 @@ expected failures, each a listed miss.
 | bias bench figures | one load macro for the bench and its check decks; ripple compared in dB with a transient; settling read on both edges and tested on RC and RLC steps both ways; start-up tested on ramps of known delay; each replica margin against the device's own vds - vdss | tests/test_ripple_check.py, tests/test_bias_bench.py, tests/test_measure_steps.py; the ripple check at 10 MHz fails and is miss:bias_ripple_thermal |
 | runner guards | an Error line after which ngspice prints its figure and exits 0, a failed meas ("failed!" is now an error), a non-zero exit: each fails with its message | tests/test_ngspice.py |
 | just-past cases | rppd, rsil, rhigh and cap_cmim bounds, the pmos length, the finger grid (2.005 um), a width just below 0, a band from 22 to 19 GHz and a flat one, c_abs at 1, the wye's middle resistance at r_load, the ptap ring width, the EKV fit's 5% residual | tests/test_sizing.py, tests/test_spec.py, tests/test_equations.py, tests/test_bias_hand.py |
-| garbled input | two rows of one name, a corner with no name, an empty or non-list rows table, match_with_loss unsettled after its passes, and pick_cex stopping on any failure but "no match", whose points it counts | tests/test_spec.py, tests/test_design.py |
+| garbled input | two rows of one name, a corner with no name, an empty or non-list rows table, match_with_loss unsettled after its passes, and pick_cex stopping on any failure but "no match", whose points it counts (both functions later gave way to the device search of DR-12, whose own searches have pass counts) | tests/test_spec.py, tests/test_design.py |
 | mutant survivors | each of the 12 distinct survivors has a test that kills it (below) | the tests named above, tests/test_report.py, tests/test_layout.py |
 | fresh clone | make gds depends on netlists; the layout takes the netlist folder from the command line, refuses to start without it and writes each GDS under a temporary name first; the layout test renders into its own temporary folder; .ci/run runs make hand-core studies | tests/test_layout.py, .ci/run |
 | pending rows | miss:bias_mc_ic gives the corners (run mc-bias-corners, docs/lna_bias.md) | signoff/pending |
