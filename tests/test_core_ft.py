@@ -136,8 +136,9 @@ def test_the_core_crosses_unity_once(core_check):
 
 
 @pytest.mark.xfail(strict=True, reason=(
-    "miss:core_ft_unity: typ, 27 C, |h21| of the drain falls through 1 at 116.7 GHz against "
-    "f0 |h21(f0)| = 156.2 GHz (ratio 0.747); M2's source node is a pole near 83 GHz"))
+    "miss:core_ft_unity: typ, 27 C, |h21| of the drain falls through 1 at 85.4 GHz against "
+    "f0 |h21(f0)| = 115.9 GHz at 1.5 mA (ratio 0.737; 116.7 against 156.2 GHz at 3 mA); M2's "
+    "source node is a pole below ft"))
 def test_unity_crossing_within_5_percent_of_the_bench_figure(core_check):
     assert off_by(single_crossing(core_check), core_check["ft_ghz"]) <= SECOND_METHOD
 

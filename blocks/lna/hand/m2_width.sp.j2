@@ -14,7 +14,7 @@ Cint nint 0 1
 Ebuf nbias 0 nint 0 1
 Lchoke nbias base 1
 IBASE 0 base dc 0 ac 1
-.nodeset v(nint)=0.85
+.nodeset v(nint)=0.84 v(base)=0.84 v(col)=0.35 v(colq)=0.35
 .control
 foreach w 24 48 96
   alterparam wm2 = $w

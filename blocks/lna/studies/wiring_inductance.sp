@@ -1,5 +1,5 @@
 * wiring_inductance: the degenerated input at the first hand sizes, then with 2 x 50 pH of wire
-* first hand sizes (docs/lna_hand.md, run hand-typ); 50 pH is about 70 um of wire at 0.7 pH/um
+* the first hand sizes of 2026-12-23 (gm 91.6 mS, Ct 85.6 fF, rbx 14.6 ohm, Ls 27.7 pH, Lg 0.670 nH at Q 15); 50 pH is about 70 um of wire at 0.7 pH/um
 .param gm = 91.6m
 .param ct = 85.6f
 .param rb = 14.6

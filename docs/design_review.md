@@ -46,13 +46,16 @@ The AC figure is checked against a transient in ripple-check.
 ## Case 3: the extracted netlist has no wiring inductance
 
 Run studies (blocks/lna/studies/wiring_inductance.sp): the small-signal input at the first hand
-sizes (docs/lna_hand.md) with 50 pH added in the emitter path and 50 pH in the base path.
+sizes of 2026-12-23 (gm 91.6 mS, Ct 85.6 fF, rbx 14.6 ohm, Ls 27.7 pH, Lg 0.670 nH at Q 15) with
+50 pH added in the emitter path and 50 pH in the base path.
 
 | figure | as sized | with 2 x 50 pH |
 |---|---|---|
 | Zin at 20.6 GHz | 50.0 - j0.8 ohm | 103.5 + j12.1 ohm |
 | highest S11, 19 to 22 GHz | -16.8 dB | -8.4 dB |
 
-With Ls at 28 pH, 50 pH of wire more than doubles the real part. No extraction of our own exists
+With Ls at 28 pH, 50 pH of wire more than doubles the real part. The LNA now carries a three-turn
+Ls of 0.156 nH (docs/lna_spiral_probe.md), against which 50 pH is a third rather than twice. This
+study was not run again at the new point. No extraction of our own exists
 yet. The rule stands in the pending row unbuilt:extraction: the partial inductance of the RF and
 ground-return wires, from the drawn layout, goes into the extracted view.

@@ -4,11 +4,17 @@ Where each first number of blocks/lna/sizing.yaml comes from. The full hand equa
 match, noise and resonance are the next build step (haven_sizer/equations.py); this page holds
 only what the core needed.
 
+The figures on this page were made at the first design point, Q1 at 3 mA with Nx 4. The LNA now
+runs Q1 at 1.5 mA (docs/lna_operating_point.md), so `make hand-core` on today's sizing prints other
+values: at 1.5 mA, typ, 27 C the core bench's ft reads 115.9 GHz and the unity crossing of |h21|
+85.4 GHz (run core-ft-1500, below), a ratio of 0.737 against 0.747 at 3 mA.
+
 ## Runs named on this page
 
 | run | what it is |
 |---|---|
 | q1-op-typ | `make hand-core`: build/hand/q1_op.sp (from blocks/lna/hand/q1_op.sp.j2, the deck blocks/lna/design.py reads too), plain ngspice on the kit's models, typ (hbt_typ, mos_tt), 27 C, VDD = VCAS = 1.2 V, Q1's collector current servoed to the design value. Its unity crossings and cascode transfer were added on 2026-12-24 and come from the same deck run that day |
+| core-ft-1500 | `make hand-core netlists` and build/hand/core_ft_check.sp run through haven_sizer.ngspice on 2026-12-24 at the 1.5 mA sizing |
 | core-ft-check | `pytest tests/test_core_ft.py` on 2026-12-24: build/hand/core_ft_check.sp (from blocks/lna/hand/core_ft_check.sp.j2), rendered and run in pytest's temporary folder; the core bench's own circuit (the macros of blocks/lna/templates/core_bench.jinja) on lna_core's schematic, typ (hbt_typ, mos_tt), 27 C, VDD = VCAS = 1.2 V |
 | q1-gm-typ | `make hand-core` and `pytest tests/test_core_ft.py` on 2026-12-24: build/hand/q1_gm.sp (from blocks/lna/hand/q1_gm.sp.j2), Q1 under M2 as in q1-op-typ and a second Q1 whose collector is held at the same VCE, both servoed to 3 mA, typ, 27 C; one model effect at a time switched off with altermod |
 | signoff-core | `signoff run signoff/lna.toml`: the core bench (blocks/lna/benches/core.sp.j2) on the extracted lna_core at the five locked corners and 0, 27, 85 C |
