@@ -5,6 +5,25 @@ specification), and VCAS for the cascode gate. Schematic: blocks/lna/templates/l
 (device list in bias_mos.jinja); sizes: blocks/lna/sizing.yaml; layout: blocks/lna/layout.py
 (draw_bias); bench: blocks/lna/benches/bias.sp.j2; hand figures: blocks/lna/bias.py.
 
+Since the operating-point study (docs/lna_operating_point.md) Q1 runs at 1.5 mA: MPO is 45
+fingers (7.5 times MP2) instead of 90, and the rest of the cell is unchanged. The tables below were
+made at 3 mA unless a row names run ci-fresh-8, the signoff run of CI on 2026-12-24 at 1.5 mA:
+
+| row (ci-fresh-8, extracted lna_bias, every locked corner) | limit | result |
+|---|---|---|
+| bias_saturation | >= 0 mV | 6.31 mV least (worst, 0 C) |
+| bias_startup | <= 10 us | 1.49 us most |
+| bias_settle | <= 5 ns | 4.31 ns most (worst, 85 C) |
+| bias_idd | <= 1.5 mA | 0.85 mA most |
+| bias_ripple | <= 0.5 dB | 0.39 dB most (worst, 0 C) |
+| bias_ic (stretch) | -10% to +10% | -22.6% to +30.0%: not met |
+| bias_ic_vdd (stretch) | <= 2% | 1.1% to 3.1%: not met |
+| bias_mc_ic (stretch, 40 samples, typ) | -15% to +15% | -28.6% to +22.2%, 6 outside: not met |
+
+bias_settle rose from 3.16 ns to 4.31 ns with half the current in QR and now has 0.7 ns of
+margin. The cause was not looked into; a larger diode resistance of QR at half its current is the
+first suspect.
+
 ## Runs named on this page
 
 | run | what it is |

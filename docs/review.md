@@ -71,3 +71,4 @@ and killed. No new mutant draw was made at this review.
 | ci-fresh-4 (2026-12-23) | as ci-fresh-3, the whole of `.ci/run` held to two cores (`taskset -c 0,1 .ci/run`) | 327 s |
 | ci-fresh-6 (2026-12-23) | `bash .ci/run` on a fresh clone of commit 23141ad (after the review of the change), HOME an empty folder, held to two cores (`taskset -c 0,1`): 131 tests, both cells built from source, the whole signoff run; every own row figure equal to ci-fresh-3 | 312 s |
 | ci-fresh-7 (2026-12-24) | `bash .ci/run` on a fresh clone of commit 9b30930 (the DR-18 repairs), HOME an empty folder, held to two cores (`taskset -c 0,1`): 229 tests, both cells and `make hand-core studies` from source, the whole signoff run. Other simulations shared the two cores during this run, so the time is an upper figure | 470 s |
+| ci-fresh-8 (2026-12-24) | `bash .ci/run` on a fresh clone of commit 708457c (the whole LNA on its schematic), HOME an empty folder, held to two cores (`taskset -c 0,1`): 500 tests and 3 expected failures, the netlists, both cells' layouts, `make hand-core studies touchstone`, and the whole signoff run with the op, sp, noise, supply, ripple and p1db benches at 15 corner points and 40 mismatch samples and two faults. Nothing else ran beside it | 1182 s |
