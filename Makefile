@@ -6,7 +6,7 @@ SIGNOFF_JOBS ?= 2
 # One deck, one run folder, one thread, the kit's .spiceinit beside it (haven_sizer.ngspice).
 RUN_DECK := $(BIN)/python -m haven_sizer.ngspice
 
-.PHONY: all venv netlists gds signoff test test-equations hand hand-core studies spiral-probe operating-point touchstone clean
+.PHONY: all venv netlists gds signoff test test-equations hand hand-core studies spiral-probe operating-point touchstone size bench-search bench-size clean
 
 all: touchstone signoff
 
@@ -63,6 +63,33 @@ operating-point: netlists
 # one run folder each, into build/touchstone/lna_CORNER.s2p (haven_sizer.sparams).
 touchstone: netlists
 	$(BIN)/python -m haven_sizer.sparams signoff/lna.limits.toml build/touchstone build/netlists/*.spice
+
+# The LNA's sizing search from the committed sizing: TPE, then a Nelder-Mead polish, on the
+# schematic at every locked corner and temperature, into build/size/lna.yaml and report.md.
+# A killed run resumes from build/size/lna.db with the same command (docs/lna_sizing.md).
+SIZE_TRIALS ?= 40
+SIZE_SEED ?= 1
+SIZE_POLISH ?= 20
+size: venv
+	$(BIN)/haven-sizer lna size --trials $(SIZE_TRIALS) --seed $(SIZE_SEED) --polish $(SIZE_POLISH)
+
+# Trials to the first design that meets every row at every point: TPE from the hand step's
+# sizes against optuna's random sampler, the same seed and count, into build/bench_search/
+# (docs/lna_sizing.md, "Trials to the first design that meets every row").
+BENCH_TRIALS ?= 10
+BENCH_SEARCH := $(BIN)/haven-sizer lna size --trials $(BENCH_TRIALS) --seed $(SIZE_SEED) \
+	--stop-when-met --storage sqlite:///build/bench_search/bench.db
+bench-search: hand
+	rm -rf build/bench_search
+	$(BENCH_SEARCH) --sampler tpe --start build/hand/lna.yaml --study bench-tpe --out build/bench_search/tpe
+	$(BENCH_SEARCH) --sampler random --start none --study bench-random --out build/bench_search/random
+
+# Candidate evaluations per CPU-second of the batch runner against one ngspice process per
+# candidate, on the same 20 candidates at typ, 27 C (docs/lna_sizing.md, "Batch runner"), then
+# the search half (bench-search).
+bench-size: venv
+	$(BIN)/python -m haven_sizer.runner bench --out build/bench_size
+	$(MAKE) bench-search
 
 clean:
 	rm -rf build

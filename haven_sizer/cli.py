@@ -68,7 +68,35 @@ def cmd_hand(block, args):
     return module.main(ROOT)
 
 
-COMMANDS = {"netlist": cmd_netlist, "layout": cmd_layout, "hand": cmd_hand}
+def cmd_size(block, args):
+    from . import optimise
+    if block != "lna":
+        raise SystemExit(f"haven-sizer: the search knows the tunables of lna only, not {block}")
+    block_dir(block)
+    try:
+        table = optimise.spec_mod.load_config(ROOT / "signoff" / "lna.toml", ROOT)
+        points = optimise.parse_points(args.points, table) if args.points else None
+        benches = [b.strip() for b in args.benches.split(",")] if args.benches else None
+        best, study, written = optimise.size(
+            ROOT, args.trials, args.seed, storage=args.storage, study_name=args.study,
+            sampler=args.sampler, polish_count=args.polish, points=points, benches=benches,
+            parasitics=args.parasitics, start=args.start,
+            out_dir=(args.out or args.build / "size").resolve(), jobs=args.jobs,
+            stop_when_met=args.stop_when_met, progress=lambda line: print(line, flush=True))
+    except optimise.SearchError as exc:
+        raise SystemExit(f"haven-sizer: {exc}")
+    print(f"best: trial {best.number + 1}, worst margin {best.user_attrs['worst']:+.4f} "
+          f"({best.user_attrs['limiting']})")
+    if args.stop_when_met:
+        met = optimise.first_met(study)
+        print(f"first trial to meet every row at every point: {met}" if met else
+              f"no trial met every row at every point in {len(study.trials)}")
+    for path in written:
+        print(f"wrote {shown(path)}")
+    return 0
+
+
+COMMANDS = {"netlist": cmd_netlist, "layout": cmd_layout, "hand": cmd_hand, "size": cmd_size}
 
 
 def main(argv=None):
@@ -77,6 +105,26 @@ def main(argv=None):
     parser.add_argument("command", choices=sorted(COMMANDS))
     parser.add_argument("--build", type=Path, default=ROOT / "build",
                         help="folder for rendered netlists and layouts (default: build)")
+    search = parser.add_argument_group("size")
+    search.add_argument("--trials", type=int, default=40, help="search trials in the study")
+    search.add_argument("--seed", type=int, default=1)
+    search.add_argument("--sampler", choices=("tpe", "random"), default="tpe")
+    search.add_argument("--polish", type=int, default=20,
+                        help="Nelder-Mead evaluations after the search (0: none)")
+    search.add_argument("--storage", help="optuna RDB URL (default: SQLite in build/size)")
+    search.add_argument("--study", help="study name (default: lna-SAMPLER-seedSEED)")
+    search.add_argument("--start", default="sizing",
+                        help="first trial: sizing (blocks/lna/sizing.yaml), none, or a sizing or "
+                             "hand-step YAML file")
+    search.add_argument("--points", help="corner:temp,... (default: every corner and "
+                                         "temperature of the binding rows)")
+    search.add_argument("--benches", help="bench,... (default: every bench of a binding row "
+                                          "but p1db)")
+    search.add_argument("--parasitics", type=Path, help="parasitic file of the drawn circuit")
+    search.add_argument("--out", type=Path, help="folder of the results (default: build/size)")
+    search.add_argument("--jobs", type=int, default=1)
+    search.add_argument("--stop-when-met", action="store_true",
+                        help="stop at the first trial that meets every row (no polish)")
     args = parser.parse_args(argv)
     args.build = args.build.resolve()
     try:

@@ -1,3 +1,5 @@
+import copy
+import re
 from pathlib import Path
 
 import jinja2
@@ -12,13 +14,127 @@ def um(value):
     return text
 
 
+# ---- PARAMETER MODE ----
+# SI suffixes that value() may print after a plain number
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+_UNSIGNED = re.compile(r"\d+(\.\d*)?([eE][-+]?\d+)?")
+
+
+class Expression:
+    """A sizing value printed as an ngspice parameter expression. It has no float value on
+    purpose: a template that formats it as a number fails instead of printing a frozen value."""
+
+    def __init__(self, text, value):
+        self.text = text
+        self.value = value
+
+    def __repr__(self):
+        return f"Expression({self.text!r}, {self.value!r})"
+
+    def __str__(self):
+        return "{" + self.text + "}"
+
+    def _operand(self):
+        if self.text.isidentifier() or _UNSIGNED.fullmatch(self.text):
+            return self.text
+        return f"({self.text})"
+
+    @staticmethod
+    def _wrap(other):
+        if isinstance(other, Expression):
+            return other
+        if isinstance(other, bool) or not isinstance(other, (int, float)):
+            return NotImplemented
+        return Expression(repr(other), other)
+
+    def _combine(self, other, symbol, function, reflected=False):
+        other = self._wrap(other)
+        if other is NotImplemented:
+            return NotImplemented
+        left, right = (other, self) if reflected else (self, other)
+        return Expression(f"{left._operand()}{symbol}{right._operand()}",
+                          function(left.value, right.value))
+
+    def __add__(self, other):
+        return self._combine(other, "+", lambda a, b: a + b)
+
+    def __radd__(self, other):
+        return self._combine(other, "+", lambda a, b: a + b, reflected=True)
+
+    def __sub__(self, other):
+        return self._combine(other, "-", lambda a, b: a - b)
+
+    def __rsub__(self, other):
+        return self._combine(other, "-", lambda a, b: a - b, reflected=True)
+
+    def __mul__(self, other):
+        return self._combine(other, "*", lambda a, b: a * b)
+
+    def __rmul__(self, other):
+        return self._combine(other, "*", lambda a, b: a * b, reflected=True)
+
+    def __truediv__(self, other):
+        return self._combine(other, "/", lambda a, b: a / b)
+
+    def __rtruediv__(self, other):
+        return self._combine(other, "/", lambda a, b: a / b, reflected=True)
+
+
+def value(number, fmt=None, unit=""):
+    """A number as the netlist prints it (fmt, else str, then the SI suffix unit), or the
+    expression of a parameter scaled by the suffix."""
+    if unit not in SUFFIXES:
+        raise ValueError(f"unit {unit!r} is not one of the SI suffixes {', '.join(SUFFIXES)}")
+    if isinstance(number, Expression):
+        return str(number * SUFFIXES[unit] if unit else number)
+    return (fmt % number if fmt else str(number)) + unit
+
+
+def length(number):
+    """A length given in um: on the 1 nm grid with the suffix u, or a parameter's expression."""
+    if isinstance(number, Expression):
+        return value(number, unit="u")
+    return um(number) + "u"
+
+
+def param_name(key):
+    """The ngspice parameter of a dotted sizing key: devices.cex.w_um -> cex_w_um."""
+    parts = key.split(".")
+    if len(parts) < 2 or not all(part.isidentifier() for part in parts):
+        raise ValueError(f"{key!r} is not a dotted sizing key")
+    return "_".join(parts[1:])
+
+
+def with_params(data, keys):
+    """A copy of the sizing data with the value at each dotted key replaced by its parameter,
+    and the parameters' values by name."""
+    data = copy.deepcopy(data)
+    params = {}
+    for key in keys:
+        *path, last = key.split(".")
+        node = data
+        for part in path:
+            if not isinstance(node, dict) or part not in node:
+                raise KeyError(f"sizing has no {key}")
+            node = node[part]
+        if not isinstance(node, dict) or last not in node:
+            raise KeyError(f"sizing has no {key}")
+        name = param_name(key)
+        if name in params:
+            raise ValueError(f"{key}: parameter {name} is named twice")
+        params[name] = node[last]
+        node[last] = Expression(name, node[last])
+    return data, params
+
+
 # The engine's own Jinja2 helpers (measure.jinja), imported by any block's benches.
 ENGINE_TEMPLATES = Path(__file__).resolve().parent / "templates"
 
 
-def environment(folder):
+def environment(folder, parasitics=None):
     """A Jinja2 environment on folder; the block's templates/ folder is searched too, so a bench
-    imports the lists a cell template keeps there (files not ending in .j2 are not rendered)."""
+    imports the lists a cell template keeps there (files not ending in .j2 are not rendered).
+    parasitics, when given, is seen by every template, imported macros included."""
     folder = Path(folder)
     search = [str(folder)]
     shared = folder.parent / "templates"
@@ -30,11 +146,11 @@ def environment(folder):
         undefined=jinja2.StrictUndefined,
         keep_trailing_newline=True,
     )
-    env.globals["um"] = um
+    env.globals.update(um=um, length=length, value=value, parasitics=parasitics)
     return env
 
 
-def render_folder(folder, context, out_dir):
+def render_folder(folder, context, out_dir, parasitics=None):
     """Render every *.j2 in folder into out_dir; return the written paths."""
     folder = Path(folder)
     out_dir = Path(out_dir)
@@ -42,7 +158,7 @@ def render_folder(folder, context, out_dir):
     if not templates:
         raise FileNotFoundError(f"{folder}: no Jinja2 templates (*.j2)")
     out_dir.mkdir(parents=True, exist_ok=True)
-    env = environment(folder)
+    env = environment(folder, parasitics)
     written = []
     for template in templates:
         text = env.get_template(template.name).render(**context)

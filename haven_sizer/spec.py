@@ -8,6 +8,7 @@ _AT_GHZ = re.compile(r"\bat (\d+(?:\.\d+)?) GHz\b")
 _BAND_GHZ = re.compile(r"\bfrom (\d+(?:\.\d+)?) to (\d+(?:\.\d+)?) GHz\b")
 _OHM = re.compile(r"\b(\d+(?:\.\d+)?) ohm\b")
 _RANGE_V = re.compile(r"\bfrom (\d+(?:\.\d+)?) to (\d+(?:\.\d+)?) V\b")
+_FIGURE = re.compile(r"[A-Za-z_][A-Za-z0-9_]*\.[A-Za-z_][A-Za-z0-9_]*")
 
 
 class Spec:
@@ -94,6 +95,29 @@ class Spec:
             raise SpecError(self.path, name, "names no temperatures")
         return [float(t) for t in temps]
 
+    def binding(self, name):
+        """A row that gates: not a stretch row and not a mismatch row."""
+        row = self.row(name)
+        return row.get("stretch") is not True and "samples" not in row
+
+    def figure(self, name):
+        """The row's figure 'BENCH.NAME', as (bench, name)."""
+        figure = self.row(name).get("figure")
+        if not isinstance(figure, str) or not _FIGURE.fullmatch(figure):
+            raise SpecError(self.path, name, f"figure {figure!r} is not BENCH.NAME")
+        return tuple(figure.split("."))
+
+    def benches(self):
+        """The [[bench]] tables of a sign-off configuration, by name."""
+        found = {}
+        for number, bench in enumerate(self.data.get("bench", []), 1):
+            if not isinstance(bench, dict) or not isinstance(bench.get("name"), str):
+                raise SpecError(self.path, None, f"[[bench]] {number} has no name")
+            if bench["name"] in found:
+                raise SpecError(self.path, None, f"bench {bench['name']} is named twice")
+            found[bench["name"]] = bench
+        return found
+
 
 def load(path):
     path = Path(path)
@@ -104,3 +128,36 @@ def load(path):
     except tomllib.TOMLDecodeError as exc:
         raise SpecError(path, None, f"not valid TOML: {exc}") from exc
     return Spec(path, data)
+
+
+def load_config(path, root):
+    """A sign-off configuration with its included specification: the included file's corners and
+    rows, then the configuration's own rows. include is a path from root."""
+    path = Path(path)
+    own = _read(path)
+    include = own.get("include")
+    if include is None:
+        return Spec(path, own)
+    if not isinstance(include, str):
+        raise SpecError(path, None, f"include = {include!r} is not a path")
+    included = _read(Path(root) / include)
+    if "include" in included:
+        raise SpecError(path, None, f"{include} includes another file in turn")
+    data = dict(own)
+    data.pop("include")
+    data["corner"] = list(included.get("corner", [])) + list(own.get("corner", []))
+    data["spec"] = list(included.get("spec", [])) + list(own.get("spec", []))
+    for key in ("kind", "kit"):
+        if key in included:
+            data.setdefault(key, included[key])
+    return Spec(path, data)
+
+
+def _read(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SpecError(path, None, "specification file not found")
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as exc:
+        raise SpecError(path, None, f"not valid TOML: {exc}") from exc

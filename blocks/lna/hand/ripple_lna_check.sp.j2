@@ -1,7 +1,6 @@
 * ripple_lna_check: the ripple bench's figure at one frequency against a transient with an RF tone and the ripple (from blocks/lna/hand/ripple_lna_check.sp.j2)
-{%- from "lna_network.jinja" import network %}
 {%- from "lna_bench.jinja" import lna_nodeset %}
-{%- from "ripple_bench.jinja" import ripple_figures, ripple_v %}
+{%- from "ripple_bench.jinja" import replica, ripple_figures, ripple_v %}
 {%- set z0 = spec.port_ohm("s21_f0") %}
 {%- set f0 = spec.frequency_hz("s21_f0") %}
 {%- set f_ripple = f_ripple | default(200e6) %}
@@ -24,17 +23,7 @@ ROUT rfout 0 {{ "%g" % z0 }}
 {{- lna_nodeset() }}
 
 * ---- REPLICA ON IDEAL BIAS ----
-.subckt lna_replica RFIN RFOUT VDD BASE VCAS GND
-{{- network(devices) }}
-.ends lna_replica
-XREP prfin prfout pvdd pbase pvcas 0 lna_replica
-VPDD pvdd 0 {vdd}
-VPB pbfeed 0 0.85
-LPB pbfeed pbase 1
-VPCAS pvcas 0 {vdd}
-.nodeset v(xrep.xcore.col)=0.45 v(xrep.xcore.gate)={vdd-0.02} v(xrep.emit)=0 v(xrep.drain)={vdd-0.05}
-V1 prfin 0 dc 0 ac 1 portnum 1 z0 {{ "%g" % z0 }}
-V2 prfout 0 dc 0 ac 1 portnum 2 z0 {{ "%g" % z0 }}
+{{- replica(devices, z0) }}
 .control
 * ---- THE BENCH'S FIGURE AT ONE FREQUENCY ----
 {{- ripple_figures(spec, "lin 1 %g %g" % (f_ripple, f_ripple), lowest=False) }}

@@ -1,0 +1,1 @@
+include = "tests/cases/optimise/missing.limits.toml"

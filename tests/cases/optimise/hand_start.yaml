@@ -1,0 +1,9 @@
+# Tunables of the hand step at 1.5 mA and Nx 4 (docs/lna_operating_point.md, run op-study: Cex
+# 100.2 fF, Lg 0.606 nH) on the committed sizing's Ld, C2, Cin and MPO.
+inductors.lg.l_nh: 0.606
+inductors.ld.l_nh: 1.056
+devices.cex.w_um: 8.12
+devices.c2.w_um: 4.21
+devices.cin.w_um: 12.85
+devices.q1.nx: 4
+devices.mpo.ng: 45

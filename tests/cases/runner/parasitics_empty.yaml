@@ -1,0 +1,1 @@
+# no parasitics: every value is 0

@@ -1,0 +1,2 @@
+- node_c_ff
+- lead_ph

@@ -1,0 +1,1 @@
+lead_ph: {LG: -1.0}

@@ -1,0 +1,1 @@
+lead_ph: [LS, 20.0]

@@ -1,0 +1,1 @@
+node_c_ff: {DRAIN: ten}

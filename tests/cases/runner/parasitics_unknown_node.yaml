@@ -1,0 +1,1 @@
+node_c_ff: {DRAIN: 10.0, GATE: 3.0}

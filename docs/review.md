@@ -21,7 +21,7 @@ and passes; the second review's cases are at the end.
 | DR-13 | a three-turn Ls of 0.15 nH is below the kit PCell's floor | a drawn three-turn spiral through the kit's LVS deck reads nr_r = 3 and d as drawn | done: w = s = 2 um, d = 7.65 um, 0.156 nH at Q 4.9, DRC clean and read as drawn (make spiral-probe, docs/lna_spiral_probe.md) |
 | DR-14 | M2's gate lead and the decoupling grounds take K below 1 | own binding row (k_min, s11_band) with a failing 50 pH stand-in and a zero-lead case equal to sp.k_min | partly: M2's gate is decoupled inside lna_core (RG, CG on the core's ground, DRC and LVS clean) and Ld's cold end locally (RDL, CDL); the row on $SIGNOFF_NETLIST waits for the own extraction (unbuilt:extraction) |
 | DR-15 | RB costs NF, and its settling with Cin is not measured | own row p1db_settle on the p1db bench, which holds Cin and Lg | met on the schematic: 1.52 ns at most against 5 ns, with Cin cut to 0.25 pF (docs/lna_p1db.md); the extracted item waits for the layout |
-| DR-16 | the optimiser never sees the drain capacitance that the layout adds | the re-centring loop run once on the first layout, in docs | open (unbuilt:optimiser, unbuilt:extraction) |
+| DR-16 | the optimiser never sees the drain capacitance that the layout adds | the re-centring loop run once on the first layout, in docs | partly: the benches take a parasitic file and the optimiser re-centres the tank on it (tests/test_optimise.py: 10 fF more at the drain, the peak back within 0.11% of f0, docs/lna_sizing.md); the loop on the first layout waits for the own extraction (unbuilt:extraction) |
 | DR-17 | the K sweep stops at 56.2 GHz | pytest: a stand-in with a Q = 20 dip at 58 GHz is reported | done: the sp bench sweeps every 100 MHz to 60 GHz and reports the stand-in's dip (tests/test_sp_bench.py) |
 | DR-18 | second simulations cannot catch a factor of 2 | the repairs below, each with its test | repaired, two cases listed as misses (below) |
 

@@ -1,0 +1,425 @@
+# LNA sizing search
+
+The LNA's design point is found by a search of our own (haven_sizer/optimise.py, `haven-sizer lna
+size`, `make size`). It moves the match and tank elements, Q1's emitters and MPO's fingers, runs
+the benches of every binding row on the schematic at every locked corner and temperature through
+the batch runner, and keeps the point with the widest worst margin. optuna's TPE sampler does the
+search from the committed sizing, with a fixed seed and a fixed trial count, and a count-limited
+Nelder-Mead polish from scipy follows on the continuous tunables. The result goes to
+build/size/lna.yaml and build/size/report.md. Promoting it to blocks/lna/sizing.yaml is a commit of
+its own whose chosen_by names the run.
+
+## Batch runner
+
+haven_sizer.runner measures candidate sizings on the signoff benches without starting ngspice for
+each candidate. For each point (corner and temperature) one ngspice process loads each bench's
+circuit once, with the corner's .lib lines, and applies every candidate to it with `alterparam`
+and `reset`. The bench's own control lines then run unchanged, and its figures are read as the
+bench prints them and named BENCH.NAME.
+
+| name | what it is |
+|---|---|
+| `evaluate(root, candidates, points, benches, jobs=1, run_root=None, parasitics=None)` | one result per candidate, in order: `{(corner, temp): {"BENCH.NAME": value}}` for every point, or a `CandidateFailed` |
+| `evaluate_fresh(...)` | the same results from one ngspice process per candidate, point and bench, the reference of the tests and of `make bench-size` |
+| `tunables(sized)` | the sizing's tunables by dotted key |
+| `CandidateFailed` | `.reason` says why, `.candidate` is the candidate's index in the call |
+
+A candidate is a mapping of tunables (dotted keys of blocks/lna/sizing.yaml) over the committed
+sizing. A whole sizing is taken too if every value other than its tunables is what its tunables
+give.
+
+### Tunables and the values that follow them
+
+| key | ngspice parameter | what follows |
+|---|---|---|
+| inductors.lg.l_nh, inductors.ld.l_nh | lg_l_nh, ld_l_nh | the spiral's series R, from its Q at f0 |
+| devices.cex.w_um, devices.c2.w_um, devices.cin.w_um | cex_w_um, c2_w_um, cin_w_um | l_um = w_um (cex_l_um and so on) |
+| devices.q1.nx | q1_nx | rqbf.l_um and rqbb.l_um, N times RF and RB in squares |
+| devices.mpo.ng | mpo_ng | mpo.w_um, at the sizing's 15 um finger |
+
+design.ic_q1_ma follows Nx times MPO's fingers as well. It stays a plain number, because the bias
+bench prints it into its control lines and the core bench into a `.param` line. The rules are
+those of the search and of the operating-point study.
+
+A candidate is taken as the netlist prints it, with lengths on the 1 nm grid and inductances to
+six digits. It is checked like the sizing file (the kit's bounds and the MOS finger grid) before
+any run. A key that is no tunable, a value that is no finite number, or a fraction where a whole
+number is due makes the candidate a CandidateFailed, and no ngspice process starts for it.
+
+### Parameter mode
+
+The cell templates print lengths with `length()` and other values with `value()`
+(haven_sizer.netlist). Given plain numbers they print exactly what they printed before, so
+`make netlists` writes the same text. For the runner, the cells are rendered from a sizing in which each
+key above is an ngspice parameter, and the same lines print `w={cex_w_um*1e-06}` and `Nx={q1_nx}`.
+lna_core.spice.j2 keeps its committed lines, because the planted fault hbt_le_halved patches them.
+There Q1's Nx prints as `{q1_nx}` on its own, and M2, RG and CG are no parameters. A parameter that
+a template formats as a number stops the rendering with an error. The scale must sit inside the
+braces. ngspice 45 leaves a suffix after a brace expression as a token of its own, so an
+sg13_lv_nmos given `w={mw}u` was `mw` metres wide with no warning, and an R line with `{r}k` stops
+with "unknown parameter (k)" (suffix-probe).
+
+### What alterparam and reset change
+
+In ngspice 45 a `reset` after `alterparam` parses the whole stored deck again, the kit's
+subcircuits included. The `.if` blocks of sg13_lv_nmos (odd or even ng), the model cards of
+npn13G2 that scale with Nx, and the cmim and spiral values all follow the new values.
+test_every_tunable_is_changed_by_alterparam runs each tunable on its own against fresh processes,
+and every tunable passes, so no tunable needs a process of its own.
+
+Candidates are still grouped by the text of each bench deck, so a value that is no parameter and
+changes a bench's text gets a circuit of its own in the same process. On the LNA's benches (op,
+sp, noise, supply, ripple, p1db) all candidates share one circuit. The bias and core benches
+print design.ic_q1_ma, so there the candidates are grouped by Nx times MPO's fingers.
+
+What ngspice 45 can't do is alterparam with several circuits loaded. With the op, sp and noise
+circuits loaded by `source`, a reset of one re-loaded another, and a later alterparam answered
+"No internal deck available" (multicircuit-probe). The process therefore holds one circuit at a
+time, and the benches run one after another, each on every candidate.
+
+### The deck of a point
+
+Each worker writes one deck per point. It begins with the first bench's circuit (the corner's
+.lib lines, .temp, .param vdd, the three cells and the parameters), and its control section runs
+every candidate on that circuit. Then `remcirc` and `source` load the next bench's circuit, and so
+on, so every bench's circuit loads once per point. For each candidate and bench the control
+section holds:
+
+1. an echo of the begin marker,
+2. `destroy all`, and `unset` of every shell variable the bench's control lines set, so that a
+   candidate never reads a value left by the one before,
+3. `alterparam` of every parameter, and `reset`,
+4. the bench's control lines, unchanged,
+5. an echo of the end marker.
+
+The deck ends with a done marker and `quit 0`. Without the `quit`, ngspice exits 1 when the last
+analysis fails and prints an error after the last marker, where no candidate owns it.
+
+ngspice writes its errors to stderr unbuffered and the echo lines to a block-buffered stdout. The
+process runs under `stdbuf -oL -eL` with both streams on one pipe, so that every line lands
+between the markers of the candidate that printed it.
+
+### Reading the output
+
+| found | result |
+|---|---|
+| an error line (haven_sizer.ngspice's patterns) in a candidate's segment | that candidate fails, with the first three lines |
+| a figure that is no finite number | that candidate fails |
+| no figure for a name that an echo line of the bench gives | that candidate fails |
+| no "Reset re-loads circuit" line naming the bench | that candidate fails, because its values were not applied |
+| a non-zero exit, a time-out, no done marker, a missing segment, or an error line outside every segment | every candidate of the point fails, with the reason |
+
+A candidate fails on the first bench and point that fail it, and the reason names them. The other
+candidates keep their figures. A process is allowed 600 s for each bench circuit and 600 s for
+each candidate and bench.
+
+The sp and noise benches get no first guess of the operating point, unlike in the
+operating-point study, because the runner must measure what signoff measures.
+
+### Workers
+
+With `jobs` above 1, point i goes to worker i mod jobs. Each worker is a thread that runs its
+points' ngspice processes one after another in its own folder (run_root/workerN), with the kit's
+.spiceinit and `set num_threads=1`, so at most `jobs` simulations run at once. Without run_root
+the runner works in a temporary folder and deletes it.
+
+### The reference
+
+`evaluate_fresh` runs each candidate, point and bench as a deck of its own through
+haven_sizer.ngspice.run_deck, as signoff runs a bench. Its deck is the batch's parameter deck with
+the candidate's values in the `.param` lines. The plain netlists print each spiral's series R to
+six digits, and the ripple bench reads S21's slopes from shell strings of six digits, so a change
+of R in its sixth digit moves the ripple figures by up to 1e-5. The reference therefore runs the
+same deck as the batch, and test_param_netlists_round_to_the_plain_netlists checks that every
+number of the plain netlists is the parameter's value rounded as printed.
+
+### Parasitic file (DR-16)
+
+| section | name | element in the lna cell |
+|---|---|---|
+| node_c_ff | DRAIN, RFOUT, BASE, EMIT | CP_NET, the capacitance in fF from the net to GND |
+| lead_ph | LG, LS, LD | LP_NAME, the inductance in pH in series with the spiral, at BASE, GND and DRAIN |
+
+A missing name is 0, and an element of 0 is left out. An unknown section or name, a value that is
+no number, or one below 0 fails the call, naming the file and key. lna_network.jinja places the
+elements, so the ripple bench's replica carries them as well. Without a file the netlists are
+unchanged.
+
+### Throughput
+
+`make bench-size` runs `python -m haven_sizer.runner bench`. It draws 20 candidates with seed 1
+around the committed sizing (Lg, Ld and the capacitor sides within 20%, Nx within 1, MPO's fingers
+within 25%) and runs them at typ, 27 C on the op, sp and noise benches, once with evaluate_fresh
+and once with evaluate, on one worker each. It counts candidate evaluations per CPU-second of the
+ngspice processes (getrusage of the children), writes build/bench_size/throughput.yaml, and fails
+if a figure of the two runs differs by more than 1e-6 relative.
+
+| run | one process per candidate | batch runner | ratio | largest difference |
+|---|---|---|---|---|
+| bench-size-1 | 1.04 per CPU-second (19.23 s) | 1.95 per CPU-second (10.27 s) | 1.87 | 0 |
+
+The aim of 10 is not reached. Two earlier runs of the same command that day, with other
+simulations on the machine, gave 2.26 and 2.61. The batch deck of bench-size-1, cut down three
+ways (bench-size-split), shows what bounds it:
+
+| part | ngspice CPU |
+|---|---|
+| loading the three bench circuits | 0.80 s |
+| 60 times alterparam and reset | 4.07 s, 68 ms each |
+| 60 bench control sections (the analyses) | 4.90 s, 82 ms each |
+| one fresh process per candidate and bench (bench-size-1) | 320 ms each |
+
+The analyses alone cost about a quarter of a fresh process, so even a free parameter change could
+not reach more than about 3.4 on these benches. The reset costs as much as the analyses because it
+expands every MOS instance again, and each sg13_lv_nmos and sg13_lv_pmos includes the kit's
+parameter library inside its subcircuit. With the kit's four corner libraries loaded, a reset
+took 2 ms with one resistor and 66 ms with 20 sg13_lv_nmos instances (reset-cost). The LNA holds
+17 MOS.
+
+The p1db bench takes about 80 s per candidate and point, so tests/test_runner.py leaves it out.
+In runner-p1db, two candidates at typ, 27 C gave the same 41 figures from evaluate and
+evaluate_fresh, in 162 s and 161 s. Its transient outweighs a circuit load so far that reuse gains
+nothing there.
+
+### Tests
+
+tests/test_runner.py compares the batch with fresh processes on every figure of op, sp, noise,
+supply and ripple for two candidates, and on op and sp for each tunable alone. It runs a bench of
+its own (tests/cases/runner/fragile.sp.j2) whose candidates can't converge, print garbage, print
+an error line, leave a figure out or quit ngspice, next to candidates that pass. It also covers
+garbled candidates and parasitic files, the parasitic elements in the netlist, jobs=2 against
+jobs=1, the reading of crafted outputs (tests/cases/runner/batch_*.out), and that the planted
+fault patches still apply to the templates. The file ran in 37 s (81 tests) in runner-tests.
+
+### Runs of this section
+
+| run | what it is |
+|---|---|
+| bench-size-1 | `make bench-size` on 2026-12-24 in the working tree, with other simulations sharing the two cores |
+| bench-size-split | the batch deck of bench-size-1 in plain ngspice on 2026-12-24, three times: with only the circuit loads, with only the markers, alterparam and reset, and without alterparam and reset |
+| reset-cost | scratch decks (not kept) on 2026-12-24: the kit's four corner libraries with one resistor, with 20 sg13_lv_nmos and with two npn13G2, each with 0 and with 40 times alterparam and reset |
+| multicircuit-probe | a scratch deck (not kept) on 2026-12-24 that loads the op, sp and noise circuits with `source`, then selects each with setcirc and runs alterparam and reset |
+| suffix-probe | scratch decks (not kept) on 2026-12-24 with `R1 a 0 {r}k`, and with an sg13_lv_nmos given `w={mw}u` against one given the width as a number |
+| runner-p1db | a scratch script (not kept) on 2026-12-24 that runs evaluate and evaluate_fresh on two candidates at typ, 27 C on the p1db bench |
+| runner-tests | `pytest tests/test_runner.py` on 2026-12-24, one worker, with other simulations on the machine |
+
+## Objective
+
+Every binding row of signoff/lna.limits.toml and every own binding row of signoff/lna.toml is a
+row of the objective. Stretch rows and mismatch rows (those with `samples`) are not. Device
+voltages, Q1's VCE, the ripple on the gain and the bias cell's rows are rows like the others, not
+penalties. A row's figure is its `figure` (BENCH.NAME), read from the bench that the row's cell
+names.
+
+The margin of a row at a point is normalised by a scale:
+
+| side | margin |
+|---|---|
+| min | (value - min) / scale |
+| max | (max - value) / scale |
+
+The scale is the size of the row's limit, so a margin of 0.1 is a tenth of the limit. Two rows
+have a limit of 0 and a scale of their own, 100 mV each:
+
+| row | limit | scale | reason |
+|---|---|---|---|
+| device_voltages | >= 0 mV | 100 mV | a tenth of a volt to the model card's limit counts as a whole margin |
+| bias_saturation | >= 0 mV | 100 mV | a tenth of a volt of VDS - VDSsat counts as a whole margin |
+
+A row with both limits takes the smaller of its two margins. The worst margin of a candidate is the
+least over every row and every point (corner and temperature) the row names, and the report names
+the row and point where it falls. A margin below 0 is a miss.
+
+The search ranks trials by the worst margin plus 0.01 times the least margin of any other row,
+that term held at most 0.5. A row that no tunable moves can hold many trials to one worst margin,
+and the second term still ranks them. A worst margin wider by more than 0.005 always ranks higher.
+
+A candidate that the runner can't measure (a failed ngspice run, a figure not printed) is a failed
+trial with its reason stored (optuna's state FAIL, user attribute fail_reason), never a score. A
+row's figure that is missing from a result the runner calls good, or is no finite number, stops
+the search with an error naming the row, figure and point.
+
+The p1db bench runs a long transient at every point, so the search leaves it out by default and
+the report lists its row, p1db_settle, as not measured. It is measured on the winner afterwards.
+
+## Search space
+
+| tunable | range | grid | note |
+|---|---|---|---|
+| inductors.lg.l_nh | 0.3 to 1.5 nH | 1 pH | |
+| inductors.ld.l_nh | 0.5 to 2.0 nH | 1 pH | |
+| devices.cex.w_um | 3.60 to 14.08 um (20 to 300 fF) | 0.01 um | square, l = w |
+| devices.c2.w_um | 3.60 to 11.49 um (20 to 200 fF) | 0.01 um | square, l = w |
+| devices.cin.w_um | 3.60 to 18.20 um (20 to 500 fF) | 0.01 um | square, l = w |
+| devices.q1.nx | 1 to 10 | 1 | the kit's bound |
+| devices.mpo.ng | 12 to 90 | 1 | 15 um fingers |
+
+Ls stays at 0.156 nH, the least three-turn spiral ("LNA degeneration spiral: the least three-turn
+Ls"). Q1's current follows Nx and MPO's fingers, because Q1 carries Nx / QR's Nx times MPO's share
+of the reference. MPO keeps its 15 um finger, and QR's base resistors stay N times RF and RB in
+squares, as in the operating-point study ("LNA operating point", section "Candidates").
+
+Each matching capacitor (Cex, C2, Cin) is at least 20 fF, four times the wiring we allow on its
+node. We take the wiring as 5 fF, a TopMetal1 lead 50 um long and 2 um wide over the substrate by
+the kit's Magic extraction rules (5.65 aF/um² of area and 37.4 aF/um of edge give 4.3 fF), so the
+wiring can't outweigh a capacitor (DR-16). Cin stays at most 0.5 pF because the base feed's
+settling depends on it (DR-15, "LNA compression point and RF settling", section "DR-15:
+settling with Cin and Lg in place").
+
+The bias and core benches read no tunable but Nx and MPO's fingers, and no element of the
+parasitic file, so their figures are run once for each pair of the two and kept for the rest of
+the run.
+
+## Search, polish and storage
+
+The first trial is the committed sizing (`--start sizing`, enqueued). TPE then draws the rest
+(`--trials` is the study's total). A trial at every point costs about 100 s, so TPE's own model
+takes over after 5 random draws rather than optuna's default of 10. The polish runs Nelder-Mead
+on Lg, Ld and the three capacitor sides from the best search trial, with Nx and MPO's fingers
+held, for at most `--polish` evaluations. Each polish point is a trial of the study too (user
+attribute stage = polish), and a point the study already holds is read back rather than run.
+
+The study lives in an optuna RDB storage, by default build/size/lna.db (SQLite). Every finished
+trial is written as it finishes, so a run that is killed loses only the trial it was running. The
+same command resumes it. The sampler is then seeded with the seed plus the number of finished
+trials, so the resumed run does not repeat the draws of the first. A study remembers its points,
+benches, search space, parasitic file and the rest of the sizing, and a run with any of them
+changed is refused. Any optuna RDB URL can be given with `--storage`, so several workers can share
+one study (README.md gives the command for a PostgreSQL server).
+
+The terminal gets one line per trial with the trial's worst margin and its row and point, and the
+best so far with its trial number.
+
+## Parasitic file and the tank (DR-16)
+
+`--parasitics FILE` hands the extraction's parasitic file to the runner for every trial. Before
+the first trial, the start's Ld is re-centred on the drawn circuit. S21 at typ, 27 C is swept from
+15 to 26 GHz on a 25 MHz grid, its peak is read by a parabola through the highest point and its
+neighbours, and Ld is scaled by (f_peak / f0)² until the peak lies within 0.2% of f0, in at most
+four passes. The S21 peak stands for the tank's centre because the input match is far broader
+than the drain tank. The search and the polish then re-centre Lg, Cex, C2 and Cin with the
+parasitic file in place.
+
+## Runs named on this page
+
+| run | what it is |
+|---|---|
+| size-study | the search of haven_sizer/optimise.py on 2026-12-24, TPE seed 1, 16 search trials and a polish of 8 evaluations, from the committed sizing, at every locked corner at 0, 27 and 85 C, benches op, sp, noise, supply, ripple, core and bias, one ngspice process at a time. It was killed after 5 trials and resumed with a count of 16. It ran through a scratch driver that was not kept, which added the bench macro lna_nodeset to the sp and noise decks (as blocks/lna/studies/operating_point.py does) and did not take ngspice's "Warning: singular matrix" as an error (see below) |
+| runner-1224 | a scratch script (not kept) on 2026-12-24 that calls haven_sizer.runner.evaluate on the committed sizing at the 15 corner points with the op, sp, noise, supply and ripple benches, jobs 2 |
+| bench-tpe, bench-random | the same search and driver, stopped at the first trial that meets every row at every point, at most 10 trials, seed 1. bench-tpe starts from tests/cases/optimise/hand_start.yaml, which holds the hand step's sizes at 1.5 mA and Nx 4 (Cex 100.2 fF, Lg 0.606 nH, op-study in "LNA operating point") on the committed Ld, C2 and Cin, the values that `make bench-search` takes from build/hand/lna.yaml. bench-random starts from nothing |
+| optimise-tests | `python -m pytest -q tests/test_optimise.py` on 2026-12-24: 45 passed in 30 s, one worker, the runner as it stands (the tank test and the short study run on the kit's models, the rest on a fake evaluator) |
+| p1db-winner | the runner's evaluate on the p1db bench at worst, 27 C (the worst point of p1db-corners in "LNA compression point and RF settling") for the committed sizing and trial 24 of size-study, on 2026-12-24 |
+
+## Results (size-study)
+
+The study took 31 minutes of wall time. A search trial whose Nx and MPO fingers were new took
+about 100 s, more than half of it in the bias bench, and a polish point with the bias and core
+figures kept took about 30 s. The first trial, the committed sizing, met every row at every point
+with a worst margin of +0.0158 (rollet_delta at worst, 0 C). None of the other 15 search trials
+met every row, and one failed (its core bench found no operating point at typ, 0 C). The polish
+from trial 1 ended at trial 24 with +0.0170.
+
+| tunable | committed | trial 24 |
+|---|---|---|
+| Lg | 0.744 nH | 0.720 nH |
+| Ld | 1.056 nH | 1.098 nH |
+| Cex side | 6.58 um | 6.14 um |
+| C2 side | 4.21 um | 4.43 um |
+| Cin side | 12.85 um | 13.26 um |
+| Nx, MPO fingers | 4, 45 | 4, 45 |
+
+The least value of each row over the 15 points, with its margin:
+
+| row | limit | committed (trial 1) | where | trial 24 | where |
+|---|---|---|---|---|---|
+| s21_f0 | >= 8 dB | 9.389 (+0.174) | fast_highr, 85 C | 9.292 (+0.162) | fast_highr, 85 C |
+| s11_band | <= -10 dB | -11.75 (+0.175) | slow_lowr, 0 C | -10.50 (+0.050) | slow_lowr, 0 C |
+| nf_f0 | <= 4.5 dB | 4.119 (+0.085) | worst, 85 C | 3.846 (+0.145) | worst, 85 C |
+| idd | <= 10 mA | 2.537 (+0.746) | slow_lowr, 85 C | 2.537 (+0.746) | slow_lowr, 85 C |
+| rollet_k | >= 1 | 9.195 (+8.195) | best, 0 C | 8.263 (+7.263) | best, 0 C |
+| rollet_delta | <= 1 | 0.9842 (+0.016) | worst, 0 C | 0.9830 (+0.017) | worst, 0 C |
+| supply_s21 | <= 0.5 dB | 0.261 (+0.478) | worst, 85 C | 0.276 (+0.448) | worst, 85 C |
+| vce_q1 | >= 0.30 V | 0.367 (+0.222) | slow_lowr, 0 C | 0.367 (+0.222) | slow_lowr, 0 C |
+| ripple | <= 0.5 dB | 0.245 (+0.509) | worst, 85 C | 0.253 (+0.494) | worst, 85 C |
+| device_voltages | >= 0 mV | 247.1 (+2.471) | best, 85 C | 247.1 (+2.471) | best, 85 C |
+| core_ft | >= 57 GHz | 83.47 (+0.464) | worst, 85 C | 83.47 (+0.464) | worst, 85 C |
+| bias_saturation | >= 0 mV | 6.31 (+0.063) | worst, 0 C | 6.31 (+0.063) | worst, 0 C |
+| bias_startup | <= 10 us | 1.435 (+0.857) | worst, 85 C | 1.435 (+0.857) | worst, 85 C |
+| bias_settle | <= 5 ns | 4.259 (+0.148) | worst, 85 C | 4.259 (+0.148) | worst, 85 C |
+| bias_idd | <= 1.5 mA | 0.846 (+0.436) | slow_lowr, 85 C | 0.846 (+0.436) | slow_lowr, 85 C |
+| bias_ripple | <= 0.5 dB | 0.406 (+0.188) | worst, 0 C | 0.406 (+0.188) | worst, 0 C |
+
+- rollet_delta is the row nearest its limit in every trial that met the rest. At the committed
+  point its greatest |S11 S22 - S12 S21| lies at 1 GHz, where both ports reflect behind their DC
+  blocks ("LNA operating point"). Over the 22 trials measured it stayed between 0.980 and 0.995,
+  with Cin sides from 5.65 to 16.67 um. The polish gained 0.0012 there with a larger Cin and C2.
+- The same polish traded S11 over the band (margin 0.175 to 0.050) for noise (0.085 to 0.145). By
+  the objective's rule trial 24 ranks first, because a worst margin wider by more than the
+  tie-break's reach always wins, but its second-worst row is thinner than the committed point's.
+- p1db_settle was not in the search. In p1db-winner, at worst, 27 C only, the committed sizing
+  settled in 1.52 ns and trial 24 in 1.82 ns, against 5 ns.
+- bias_saturation (MN2 at worst, 0 C) reads 6.3 mV in every trial with Nx 4 and 45 fingers. No
+  tunable but those two reaches the reference, so the search can't widen it.
+- The search trials away from the committed point missed NF at worst, 85 C, S21 at worst and
+  fast_highr, 85 C, or S11 over the band. Sixteen trials over the whole space found no second
+  point that meets every row, so the polish, not TPE, moved the design here.
+
+## Runner and benches as they stand
+
+With the batch runner as it stood during size-study, the committed sizing failed: ngspice
+printed "Warning: singular matrix" in the first operating point of the sp and noise benches at
+several points and in the ripple bench at typ, 85 C, and the runner takes that line as an error.
+The sp and noise benches then carried no first guess, so the scratch driver of size-study added
+lna_nodeset to them.
+
+Since then the sp and noise benches carry lna_nodeset, and lna_nodeset no longer guesses Q1's
+collector (with v(xdut.xcore.col) = 0.45 V in it, the ripple bench at typ, 85 C still met the
+warning). Run runner-1224: `haven_sizer.runner.evaluate` on the committed sizing at all five
+corners at 0, 27 and 85 C with the op, sp, noise, supply and ripple benches, jobs 2, on
+2026-12-24, finished every point without the warning in 20 s, with S21 at least 9.389 dB and NF
+at most 4.119 dB, the figures of signoff-sim-schematic ("LNA operating point"). The sampled
+candidates of the runner's set were not run again after the fix.
+
+## The design point kept
+
+The committed sizing stays: trial 24 was not promoted. Its worst margin is wider by 0.0012, all
+of it on rollet_delta at 1 GHz, where the two DC blocks set |S11 S22 - S12 S21| and which a layout
+will move by more than that. For it trial 24 gives up most of S11's margin over the band (0.175
+to 0.050 at slow_lowr, 0 C), the row most exposed to the wiring inductance of the second review's
+case 3 ("Design review: cases that held"). The choice goes against the objective's own ranking
+and is written here for that reason. The sizing's chosen_by names size-study, in which the
+committed sizing is trial 1.
+
+## Trials to the first design that meets every row
+
+`make bench-search`, which `make bench-size` runs after the runner's throughput, runs the search
+twice with the same seed and trial count and stops each at the first trial that meets every row
+at every point. TPE starts from the hand step's sizes (build/hand/lna.yaml, from `make hand`) and
+optuna's random sampler from nothing. Neither polishes.
+
+| run | sampler, first trial | trials to the first design that meets every row | best worst margin | wall time |
+|---|---|---|---|---|
+| bench-tpe | TPE, the hand step's sizes | none in 10 | -0.168 (trial 1, nf_f0 at worst, 85 C) | 1071 s |
+| bench-random | random | none in 10 | -0.359 (trial 5, s11_band at best, 0 C) | 967 s |
+
+- The hand step's sizes miss NF at worst, 85 C (5.25 dB), and no later trial of bench-tpe came
+  nearer to meeting every row.
+- TPE draws its first 5 trials at random from the same seed as the random sampler, so trials 2 to
+  5 of bench-tpe are trials 1 to 4 of bench-random. Only trials 7 to 10 of bench-tpe came from TPE's
+  model.
+- Ten trials over the whole space are too few to tell the two samplers apart. In size-study only
+  the committed sizing and the polish points near it met every row.
+
+## DR-16 check (optimise-tests)
+
+test_recentred_tank_returns_to_f0 runs the committed sizing with the stand-in parasitic file
+tests/cases/optimise/drain_10ff.yaml (10 fF from DRAIN to GND). The figures below are from a run of
+the same calls on 2026-12-24.
+
+| case | S21 peak at typ, 27 C | Ld |
+|---|---|---|
+| committed sizing, no parasitic file | 20.686 GHz (+0.42%) | 1.056 nH |
+| 10 fF more on the drain | 19.183 GHz (-6.9%) | 1.056 nH |
+| re-centred in two passes | 20.577 GHz (-0.11%) | 0.916 nH |
+
+The test holds the re-centred peak within 1% of f0 and reads it again in a fresh run.
