@@ -6,9 +6,12 @@ SIGNOFF_JOBS ?= 2
 # One deck, one run folder, one thread, the kit's .spiceinit beside it (haven_sizer.ngspice).
 RUN_DECK := $(BIN)/python -m haven_sizer.ngspice
 
-.PHONY: all venv netlists gds signoff test test-equations hand hand-core studies spiral-probe operating-point touchstone size bench-search bench-size clean
+.PHONY: all venv netlists gds extracted rules signoff test test-equations hand hand-core studies spiral-probe operating-point touchstone size bench-search bench-size clean
 
-all: touchstone signoff
+# the spiral rule runs on the built layouts before signoff
+all: touchstone gds
+	$(MAKE) rules
+	$(MAKE) signoff
 
 $(BIN)/haven-sizer: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -24,7 +27,18 @@ netlists: venv
 gds: netlists
 	$(BIN)/haven-sizer lna layout
 
-signoff: netlists gds
+# Own extracted netlists of the spiral cells for signoff's pex: the inductor2 instance as the
+# kit's LVS deck reads it off the layout, its oxide C as capacitors (build/extracted/).
+extracted: gds
+	$(BIN)/python -m haven_sizer.layout.spiral_extract --out build/extracted build/gds/*.gds
+
+# The spiral rule on every built layout: each spiral has its slotted shield and its ptap ring,
+# and no closed conducting loop runs round it (docs/lna_spiral_layout.md). It builds nothing,
+# so the planted fault spiral_shield_dropped runs it on the layouts of its own build.
+rules: venv
+	$(BIN)/python -m haven_sizer.layout.spiral_rule build/gds/*.gds
+
+signoff: netlists gds extracted
 	signoff run signoff/lna.toml -j $(SIGNOFF_JOBS)
 
 test: venv

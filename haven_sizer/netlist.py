@@ -6,6 +6,7 @@ import jinja2
 
 from . import sizing as sizing_mod
 from . import spec as spec_mod
+from . import spiral
 
 
 def um(value):
@@ -129,6 +130,15 @@ def with_params(data, keys):
 
 # The engine's own Jinja2 helpers (measure.jinja), imported by any block's benches.
 ENGINE_TEMPLATES = Path(__file__).resolve().parent / "templates"
+SPIRAL_MODEL = "spiral_model.spice"
+
+
+class RenderError(ValueError):
+    """A template stopped on a rule of its own (the fail() global)."""
+
+
+def fail(message):
+    raise RenderError(message)
 
 
 def environment(folder, parasitics=None):
@@ -146,8 +156,32 @@ def environment(folder, parasitics=None):
         undefined=jinja2.StrictUndefined,
         keep_trailing_newline=True,
     )
-    env.globals.update(um=um, length=length, value=value, parasitics=parasitics)
+    env.globals.update(um=um, length=length, value=value, parasitics=parasitics, fail=fail)
     return env
+
+
+def render_spiral_model(path, f0_hz):
+    """The inductor2 subcircuit (haven_sizer/templates/spiral_model.jinja) into path, its R at
+    f0_hz unless an instance gives f0."""
+    if isinstance(f0_hz, bool) or not isinstance(f0_hz, (int, float)) or not f0_hz > 0:
+        raise ValueError(f"f0 = {f0_hz!r} Hz: must be a number above 0")
+    env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(ENGINE_TEMPLATES)),
+                             undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+    text = env.get_template("spiral_model.jinja").render(c=spiral.spice_constants(),
+                                                          f0=f"{f0_hz:.9g}")
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
+def hand_context(context, f0_hz):
+    """The context of the hand step's decks: each spiral as its model's L and series Q at f0,
+    because the hand step moves Lg as a number."""
+    context = dict(context)
+    context["inductors"] = {name: spiral.as_ideal(inductor, f0_hz)
+                            for name, inductor in context["inductors"].items()}
+    return context
 
 
 def render_folder(folder, context, out_dir, parasitics=None):
@@ -176,14 +210,19 @@ def project_root(block_dir):
 def render_block(block_dir, build_dir):
     """Render a block's templates/, benches/ and hand/ (*.j2) into build_dir's netlists/,
     benches/ and hand/, with the sizing as context and `spec`, the block's specification, so a
-    template takes a frequency or a port impedance from the table and never retypes it."""
+    template takes a frequency or a port impedance from the table and never retypes it. The
+    spiral model goes beside the cells, its R at the table's f0."""
     block_dir = Path(block_dir)
     build_dir = Path(build_dir)
     context = sizing_mod.load(block_dir / "sizing.yaml")
     context["spec"] = spec_mod.load(project_root(block_dir) / "signoff"
                                     / f"{context['block']}.limits.toml")
     written = render_folder(block_dir / "templates", context, build_dir / "netlists")
-    for folder, target in (("benches", "benches"), ("hand", "hand")):
-        if any((block_dir / folder).glob("*.j2")):
-            written += render_folder(block_dir / folder, context, build_dir / target)
+    f0_hz = context["spec"].frequency_hz("s21_f0")
+    written.append(render_spiral_model(build_dir / "netlists" / SPIRAL_MODEL, f0_hz))
+    if any((block_dir / "benches").glob("*.j2")):
+        written += render_folder(block_dir / "benches", context, build_dir / "benches")
+    if any((block_dir / "hand").glob("*.j2")):
+        written += render_folder(block_dir / "hand", hand_context(context, f0_hz),
+                                 build_dir / "hand")
     return written

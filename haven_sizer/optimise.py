@@ -12,7 +12,7 @@ import numpy as np
 import optuna
 from scipy import optimize as scipy_optimize
 
-from . import kit, report, sizing
+from . import kit, report, sizing, spiral
 from . import spec as spec_mod
 
 GENERATOR = "haven-sizer lna size (haven_sizer.optimise)"
@@ -174,7 +174,7 @@ def score(found):
 WIRING_F = 5e-15
 CAP_FLOOR_F = 4 * WIRING_F
 CAP_GRID_UM = 0.01
-L_GRID_NH = 0.001
+D_GRID_UM = spiral.D_GRID_NM / 1000
 # Cin above 0.5 pF slows the base feed's settling (DR-15, docs/lna_p1db.md)
 CAP_CEILINGS_F = {"cex": 300e-15, "c2": 200e-15, "cin": 500e-15}
 
@@ -208,11 +208,12 @@ def _caps():
 
 
 _NX_LOW, _NX_HIGH = kit.DEVICE_PARAMETERS["npn13G2"]["nx"][1:]
-# Ls stays the least three-turn spiral (docs/lna_spiral_probe.md); Lg and Ld span what a two- to
-# four-turn TopMetal2 spiral gives near f0. MPO's fingers set Q1's current with Nx.
+# Ls stays the least three-turn spiral (docs/lna_spiral_probe.md). Lg and Ld move by d alone at
+# their sizing's w, s and turns; at w 5 um, s 2 um and three turns the ranges span 0.3 to 1.5 nH
+# and 0.5 to 2.0 nH (docs/lna_spirals.md). MPO's fingers set Q1's current with Nx.
 SPACE = (
-    Tunable("inductors.lg.l_nh", 0.3, 1.5, L_GRID_NH),
-    Tunable("inductors.ld.l_nh", 0.5, 2.0, L_GRID_NH),
+    Tunable("inductors.lg.d_um", 14.83, 80.51, D_GRID_UM),
+    Tunable("inductors.ld.d_um", 27.88, 103.55, D_GRID_UM),
     *_caps(),
     Tunable("devices.q1.nx", _NX_LOW, _NX_HIGH, 1, whole=True, continuous=False),
     Tunable("devices.mpo.ng", 12, 90, 1, whole=True, continuous=False),
@@ -310,9 +311,11 @@ def start_values(sized, path):
     if isinstance(data, dict) and isinstance(data.get("sizes"), dict):
         values = values_of(sized)
         sizes = data["sizes"]
+        lg = sized["inductors"]["lg"]
         try:
             values["devices.cex.w_um"] = round(float(sizes["cex_side_um"]), 2)
-            values["inductors.lg.l_nh"] = round(float(sizes["l_g_h"]) * 1e9, 3)
+            values["inductors.lg.d_um"] = spiral.solve_d(float(sizes["l_g_h"]), lg["w_um"],
+                                                         lg["s_um"], lg["nr_r"])
         except (KeyError, TypeError, ValueError) as exc:
             raise SearchError(f"{path}: sizes has no usable cex_side_um and l_g_h") from exc
         return check_values(values, str(path))
@@ -708,7 +711,8 @@ def tank_hz(root, values, run_dir, parasitics=None, point=TANK_POINT):
     env = netlist.environment(block / "templates", loaded)
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
-    cells = []
+    cells = [netlist.render_spiral_model(run_dir / netlist.SPIRAL_MODEL,
+                                         table.frequency_hz("s21_f0"))]
     for cell in runner.CELLS:
         path = run_dir / f"{cell}.spice"
         path.write_text(env.get_template(f"{cell}.spice.j2").render(**data, spec=table))
@@ -720,22 +724,30 @@ def tank_hz(root, values, run_dir, parasitics=None, point=TANK_POINT):
 
 def recentre_tank(root, values, run_dir, parasitics, progress=print,
                   tolerance=TANK_TOLERANCE, passes=TANK_PASSES):
-    """Ld scaled by (f / f0)^2 until S21 peaks within tolerance of f0 with the parasitic file's
-    elements in place. Returns (values, peak in Hz)."""
+    """Ld's current-sheet L scaled by (f / f0)^2, at its sizing's w, s and turns, until S21
+    peaks within tolerance of f0 with the parasitic file's elements in place. Returns (values,
+    peak in Hz)."""
     f0 = spec_mod.load(Path(root) / "signoff" / "lna.limits.toml").frequency_hz("s21_f0")
-    ld = next(tunable for tunable in SPACE if tunable.key == "inductors.ld.l_nh")
+    ld = next(tunable for tunable in SPACE if tunable.key == "inductors.ld.d_um")
+    shape = sizing.load(Path(root) / "blocks" / "lna" / "sizing.yaml")["inductors"]["ld"]
     values = dict(values)
     for number in range(1, passes + 1):
         found = tank_hz(root, values, Path(run_dir) / f"pass{number}", parasitics)
+        geometry = spiral.of_sizing(dict(shape, d_um=values[ld.key]))
+        l_nh = spiral.sheet_inductance_h(geometry) * 1e9
         progress(f"tank pass {number}: S21 peaks at {found / 1e9:.4f} GHz with Ld "
-                 f"{values[ld.key]:.3f} nH")
+                 f"{l_nh:.3f} nH (d {values[ld.key]:g} um)")
         if abs(found / f0 - 1) <= tolerance:
             return values, found
-        scaled = values[ld.key] * (found / f0) ** 2
-        if not ld.low <= scaled <= ld.high:
-            raise SearchError(f"the tank needs Ld {scaled:.3f} nH, outside {ld.low:g} to "
-                              f"{ld.high:g} nH")
-        values[ld.key] = ld.snap(scaled)
+        scaled = l_nh * (found / f0) ** 2
+        try:
+            d_um = spiral.solve_d(scaled * 1e-9, shape["w_um"], shape["s_um"], shape["nr_r"])
+        except spiral.SpiralError as exc:
+            raise SearchError(f"the tank needs Ld {scaled:.3f} nH: {exc}") from exc
+        if not ld.low <= d_um <= ld.high:
+            raise SearchError(f"the tank needs Ld {scaled:.3f} nH, d {d_um:g} um, outside "
+                              f"{ld.low:g} to {ld.high:g} um")
+        values[ld.key] = ld.snap(d_um)
     raise SearchError(f"S21 still peaks at {found / 1e9:.4f} GHz after {passes} passes, "
                       f"off f0 by more than {tolerance:.1%}")
 

@@ -22,8 +22,8 @@ from . import spec as spec_mod
 from .errors import InputError, SizingError
 
 TUNABLES = (
-    "inductors.lg.l_nh",
-    "inductors.ld.l_nh",
+    "inductors.lg.d_um",
+    "inductors.ld.d_um",
     "devices.cex.w_um",
     "devices.c2.w_um",
     "devices.cin.w_um",
@@ -106,12 +106,10 @@ def tunables(sized):
 
 
 def _as_printed(key, value):
-    # the netlist prints lengths on the 1 nm grid and inductances to six digits; the runner
-    # takes a candidate as printed, so that a fresh deck and the reused one hold the same circuit
+    # the netlist prints lengths on the 1 nm grid; the runner takes a candidate as printed, so
+    # that a fresh deck and the reused one hold the same circuit
     if key.endswith("_um"):
         return float(netlist.um(value))
-    if key.endswith("l_nh"):
-        return float(f"{value:.6g}")
     return value
 
 
@@ -280,12 +278,13 @@ class _Call:
         return found
 
     def render(self, data, folder):
-        """The three cells into folder and the benches' text, from a sizing (plain numbers) or
-        a sizing with_params gave."""
+        """The spiral model and the three cells into folder and the benches' text, from a sizing
+        (plain numbers) or a sizing with_params gave."""
         folder = Path(folder)
         folder.mkdir(parents=True, exist_ok=True)
         context = dict(data, spec=self.spec)
-        cells = []
+        cells = [netlist.render_spiral_model(folder / netlist.SPIRAL_MODEL,
+                                             self.spec.frequency_hz("s21_f0"))]
         for cell in CELLS:
             path = folder / f"{cell}.spice"
             path.write_text(self._template("templates", f"{cell}.spice.j2").render(**context))
@@ -688,8 +687,6 @@ def sample_candidates(sized, count, seed):
                 candidate[key] = rng.choice([value - 1, value, value + 1])
             elif key.endswith("ng"):
                 candidate[key] = rng.randint(round(value * 0.75), round(value * 1.25))
-            elif key.endswith("l_nh"):
-                candidate[key] = round(value * rng.uniform(0.8, 1.2), 3)
             else:
                 candidate[key] = round(value * rng.uniform(0.8, 1.2), 2)
         found.append(candidate)

@@ -3,11 +3,17 @@ from pathlib import Path
 # PyYAML only: the layout scripts import this module inside KLayout's own Python
 import yaml
 
+from . import spiral
 from .errors import SizingError
 from .kit import DEVICE_PARAMETERS, KIT, MOS_FINGER_GRID_UM, MOS_FINGER_MIN_UM
 
-# until the spiral model exists, an inductor is its inductance and an assumed Q at f0
-INDUCTOR_PARAMETERS = ("l_nh", "q")
+# an inductor is a spiral for haven_sizer.spiral's model; w and s at least TM2.a and TM2.b
+INDUCTOR_PARAMETERS = {
+    "w_um": ("float", spiral.W_MIN_UM, None),
+    "s_um": ("float", spiral.S_MIN_UM, None),
+    "d_um": ("float", 0.0, spiral.D_MAX_UM),
+    "nr_r": ("int", 1, spiral.MAX_TURNS),
+}
 
 
 def load(path):
@@ -56,10 +62,23 @@ def _check_inductor(path, name, inductor):
     for param in inductor:
         if param not in INDUCTOR_PARAMETERS:
             raise SizingError(path, f"{key}.{param}", "unknown parameter of an inductor")
-    for param in INDUCTOR_PARAMETERS:
+    for param, (kind, low, high) in INDUCTOR_PARAMETERS.items():
         if param not in inductor:
             raise SizingError(path, f"{key}.{param}", "missing")
-        _number(path, f"{key}.{param}", inductor[param], "float", 0.0, None, strict_low=True)
+        _number(path, f"{key}.{param}", inductor[param], kind, low, high,
+                strict_low=param == "d_um")
+    # the grid, and the least d at which the crossings and landings can be drawn
+    for param in ("w_um", "s_um", "d_um"):
+        steps = inductor[param] / (spiral.D_GRID_NM / 1000)
+        if abs(steps - round(steps)) > 1e-6:
+            raise SizingError(path, f"{key}.{param}",
+                              f"{inductor[param]:g} is off the {spiral.D_GRID_NM / 1000:g} um grid")
+    least = spiral.least_d_um(inductor["w_um"], inductor["s_um"], inductor["nr_r"])
+    if inductor["d_um"] < least - 1e-9:
+        raise SizingError(path, f"{key}.d_um",
+                          f"{inductor['d_um']:g} is past its bound: must be at least {least:g} "
+                          f"at w {inductor['w_um']:g} um, s {inductor['s_um']:g} um and "
+                          f"{inductor['nr_r']} turns")
 
 
 def _check_device(path, name, device):

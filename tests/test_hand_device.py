@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from haven_sizer import ngspice, sizing, spec
+from haven_sizer import netlist, ngspice, sizing, spec
 
 ROOT = Path(__file__).resolve().parent.parent
 BLOCK = ROOT / "blocks" / "lna"
@@ -28,8 +28,8 @@ def hand(tmp_path_factory):
 
 
 def probe_context(module):
-    sized = sizing.load(BLOCK / "sizing.yaml")
     table = spec.load(ROOT / "signoff" / "lna.limits.toml")
+    sized = netlist.hand_context(sizing.load(BLOCK / "sizing.yaml"), table.frequency_hz("s21_f0"))
     return module.candidate_context(sized, table, *PROBE)
 
 

@@ -11,7 +11,7 @@ from haven_sizer.optimise import Margin, SearchError
 
 from conftest import ROOT
 
-COMMITTED = {"inductors.lg.l_nh": 0.744, "inductors.ld.l_nh": 1.056, "devices.cex.w_um": 6.58,
+COMMITTED = {"inductors.lg.d_um": 40.5, "inductors.ld.d_um": 46.13, "devices.cex.w_um": 6.58,
              "devices.c2.w_um": 4.21, "devices.cin.w_um": 12.85, "devices.q1.nx": 4,
              "devices.mpo.ng": 45}
 
@@ -35,7 +35,7 @@ def sized(root):
 
 # Every binding figure from a smooth bowl round OPTIMUM: the farther a candidate lies from it
 # (in parts of each tunable's range), the thinner every margin. Cex below 5 um fails outright.
-OPTIMUM = {"inductors.lg.l_nh": 0.8, "inductors.ld.l_nh": 1.1, "devices.cex.w_um": 7.0,
+OPTIMUM = {"inductors.lg.d_um": 43.6, "inductors.ld.d_um": 48.33, "devices.cex.w_um": 7.0,
            "devices.c2.w_um": 4.5, "devices.cin.w_um": 12.0, "devices.q1.nx": 4,
            "devices.mpo.ng": 45}
 
@@ -245,8 +245,11 @@ def test_q1_current_follows_emitters_and_fingers(sized):
     ({"devices.q1.nx": 3.5}, "not a whole number"),
     ({"devices.cex.w_um": 6.585}, "off its 0.01 grid"),
     ({"devices.c2.w_um": 3.59}, "outside 3.6"),
-    ({"inductors.lg.l_nh": "0.7"}, "not a finite number"),
-    ({"inductors.ld.l_nh": float("inf")}, "not a finite number"),
+    ({"inductors.lg.d_um": "40u"}, "not a finite number"),
+    ({"inductors.ld.d_um": float("inf")}, "not a finite number"),
+    ({"inductors.lg.d_um": 14.82}, "outside 14.83"),
+    ({"inductors.ld.d_um": 103.56}, "outside 27.88 to 103.55"),
+    ({"inductors.ld.d_um": 60.005}, "off its 0.01 grid"),
     (None, "devices.mpo.ng missing"),
 ])
 def test_garbled_candidate_fails(sized, change, words):
@@ -261,13 +264,28 @@ def test_garbled_candidate_fails(sized, change, words):
 
 def test_start_from_a_file_of_tunables_or_a_garbled_one(sized, cases, tmp_path):
     values = optimise.start_values(sized, cases / "optimise" / "hand_start.yaml")
-    assert values["devices.cex.w_um"] == 8.12 and values["inductors.lg.l_nh"] == 0.606
+    assert values["devices.cex.w_um"] == 8.12 and values["inductors.lg.d_um"] == 34.2
     garbled = tmp_path / "start.yaml"
-    garbled.write_text("inductors.lg.l_nh: [0.6\n")
+    garbled.write_text("inductors.lg.d_um: [34.2\n")
     with pytest.raises(SearchError, match="start.yaml: not valid YAML"):
         optimise.start_values(sized, garbled)
     with pytest.raises(SearchError, match="start file not found"):
         optimise.start_values(sized, tmp_path / "none.yaml")
+
+
+def test_start_from_the_hand_steps_sizes_solves_lg_to_d(sized, tmp_path):
+    hand = tmp_path / "lna.yaml"
+    hand.write_text("sizes: {cex_side_um: 8.12, l_g_h: 6.06e-10}\n")
+    values = optimise.start_values(sized, hand)
+    # 0.606 nH at Lg's w 5 um, s 2 um and three turns
+    assert values["inductors.lg.d_um"] == 34.2
+    assert values["devices.cex.w_um"] == 8.12
+    hand.write_text("sizes: {cex_side_um: 8.12, l_g_h: 1.0e-7}\n")
+    with pytest.raises(SearchError, match="no usable cex_side_um and l_g_h"):
+        optimise.start_values(sized, hand)
+    hand.write_text("sizes: {cex_side_um: 8.12}\n")
+    with pytest.raises(SearchError, match="no usable cex_side_um and l_g_h"):
+        optimise.start_values(sized, hand)
 
 
 # ---- STORAGE ----
@@ -419,9 +437,9 @@ def test_recentred_tank_returns_to_f0(tmp_path, root, cases):
     assert detuned < 0.97 * f0
     values, found = optimise.recentre_tank(root, COMMITTED, tmp_path / "recentre", stand_in,
                                            progress=lambda line: None)
-    assert values["inductors.ld.l_nh"] < COMMITTED["inductors.ld.l_nh"]
-    assert {k: v for k, v in values.items() if k != "inductors.ld.l_nh"} == \
-        {k: v for k, v in COMMITTED.items() if k != "inductors.ld.l_nh"}
+    assert values["inductors.ld.d_um"] < COMMITTED["inductors.ld.d_um"]
+    assert {k: v for k, v in values.items() if k != "inductors.ld.d_um"} == \
+        {k: v for k, v in COMMITTED.items() if k != "inductors.ld.d_um"}
     again = optimise.tank_hz(root, values, tmp_path / "again", stand_in)
     assert again == pytest.approx(found, rel=1e-9)
     assert abs(again / f0 - 1) < 0.01

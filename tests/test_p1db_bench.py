@@ -81,6 +81,7 @@ def context():
 def rendered(tmp_path_factory):
     build = tmp_path_factory.mktemp("lna")
     netlist.render_folder(BLOCK / "templates", context(), build / "netlists")
+    netlist.render_spiral_model(build / "netlists" / netlist.SPIRAL_MODEL, F0)
     bench = build / "benches" / "p1db.sp"
     bench.parent.mkdir()
     bench.write_text(netlist.environment(BLOCK / "benches").get_template("p1db.sp.j2")
@@ -477,7 +478,7 @@ def test_bench_on_a_garbled_cell_fails(rendered, tmp_path):
 # ---- THE LNA AT TYP, 27 C ----
 
 def lna_cells(rendered):
-    return [rendered / "netlists" / f"{cell}.spice" for cell in ("lna_core", "lna_bias", "lna")]
+    return [rendered / "netlists" / f"{cell}.spice" for cell in ("spiral_model", "lna_core", "lna_bias", "lna")]
 
 
 def check_deck(rendered, tmp_path, solver):

@@ -22,8 +22,8 @@ def test_replica_sits_at_the_lna_point(figures):
 
 
 def test_transient_sees_a_ripple(figures):
-    # 1 mV of source EMF, about 12 dB of S21: the carrier is near 2 mV
-    assert 1.5e-3 < figures["carrier_v"] < 2.5e-3
+    # 1 mV of source EMF and 12 to 15 dB of S21: the carrier is 2 to 2.8 mV
+    assert 1.5e-3 < figures["carrier_v"] < 3.5e-3
     assert figures["tran_ripple_db"] > 0.01
 
 

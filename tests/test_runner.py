@@ -12,10 +12,10 @@ from haven_sizer.errors import SizingError
 POINT = ("typ", 27)
 LNA_BENCHES = ["op", "sp", "noise", "supply", "ripple"]
 # every tunable off its sized value
-MOVED = {"inductors.lg.l_nh": 0.65, "inductors.ld.l_nh": 1.2, "devices.cex.w_um": 7.4,
+MOVED = {"inductors.lg.d_um": 36.0, "inductors.ld.d_um": 65.0, "devices.cex.w_um": 7.4,
          "devices.c2.w_um": 4.6, "devices.cin.w_um": 11.9, "devices.q1.nx": 3,
          "devices.mpo.ng": 52}
-SINGLE = {"inductors.lg.l_nh": 0.7, "inductors.ld.l_nh": 1.0, "devices.cex.w_um": 7.0,
+SINGLE = {"inductors.lg.d_um": 38.0, "inductors.ld.d_um": 52.0, "devices.cex.w_um": 7.0,
           "devices.c2.w_um": 4.0, "devices.cin.w_um": 12.0, "devices.q1.nx": 5,
           "devices.mpo.ng": 40}
 
@@ -58,7 +58,7 @@ def assert_same(first, second, rel=1e-6):
 def test_tunables_read_the_sizing(sized):
     found = runner.tunables(sized)
     assert found["devices.q1.nx"] == 4
-    assert found["inductors.lg.l_nh"] == 0.744
+    assert found["inductors.lg.d_um"] == sized["inductors"]["lg"]["d_um"]
     assert set(found) == set(runner.TUNABLES)
 
 
@@ -79,9 +79,11 @@ def test_derived_values_follow_the_tunables(sized):
 
 def test_values_are_taken_as_the_netlist_prints_them(sized):
     data = runner.candidate_sizing(sized, {"devices.c2.w_um": 4.2149,
-                                           "inductors.ld.l_nh": 1.23456789})
+                                           "inductors.ld.d_um": 60.1200004})
     assert data["devices"]["c2"]["w_um"] == 4.215
-    assert data["inductors"]["ld"]["l_nh"] == 1.23457
+    assert data["inductors"]["ld"]["d_um"] == 60.12
+    with pytest.raises(SizingError, match="0.01 um grid"):
+        runner.candidate_sizing(sized, {"inductors.ld.d_um": 60.121})
 
 
 @pytest.mark.parametrize("key, value, passes", [
@@ -89,7 +91,9 @@ def test_values_are_taken_as_the_netlist_prints_them(sized):
     ("devices.q1.nx", 10, True), ("devices.q1.nx", 11, False),
     ("devices.q1.nx", 1, True), ("devices.q1.nx", 0, False),
     ("devices.mpo.ng", 1, True), ("devices.mpo.ng", 0, False),
-    ("inductors.lg.l_nh", 0.001, True), ("inductors.lg.l_nh", 0.0, False),
+    ("inductors.lg.d_um", 200.0, True), ("inductors.lg.d_um", 200.01, False),
+    # the least d at Lg's w 5 um, s 2 um and three turns
+    ("inductors.lg.d_um", 11.87, True), ("inductors.lg.d_um", 11.86, False),
 ])
 def test_kit_bounds_just_inside_and_just_past(sized, key, value, passes):
     if passes:
@@ -105,8 +109,8 @@ def test_kit_bounds_just_inside_and_just_past(sized, key, value, passes):
     ({"devices.q1.nx": "4"}, "devices.q1.nx"),
     ({"devices.q1.nx": 4.5}, "devices.q1.nx"),
     ({"devices.q1.nx": True}, "devices.q1.nx"),
-    ({"inductors.ld.l_nh": None}, "inductors.ld.l_nh"),
-    ({"inductors.ld.l_nh": float("nan")}, "inductors.ld.l_nh"),
+    ({"inductors.ld.d_um": None}, "inductors.ld.d_um"),
+    ({"inductors.ld.d_um": float("nan")}, "inductors.ld.d_um"),
     ({"devices.cin.w_um": float("inf")}, "devices.cin.w_um"),
     ({"devices.cex.w_um": 0.5}, "devices.cex.w_um"),
 ])
@@ -161,10 +165,12 @@ def test_a_parameter_formatted_as_a_number_fails():
 
 
 def test_with_params_names_each_key(sized):
-    data, params = netlist.with_params(sized, ["devices.cex.w_um", "inductors.lg.l_nh"])
-    assert params == {"cex_w_um": 6.58, "lg_l_nh": 0.744}
+    data, params = netlist.with_params(sized, ["devices.cex.w_um", "inductors.lg.d_um"])
+    cex = sized["devices"]["cex"]["w_um"]
+    assert params == {"cex_w_um": cex, "lg_d_um": sized["inductors"]["lg"]["d_um"]}
     assert str(data["devices"]["cex"]["w_um"]) == "{cex_w_um}"
-    assert sized["devices"]["cex"]["w_um"] == 6.58
+    assert str(data["inductors"]["lg"]["d_um"]) == "{lg_d_um}"
+    assert sized["devices"]["cex"]["w_um"] == cex
     with pytest.raises(KeyError, match="devices.q9.nx"):
         netlist.with_params(sized, ["devices.q9.nx"])
 
@@ -196,7 +202,9 @@ def test_param_netlists_round_to_the_plain_netlists(sized, root, tmp_path, candi
     plain_cells, plain_benches = call.render(data, tmp_path / "plain")
     with_params, params = netlist.with_params(data, runner.PARAM_KEYS)
     param_cells, param_benches = call.render(with_params, tmp_path / "param")
-    pairs = [(p.read_text(), q.read_text()) for p, q in zip(plain_cells, param_cells)]
+    # the spiral model has no sizing in it
+    assert plain_cells[0].read_text() == param_cells[0].read_text()
+    pairs = [(p.read_text(), q.read_text()) for p, q in zip(plain_cells[1:], param_cells[1:])]
     pairs.append((plain_benches["ripple"], param_benches["ripple"]))
     compared = 0
     for plain, param in pairs:
@@ -268,7 +276,8 @@ def test_garbled_parasitic_file_fails_the_call_before_any_run(root, cases, tmp_p
 def test_leads_sit_in_series_with_their_spirals(root, cases, tmp_path, sized):
     call = runner._Call(root, [POINT], ["op"], 1, cases / "runner" / "parasitics_leads.yaml")
     cells, _ = call.render(sized, tmp_path)
-    text = cells[2].read_text()
+    text = (tmp_path / "lna.spice").read_text()
+    assert cells[-1] == tmp_path / "lna.spice"
     assert re.search(r"^XLS EMIT GND_LS GND lna_ls$", text, re.M)
     assert re.search(r"^LP_LS GND_LS GND 20p$", text, re.M)
     assert re.search(r"^XLD VDL DRAIN_LD GND lna_ld$", text, re.M)
@@ -282,9 +291,13 @@ def test_no_parasitic_file_leaves_the_netlist_as_it_was(root, tmp_path, sized):
     cells, _ = call.render(sized, tmp_path / "runner")
     netlist.render_folder(root / "blocks" / "lna" / "templates", dict(sized, spec=call.spec),
                           tmp_path / "plain")
+    model = netlist.render_spiral_model(tmp_path / "plain" / netlist.SPIRAL_MODEL,
+                                        call.spec.frequency_hz("s21_f0"))
+    assert [path.name for path in cells] == [model.name] + [f"{cell}.spice"
+                                                            for cell in runner.CELLS]
     for path in cells:
         assert path.read_text() == (tmp_path / "plain" / path.name).read_text()
-    assert "PARASITICS" not in cells[2].read_text()
+    assert "PARASITICS" not in cells[-1].read_text()
 
 
 def test_drain_capacitance_is_in_the_netlist_and_moves_the_drain(root, cases, tmp_path):
@@ -303,7 +316,7 @@ def test_drain_capacitance_is_in_the_netlist_and_moves_the_drain(root, cases, tm
 # ---- RUNS ----
 
 def test_reused_process_equals_fresh_processes(root, tmp_path):
-    candidates = [{"inductors.lg.l_nh": 0.7, "devices.cex.w_um": 6.9}, MOVED]
+    candidates = [{"inductors.lg.d_um": 38.0, "devices.cex.w_um": 6.9}, MOVED]
     reused = runner.evaluate(root, candidates, [POINT], LNA_BENCHES, run_root=tmp_path / "reused")
     fresh = runner.evaluate_fresh(root, candidates, [POINT], LNA_BENCHES,
                                   run_root=tmp_path / "fresh")

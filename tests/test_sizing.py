@@ -110,22 +110,35 @@ def test_finger_on_the_grid_loads(cases, w_um, ng):
 
 # ---- INDUCTORS ----
 
-@pytest.mark.parametrize("inductor, key", [
-    ({"l_nh": 0.15, "q": 0.0}, "inductors.ls.q"),
-    ({"l_nh": -0.001, "q": 15}, "inductors.ls.l_nh"),
-    ({"l_nh": 0.15}, "inductors.ls.q"),
-    ({"l_nh": 0.15, "q": 15, "turns": 3}, "inductors.ls.turns"),
-    ("0.15 nH", "inductors.ls"),
+@pytest.mark.parametrize("inductor, key, words", [
+    ({"w_um": 1.99, "s_um": 2.0, "d_um": 30.0, "nr_r": 3}, "inductors.ls.w_um", "past its bound"),
+    ({"w_um": 2.0, "s_um": 1.99, "d_um": 30.0, "nr_r": 3}, "inductors.ls.s_um", "past its bound"),
+    ({"w_um": 2.0, "s_um": 2.0, "d_um": 7.64, "nr_r": 3}, "inductors.ls.d_um", "at least 7.65"),
+    ({"w_um": 2.0, "s_um": 2.0, "d_um": 200.01, "nr_r": 3}, "inductors.ls.d_um", "at most 200"),
+    ({"w_um": 2.0, "s_um": 2.0, "d_um": 30.005, "nr_r": 3}, "inductors.ls.d_um", "0.01 um grid"),
+    ({"w_um": 2.0, "s_um": 2.0, "d_um": 30.0, "nr_r": 0}, "inductors.ls.nr_r", "at least 1"),
+    ({"w_um": 2.0, "s_um": 2.0, "d_um": 30.0, "nr_r": 9}, "inductors.ls.nr_r", "at most 8"),
+    ({"w_um": 2.0, "s_um": 2.0, "d_um": 30.0, "nr_r": 3.0}, "inductors.ls.nr_r", "whole number"),
+    ({"w_um": 2.0, "s_um": 2.0, "d_um": "30u", "nr_r": 3}, "inductors.ls.d_um", "not a number"),
+    ({"w_um": 2.0, "s_um": 2.0, "nr_r": 3}, "inductors.ls.d_um", "missing"),
+    ({"w_um": 2.0, "s_um": 2.0, "d_um": 30.0, "nr_r": 3, "l_nh": 0.15}, "inductors.ls.l_nh",
+     "unknown parameter"),
+    ("0.15 nH", "inductors.ls", "expected a mapping"),
 ])
-def test_garbled_inductor_fails(cases, inductor, key):
+def test_garbled_inductor_fails(cases, inductor, key, words):
     data = copy.deepcopy(load_case(cases, "good"))
     data["inductors"] = {"ls": inductor}
-    with pytest.raises(SizingError) as info:
+    with pytest.raises(SizingError, match=words) as info:
         sizing.check(data, "case")
     assert info.value.key == key
 
 
-def test_inductor_just_above_zero_loads(cases):
+@pytest.mark.parametrize("inductor", [
+    {"w_um": 2.0, "s_um": 2.0, "d_um": 7.65, "nr_r": 3},
+    {"w_um": 2.0, "s_um": 2.0, "d_um": 200.0, "nr_r": 8},
+    {"w_um": 5.0, "s_um": 2.0, "d_um": 11.87, "nr_r": 3},
+])
+def test_inductor_at_its_bounds_loads(cases, inductor):
     data = copy.deepcopy(load_case(cases, "good"))
-    data["inductors"] = {"ls": {"l_nh": 0.001, "q": 0.1}}
+    data["inductors"] = {"ls": inductor}
     sizing.check(data, "case")

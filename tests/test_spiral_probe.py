@@ -1,10 +1,12 @@
 import importlib.util
 import math
-import sys
 from pathlib import Path
 
 import klayout.db as db
 import pytest
+
+from haven_sizer.layout import spiral as drawing
+from haven_sizer.layout import spiral_extract as kit
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -23,13 +25,13 @@ LEAST = (2.0, 2.0, 7.65, 3)
 
 @pytest.fixture(scope="module")
 def least():
-    return sp.draw(*LEAST)
+    return drawing.draw(*LEAST)
 
 
 # ---- DRAWING ----
 @pytest.mark.parametrize("turns", [1, 2, 3, 4])
 def test_turns_are_topmetal2_pieces(turns):
-    assert sp.tm2_pieces(sp.draw(2.0, 2.0, 10.0, turns)) == turns
+    assert drawing.tm2_pieces(drawing.draw(2.0, 2.0, 10.0, turns)) == turns
 
 
 def test_crossings_need_one_topmetal1_path_each(least):
@@ -59,7 +61,9 @@ def test_ports_are_on_the_bottom_edge_left_and_right(least):
     core = (least.shapes["TopMetal2"] + least.shapes["TopMetal1"]) & least.shapes["IND"]
     (name_a, pin_a), (name_b, pin_b) = least.pins
     assert (name_a, name_b) == ("LA", "LB")
-    assert pin_a.bottom == pin_b.bottom == marker.bottom == core.bbox().bottom
+    assert marker.bottom == core.bbox().bottom
+    assert pin_a.bottom == pin_b.bottom == marker.bottom - drawing.PIN_OUT_NM
+    assert pin_a.top == pin_b.top == marker.bottom + drawing.PIN_NM
     assert pin_a.right < 0 < pin_b.left
     assert core.bbox().top < marker.top
 
@@ -95,26 +99,26 @@ def test_netlist_line_names_the_extractor_class(least, tmp_path):
     (1.89, 2.0, 7.65, 3),
 ])
 def test_garbled_arguments_fail(args):
-    with pytest.raises(sp.ProbeError):
-        sp.draw(*args)
+    with pytest.raises(drawing.SpiralError):
+        drawing.draw(*args)
 
 
 def test_least_via_width_draws_and_one_below_fails():
-    sp.draw(1.9, 2.0, 7.65, 3)
-    with pytest.raises(sp.ProbeError, match="TopVia2"):
-        sp.draw(1.89, 2.0, 7.65, 3)
+    drawing.draw(1.9, 2.0, 7.65, 3)
+    with pytest.raises(drawing.SpiralError, match="TopVia2"):
+        drawing.draw(1.89, 2.0, 7.65, 3)
 
 
 def test_too_small_ring_has_no_via_room():
-    with pytest.raises(sp.ProbeError, match="no room"):
-        sp.draw(2.0, 2.0, 4.0, 3)
+    with pytest.raises(drawing.SpiralError, match="no room"):
+        drawing.draw(2.0, 2.0, 4.0, 3)
 
 
 def test_via_reach_takes_the_lesser_limit():
     # (a_in, b_in, a_out, b_out): the inner flat binds first, then the outer diagonal
-    assert sp.via_reach((10000, 4140, 12000, 4970), 2000) == 4140 - 500
+    assert drawing.via_reach((10000, 4140, 12000, 4970), 2000) == 4140 - 500
     diagonal = math.floor(3500 + 2000 - 1450 - 500 * math.sqrt(2))
-    assert sp.via_reach((10000, 4140, 12000, 3500), 2000) == diagonal
+    assert drawing.via_reach((10000, 4140, 12000, 3500), 2000) == diagonal
 
 
 # ---- INDUCTANCE ----
@@ -204,41 +208,6 @@ def test_q_by_hand(least):
 
 
 # ---- READING THE KIT'S OUTPUT ----
-EXTRACTED = """* Extracted by KLayout with SG13G2 LVS runset on : 24/12/2026 00:44
-
-.SUBCKT spiral_probe LA LB
-1$1 LA LB \\$1 inductor w=2u s=2u d=7.65u nr_r=3
-.ENDS spiral_probe
-"""
-
-
-def test_extracted_inductor_is_read():
-    assert sp.parse_extracted(EXTRACTED) == {"w": pytest.approx(2.0), "s": pytest.approx(2.0),
-                                            "d": pytest.approx(7.65), "nr_r": 3}
-
-
-@pytest.mark.parametrize("text", [
-    EXTRACTED.replace(" nr_r=3", ""),
-    EXTRACTED.replace("d=7.65u", "d=seven"),
-    EXTRACTED.replace("nr_r=3", "nr_r=2.5"),
-    EXTRACTED.replace("1$1 LA LB \\$1 inductor w=2u s=2u d=7.65u nr_r=3\n", ""),
-    EXTRACTED + "1$2 LC LD \\$1 inductor w=2u s=2u d=7.65u nr_r=3\n",
-    "",
-])
-def test_garbled_extracted_netlist_fails(text):
-    with pytest.raises(sp.ProbeError):
-        sp.parse_extracted(text)
-
-
-def test_lvs_log_must_state_one_outcome():
-    assert sp.lvs_outcome("INFO : Congratulations! Netlists match.") is True
-    assert sp.lvs_outcome("ERROR : Netlists don't match") is False
-    with pytest.raises(sp.ProbeError):
-        sp.lvs_outcome("LVS Total Run time 4.1 seconds")
-    with pytest.raises(sp.ProbeError):
-        sp.lvs_outcome("Congratulations! Netlists match.\nERROR : Netlists don't match")
-
-
 def lyrdb(items):
     body = "".join(f"<item><tags/><category>'{rule}'</category><cell>spiral_probe</cell></item>"
                    for rule in items)
@@ -273,7 +242,7 @@ def fake_drc(monkeypatch, returncode, reports):
             (Path(folder) / "drc" / f"part{index}.lyrdb").write_text(lyrdb(items))
         return Done, 0.0
 
-    monkeypatch.setattr(sp, "run_tool", run_tool)
+    monkeypatch.setattr(kit, "run_tool", run_tool)
 
 
 def test_drc_clean_needs_exit_zero_and_empty_reports(monkeypatch, tmp_path):
@@ -289,21 +258,12 @@ def test_drc_that_cannot_be_read_fails(monkeypatch, tmp_path, returncode, report
         sp.run_drc(tmp_path)
 
 
-def test_a_reused_run_folder_is_emptied_first(tmp_path):
-    stale = tmp_path / "lvs" / "spiral_probe.log"
-    stale.parent.mkdir()
-    stale.write_text("INFO : Congratulations! Netlists match.")
-    done, _ = sp.run_tool([sys.executable, "-c", "pass"], tmp_path, "lvs_run.txt", "lvs")
-    assert done.returncode == 0
-    assert not stale.exists()
-
-
 def test_kit_runner_missing_fails(monkeypatch, tmp_path):
     monkeypatch.delenv("PDK_ROOT", raising=False)
-    with pytest.raises(sp.ProbeError, match="PDK_ROOT"):
+    with pytest.raises(kit.KitRunError, match="PDK_ROOT"):
         sp.run_lvs(tmp_path)
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
-    with pytest.raises(sp.ProbeError, match="missing"):
+    with pytest.raises(kit.KitRunError, match="missing"):
         sp.run_drc(tmp_path)
 
 

@@ -313,7 +313,8 @@ def hand_sizes(root, build=None, candidates=CANDIDATES):
     r_source = table.port_ohm("s21_f0")
     band = table.band_hz("s11_band")
     block = root / "blocks" / "lna"
-    sized = sizing.load(block / "sizing.yaml")
+    # the hand step takes each spiral as its model's L and Q at f0 and moves Lg as a number
+    sized = netlist.hand_context(sizing.load(block / "sizing.yaml"), f0)
     netlist.render_block(block, build)
 
     design_point = (sized["design"]["ic_q1_ma"], sized["devices"]["q1"]["nx"])

@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT))
 
 from haven_sizer import sizing  # noqa: E402
 from haven_sizer.layout import channel, devices, guardring, pcells, route, rules  # noqa: E402
+from haven_sizer.layout import spiral  # noqa: E402
 from haven_sizer.layout.spice_reader import read_subckt  # noqa: E402
 
 RING_MARGIN_UM = 0.8      # clearance from the devices to the guard ring's inner edge
@@ -230,6 +231,16 @@ def draw_bias(ly, sized, netlist):
     return top
 
 
+# Each spiral of the sizing is a cell of its own, lna_ plus its key (lna_lg from lg).
+def draw_spirals(sized):
+    for key, inductor in sized["inductors"].items():
+        name = f"lna_{key}"
+        ly = pcells.new_layout()
+        cell, _ = spiral.draw_cell(ly, name, inductor["w_um"], inductor["s_um"], inductor["d_um"],
+                                   inductor["nr_r"])
+        write(cell, name)
+
+
 def write(cell, name):
     # a temporary name first, so a failed run leaves no GDS that looks whole
     path = OUT / f"{name}.gds"
@@ -249,6 +260,7 @@ def main():
     write(draw_core(ly, sized), "lna_core")
     ly_bias = pcells.new_layout()
     write(draw_bias(ly_bias, sized, bias_netlist), "lna_bias")
+    draw_spirals(sized)
 
 
 main()

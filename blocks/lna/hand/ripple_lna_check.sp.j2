@@ -11,6 +11,7 @@
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
+.include ../../netlists/spiral_model.spice
 .include ../../netlists/lna_core.spice
 .include ../../netlists/lna_bias.spice
 .include ../../netlists/lna.spice

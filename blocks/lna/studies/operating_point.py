@@ -6,7 +6,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[3]
 sys.path.insert(0, str(ROOT))
 
-from haven_sizer import bench, kit, netlist, ngspice, report, sizing, spec  # noqa: E402
+from haven_sizer import bench, kit, netlist, ngspice, report, sizing, spec, spiral  # noqa: E402
 
 BLOCK = ROOT / "blocks" / "lna"
 POINTS = (("typ", 27), ("worst", 0), ("worst", 85), ("slow_lowr", 0))
@@ -39,7 +39,8 @@ def candidate_sizing(sized, row):
     data["design"]["ic_q1_ma"] = ic_ma
     side = row["cex_side_um"]
     d["cex"].update(w_um=side, l_um=side)
-    data["inductors"]["lg"]["l_nh"] = round(row["l_g_h"] * 1e9, 4)
+    lg = data["inductors"]["lg"]
+    lg["d_um"] = spiral.solve_d(row["l_g_h"], lg["w_um"], lg["s_um"], lg["nr_r"])
     sizing.check(data, "operating point " + row["name"])
     return data
 
@@ -47,11 +48,12 @@ def candidate_sizing(sized, row):
 def render(data, table, build):
     context = dict(copy.deepcopy(data), spec=table)
     netlist.render_folder(BLOCK / "templates", context, build / "netlists")
+    netlist.render_spiral_model(build / "netlists" / netlist.SPIRAL_MODEL, table.frequency_hz("s21_f0"))
     netlist.render_folder(BLOCK / "benches", context, build / "benches")
 
 
 def figures(build, table, name):
-    cells = [build / "netlists" / f"{cell}.spice" for cell in ("lna_core", "lna_bias", "lna")]
+    cells = [build / "netlists" / f"{cell}.spice" for cell in ("spiral_model", "lna_core", "lna_bias", "lna")]
     # the sp and noise benches carry no first guess, and some candidates need one at some corners
     start = netlist.environment(BLOCK / "templates").from_string(
         '{% from "lna_bench.jinja" import lna_nodeset %}{{ lna_nodeset() }}').render().splitlines()
@@ -102,7 +104,7 @@ def main(out):
               "nx": sized["devices"]["q1"]["nx"],
               "c_ex_f": kit.cmim_capacitance(sized["devices"]["cex"]["w_um"],
                                              sized["devices"]["cex"]["l_um"]),
-              "l_g_h": sized["inductors"]["lg"]["l_nh"] * 1e-9}
+              "l_g_h": spiral.as_ideal(sized["inductors"]["lg"], table.frequency_hz("s21_f0"))["l_nh"] * 1e-9}
     render(sized, table, out / "chosen")
     rows.append(dict(chosen, figures=figures(out / "chosen", table, "chosen")))
     text = table_text(rows)

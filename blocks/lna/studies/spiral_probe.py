@@ -1,12 +1,7 @@
 import argparse
 import math
-import os
-import shutil
-import subprocess
 import sys
-import time
 import xml.etree.ElementTree as ET
-from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
@@ -15,16 +10,10 @@ from scipy import integrate
 ROOT = Path(__file__).resolve().parents[3]
 sys.path.insert(0, str(ROOT))
 
-from haven_sizer.layout.spice_reader import SpiceError, number  # noqa: E402
+from haven_sizer.layout import spiral as drawing  # noqa: E402
+from haven_sizer.layout import spiral_extract as kit  # noqa: E402
 
 # ---- KIT FACTS ----
-# Rule values from "SG13G2 Open Source Layout Rules" (TopVia2 table); TM2.a and TM2.b (2 um)
-# are left to the kit's DRC, so w and s below them can be drawn and shown failing.
-GRID_NM = 5
-TV2_SIZE_NM = 900         # TV2.a
-TV2_SPACE_NM = 1060       # TV2.b
-TV2_ENC_NM = 500          # TV2.c and TV2.d
-
 # Sheet resistance, thickness and via resistance from the kit's parasitic technology file.
 TM2_OHM_SQ = 0.011
 TM2_THICK_M = 3.0e-6
@@ -32,255 +21,17 @@ TM1_OHM_SQ = 0.018
 TM1_THICK_M = 2.0e-6
 TV2_OHM = 1.1
 
-LAYERS = {
-    "TopMetal1": (126, 0),
-    "TopVia2": (133, 0),
-    "TopMetal2": (134, 0),
-    "IND": (27, 0),
-    "IND.pin": (27, 2),
-    "IND.text": (27, 25),
-    "TEXT": (63, 0),
-}
-
 CELL = "spiral_probe"
-LEAD_NM = 5000            # TopMetal2 lead from the outer turn to the IND edge
-MARGIN_NM = 5000          # IND marker beyond the outer turn
-PIN_NM = 1000             # pin depth inside the IND edge
 READ_TOLERANCE_UM = 0.001  # read back as drawn: one database unit
 
 F0_HZ = 20.6e9
 MU0 = 4e-7 * math.pi
 OCTAGON_SHEET = (1.07, 2.29, 0.00, 0.19)   # c1..c4 of the current-sheet expression
 TAN8 = math.tan(math.pi / 8)
-BIG_NM = 10**7
-
-KIT_SECONDS = 600
 
 
 class ProbeError(RuntimeError):
     """The probe can't draw, run or read what it was asked for."""
-
-
-# ---- ARGUMENTS ----
-def to_nm(value, name, step_nm=10):
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise ProbeError(f"{name} must be a number of um, not {value!r}")
-    if not math.isfinite(value) or value <= 0:
-        raise ProbeError(f"{name} must be a positive number of um, not {value!r}")
-    nm = round(value * 1000)
-    if abs(nm - value * 1000) > 1e-6 or nm % step_nm:
-        raise ProbeError(f"{name} = {value} um is off the {step_nm} nm grid")
-    return nm
-
-
-def check_turns(turns):
-    if isinstance(turns, bool) or not isinstance(turns, int) or turns < 1:
-        raise ProbeError(f"turns must be a whole number of at least 1, not {turns!r}")
-    return turns
-
-
-# ---- DRAWING ----
-@dataclass
-class Landing:
-    ring: int
-    site: str             # "flat" beside the crossing or "side" on the vertical flat
-    vias: int
-
-
-@dataclass
-class Spiral:
-    w_nm: int
-    s_nm: int
-    d_nm: int
-    turns: int
-    shapes: dict = field(default_factory=dict)       # layer name: db.Region
-    landings: list = field(default_factory=list)
-    leads: db.Region = None                           # lead stubs outside the outer turn
-    pins: list = field(default_factory=list)          # (name, db.Box)
-
-    @property
-    def w(self):
-        return self.w_nm / 1000
-
-    @property
-    def s(self):
-        return self.s_nm / 1000
-
-    @property
-    def d(self):
-        return self.d_nm / 1000
-
-    @property
-    def d_out_nm(self):
-        return self.d_nm + 2 * self.turns * self.w_nm + 2 * (self.turns - 1) * self.s_nm
-
-
-def snap_down(nm):
-    return math.floor(nm / GRID_NM) * GRID_NM
-
-
-def snap_up(nm):
-    return math.ceil(nm / GRID_NM) * GRID_NM
-
-
-def octagon(a, b):
-    points = [(b, a), (a, b), (a, -b), (b, -a), (-b, -a), (-a, -b), (-a, b), (-b, a)]
-    return db.Polygon([db.Point(x, y) for x, y in points])
-
-
-def box(x1, y1, x2, y2):
-    return db.Region(db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def levels(w_nm, s_nm, d_nm, turns):
-    # Each diagonal's offset b is stepped up from the level inside it, rounded up, so the
-    # 45 degree runs keep at least w and s although every vertex sits on the 5 nm grid.
-    a_values = []
-    for ring in range(turns):
-        inner = d_nm // 2 + ring * (w_nm + s_nm)
-        a_values += [inner, inner + w_nm]
-    b_values = [round(TAN8 * a_values[0] / GRID_NM) * GRID_NM]
-    for previous, current in zip(a_values, a_values[1:]):
-        b_values.append(b_values[-1] + snap_up(TAN8 * (current - previous)))
-    return [(a_values[2 * k], b_values[2 * k], a_values[2 * k + 1], b_values[2 * k + 1])
-            for k in range(turns)]
-
-
-def via_row(low, high):
-    if high - low < TV2_SIZE_NM:
-        return []
-    count = (high - low + TV2_SPACE_NM) // (TV2_SIZE_NM + TV2_SPACE_NM)
-    span = count * TV2_SIZE_NM + (count - 1) * TV2_SPACE_NM
-    start = low + snap_down((high - low - span) / 2)
-    return [start + k * (TV2_SIZE_NM + TV2_SPACE_NM) for k in range(count)]
-
-
-def via_reach(level, w_nm):
-    # how far along a flat a via edge may go: inside the straight run of the inner edge, and
-    # TV2_ENC_NM from the outer edge's diagonal
-    a_in, b_in, a_out, b_out = level
-    inset = (w_nm - TV2_SIZE_NM) // 2
-    diagonal = a_out + b_out - (a_in + inset + TV2_SIZE_NM) - TV2_ENC_NM * math.sqrt(2)
-    return min(b_in - TV2_ENC_NM, math.floor(diagonal))
-
-
-def crossing(rings, ring_levels, j, w_nm, s_nm):
-    """One crossing in the top frame: TopMetal2 joins ring j+1 left to ring j right, TopMetal1
-    ring j left to ring j+1 right."""
-    a0, _, a1, _ = ring_levels[j]
-    a2, _, a3, _ = ring_levels[j + 1]
-    inner, outer = rings[j], rings[j + 1]
-    inset = (w_nm - TV2_SIZE_NM) // 2
-
-    jog_width = snap_up(w_nm * math.sqrt(2))
-    c_low = snap_down((a0 + a3 - jog_width) / 2)
-    c_high = c_low + jog_width
-    x_start = c_low - a1       # TopMetal2 of ring j starts here on the right
-    x_end = c_high - a2        # TopMetal2 of ring j+1 ends here on the left
-    jog = db.Region(db.Polygon([db.Point(c_low - a1, a1), db.Point(c_high - a1, a1),
-                                db.Point(c_high - a2, a2), db.Point(c_low - a2, a2)]))
-    under = jog.transformed(db.Trans(db.Trans.M90))
-
-    tm2_cut, tm1, vias, landings = db.Region(), under.dup(), db.Region(), []
-
-    # ring j, left of the crossing
-    end_left = snap_down(x_start - s_nm * math.sqrt(2))
-    reach = via_reach(ring_levels[j], w_nm)
-    flat = via_row(-reach, end_left - TV2_ENC_NM)
-    side = via_row(-reach, reach)
-    if flat and len(flat) >= len(side):
-        tm2_cut += inner & box(end_left, 0, x_start, BIG_NM)
-        tm1 += inner & box(flat[0] - TV2_ENC_NM, 0, -x_start, BIG_NM)
-        for x in flat:
-            vias += box(x, a0 + inset, x + TV2_SIZE_NM, a0 + inset + TV2_SIZE_NM)
-        landings.append(Landing(j, "flat", len(flat)))
-    elif side:
-        top = side[-1] + TV2_SIZE_NM + TV2_ENC_NM
-        tm2_cut += inner & box(-BIG_NM, top, x_start, BIG_NM)
-        tm1 += inner & box(-BIG_NM, side[0] - TV2_ENC_NM, -x_start, BIG_NM)
-        for y in side:
-            vias += box(-a1 + inset, y, -a1 + inset + TV2_SIZE_NM, y + TV2_SIZE_NM)
-        landings.append(Landing(j, "side", len(side)))
-    else:
-        raise ProbeError(f"ring {j} has no room for a TopVia2 (d too small)")
-
-    # ring j+1, right of the crossing
-    start_right = snap_up(x_end + s_nm * math.sqrt(2))
-    reach = via_reach(ring_levels[j + 1], w_nm)
-    flat = via_row(start_right + TV2_ENC_NM, reach)
-    side = via_row(-reach, reach)
-    if flat and len(flat) >= len(side):
-        tm2_cut += outer & box(x_end, 0, start_right, BIG_NM)
-        tm1 += outer & box(-x_end, 0, flat[-1] + TV2_SIZE_NM + TV2_ENC_NM, BIG_NM)
-        for x in flat:
-            vias += box(x, a2 + inset, x + TV2_SIZE_NM, a2 + inset + TV2_SIZE_NM)
-        landings.append(Landing(j + 1, "flat", len(flat)))
-    elif side:
-        top = side[-1] + TV2_SIZE_NM + TV2_ENC_NM
-        tm2_cut += outer & box(x_end, top, BIG_NM, BIG_NM)
-        tm1 += outer & box(-x_end, side[0] - TV2_ENC_NM, BIG_NM, BIG_NM)
-        for y in side:
-            vias += box(a2 + inset, y, a2 + inset + TV2_SIZE_NM, y + TV2_SIZE_NM)
-        landings.append(Landing(j + 1, "side", len(side)))
-    else:
-        raise ProbeError(f"ring {j + 1} has no room for a TopVia2 (d too small)")
-
-    return jog, tm2_cut, tm1, vias, landings
-
-
-def crossing_side(j, turns):
-    # the outermost crossing is on top, so the outer turn is free below for the leads
-    return 1 if (turns - 2 - j) % 2 == 0 else -1
-
-
-def draw(w, s, d, turns):
-    w_nm, s_nm = to_nm(w, "w"), to_nm(s, "s")
-    d_nm = to_nm(d, "d")
-    turns = check_turns(turns)
-    if w_nm < TV2_SIZE_NM + 2 * TV2_ENC_NM:
-        raise ProbeError(f"w = {w} um can't hold a TopVia2 with its enclosure")
-    spiral = Spiral(w_nm, s_nm, d_nm, turns)
-
-    ring_levels = levels(w_nm, s_nm, d_nm, turns)
-    rings = [db.Region(octagon(a_out, b_out)) - db.Region(octagon(a_in, b_in))
-             for a_in, b_in, a_out, b_out in ring_levels]
-
-    # ---- crossings ----
-    tm2_add, tm2_cut, tm1, vias = db.Region(), db.Region(), db.Region(), db.Region()
-    for j in range(turns - 1):
-        parts = crossing(rings, ring_levels, j, w_nm, s_nm)
-        mirror = db.Trans(db.Trans.M0) if crossing_side(j, turns) < 0 else db.Trans()
-        tm2_add += parts[0].transformed(mirror)
-        tm2_cut += parts[1].transformed(mirror)
-        tm1 += parts[2].transformed(mirror)
-        vias += parts[3].transformed(mirror)
-        spiral.landings += parts[4]
-
-    # ---- leads ----
-    a_in, _, a_out, _ = ring_levels[-1]
-    gap = s_nm // 2
-    bottom = -(a_out + LEAD_NM)
-    tm2_cut += rings[-1] & box(-gap, -BIG_NM, gap, 0)
-    leads = box(-gap - w_nm, bottom, -gap, -a_in) + box(gap, bottom, gap + w_nm, -a_in)
-    spiral.leads = leads & box(-BIG_NM, -BIG_NM, BIG_NM, -a_out)
-
-    tm2 = db.Region()
-    for ring in rings:
-        tm2 += ring
-    tm2 = ((tm2 - tm2_cut) + tm2_add + leads).merged()
-    spiral.shapes = {"TopMetal2": tm2, "TopMetal1": tm1.merged(), "TopVia2": vias.merged()}
-
-    # ---- marker and pins ----
-    reach = a_out + MARGIN_NM
-    spiral.shapes["IND"] = box(-reach, bottom, reach, reach)
-    spiral.pins = [("LA", db.Box(-gap - w_nm, bottom, -gap, bottom + PIN_NM)),
-                   ("LB", db.Box(gap, bottom, gap + w_nm, bottom + PIN_NM))]
-    return spiral
-
-
-def tm2_pieces(spiral):
-    inside = spiral.shapes["TopMetal2"] & spiral.shapes["IND"]
-    return inside.merged().count()
 
 
 def write_gds(spiral, folder):
@@ -288,14 +39,7 @@ def write_gds(spiral, folder):
     folder.mkdir(parents=True, exist_ok=True)
     ly = db.Layout()
     ly.dbu = 0.001
-    top = ly.create_cell(CELL)
-    for name, region in spiral.shapes.items():
-        top.shapes(ly.layer(*LAYERS[name])).insert(region)
-    for name, pin in spiral.pins:
-        top.shapes(ly.layer(*LAYERS["IND.pin"])).insert(pin)
-        label = db.Text(name, db.Trans(pin.center().x, pin.center().y))
-        top.shapes(ly.layer(*LAYERS["IND.text"])).insert(label)
-    top.shapes(ly.layer(*LAYERS["TEXT"])).insert(db.Text("inductor2", db.Trans(0, 0)))
+    drawing.write_coil(spiral, ly.create_cell(CELL))
     path = folder / f"{CELL}.gds"
     ly.write(str(path))
     return path
@@ -320,88 +64,8 @@ def write_netlist(spiral, folder):
 
 
 # ---- KIT RUNS ----
-def kit_script(*parts):
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise ProbeError("PDK_ROOT is not set: the kit's DRC and LVS can't be found")
-    path = Path(pdk_root, "ihp-sg13g2", "libs.tech", "klayout", "tech", *parts)
-    if not path.is_file():
-        raise ProbeError(f"the kit's runner is missing: {path}")
-    return path
-
-
-# The kit's runners append to the logs of a reused run folder, and the LVS summary then reports
-# a pass if any run in the log passed, so every run starts from an empty folder.
-def run_tool(command, folder, log_name, run_dir):
-    shutil.rmtree(Path(folder) / run_dir, ignore_errors=True)
-    started = time.monotonic()
-    try:
-        done = subprocess.run(command, cwd=folder, capture_output=True, text=True,
-                              timeout=KIT_SECONDS)
-    except subprocess.TimeoutExpired as error:
-        raise ProbeError(f"{command[1]} timed out after {KIT_SECONDS} s") from error
-    except OSError as error:
-        raise ProbeError(f"{command[0]} can't be started: {error}") from error
-    (Path(folder) / log_name).write_text(done.stdout + done.stderr)
-    return done, time.monotonic() - started
-
-
-def parse_extracted(text):
-    devices = []
-    for line in text.splitlines():
-        fields = line.split()
-        if len(fields) < 5 or fields[0][:1] in ("*", "."):
-            continue
-        if "inductor" in (item.lower() for item in fields):
-            devices.append(fields)
-    if len(devices) != 1:
-        raise ProbeError(f"the extracted netlist holds {len(devices)} inductor devices, not one")
-    params = {}
-    for item in devices[0]:
-        if "=" in item:
-            key, value = item.split("=", 1)
-            params[key.lower()] = value
-    missing = [key for key in ("w", "s", "d", "nr_r") if key not in params]
-    if missing:
-        raise ProbeError(f"the extracted inductor has no {', '.join(missing)}: "
-                         f"{' '.join(devices[0])}")
-    try:
-        read = {key: number(params[key]) * 1e6 for key in ("w", "s", "d")}
-        read["nr_r"] = number(params["nr_r"])
-    except SpiceError as error:
-        raise ProbeError(f"the extracted inductor can't be read: {error}") from error
-    if read["nr_r"] != int(read["nr_r"]):
-        raise ProbeError(f"the extracted nr_r is not whole: {params['nr_r']}")
-    read["nr_r"] = int(read["nr_r"])
-    return read
-
-
-def lvs_outcome(log_text):
-    matched = "Congratulations! Netlists match." in log_text
-    failed = "Netlists don't match" in log_text
-    if matched == failed:
-        raise ProbeError("the LVS log does not state exactly one outcome")
-    return matched
-
-
 def run_lvs(folder):
-    folder = Path(folder)
-    command = [sys.executable, str(kit_script("lvs", "run_lvs.py")), f"--layout={CELL}.gds",
-               f"--netlist={CELL}.cir", "--run_dir=lvs", f"--topcell={CELL}"]
-    done, seconds = run_tool(command, folder, "lvs_run.txt", "lvs")
-    if done.returncode != 0:
-        raise ProbeError(f"the kit's LVS exited {done.returncode} (see {folder / 'lvs_run.txt'})")
-    log = folder / "lvs" / f"{CELL}.log"
-    extracted = folder / "lvs" / f"{CELL}_extracted.cir"
-    for path in (log, extracted):
-        if not path.is_file():
-            raise ProbeError(f"the kit's LVS wrote no {path.name}")
-    result = {"match": lvs_outcome(log.read_text()), "seconds": seconds}
-    try:
-        result.update(parse_extracted(extracted.read_text()))
-    except ProbeError as error:
-        result["unread"] = str(error)
-    return result
+    return kit.run_lvs(folder, CELL, f"{CELL}.cir")
 
 
 def parse_lyrdb(path):
@@ -424,10 +88,10 @@ def run_drc(folder, density=False):
     folder = Path(folder)
     run_dir = "density" if density else "drc"
     # --density_thr sets the deck's thread count for every table, not only density
-    command = [sys.executable, str(kit_script("drc", "run_drc.py")), f"--path={CELL}.gds",
+    command = [sys.executable, str(kit.kit_script("drc", "run_drc.py")), f"--path={CELL}.gds",
                f"--run_dir={run_dir}", f"--topcell={CELL}", "--mp=1", "--density_thr=1"]
     command.append("--density_only" if density else "--no_density")
-    done, seconds = run_tool(command, folder, f"{run_dir}_run.txt", run_dir)
+    done, seconds = kit.run_tool(command, folder, f"{run_dir}_run.txt", run_dir)
     reports = sorted((folder / run_dir).glob("*.lyrdb"))
     if done.returncode not in (0, 1) or not reports:
         raise ProbeError(f"the kit's DRC exited {done.returncode} with {len(reports)} reports "
@@ -498,16 +162,16 @@ def centerline(w, s, d, turns):
         return perimeter[k] / 2 - x
 
     def inner_exit(j):
-        return top(j, -pitch / 2) if crossing_side(j, turns) > 0 else bottom(j, pitch / 2)
+        return top(j, -pitch / 2) if drawing.crossing_side(j, turns) > 0 else bottom(j, pitch / 2)
 
     def inner_entry(j):
-        return top(j, pitch / 2) if crossing_side(j, turns) > 0 else bottom(j, -pitch / 2)
+        return top(j, pitch / 2) if drawing.crossing_side(j, turns) > 0 else bottom(j, -pitch / 2)
 
     def outer_exit(j):
-        return top(j + 1, -pitch / 2) if crossing_side(j, turns) > 0 else bottom(j + 1, pitch / 2)
+        return top(j + 1, -pitch / 2) if drawing.crossing_side(j, turns) > 0 else bottom(j + 1, pitch / 2)
 
     def outer_entry(j):
-        return top(j + 1, pitch / 2) if crossing_side(j, turns) > 0 else bottom(j + 1, -pitch / 2)
+        return top(j + 1, pitch / 2) if drawing.crossing_side(j, turns) > 0 else bottom(j + 1, -pitch / 2)
 
     legs = []
     for k in range(turns - 1, -1, -1):
@@ -647,8 +311,8 @@ def probe_one(w, s, d, turns, out):
     folder.mkdir(parents=True, exist_ok=True)
     row = {"w": w, "s": s, "d": d, "turns": turns, "folder": folder}
     try:
-        spiral = draw(w, s, d, turns)
-    except ProbeError as error:
+        spiral = drawing.draw(w, s, d, turns)
+    except drawing.SpiralError as error:
         row["drawn"] = str(error)
         return row
     write_gds(spiral, folder)
@@ -729,7 +393,7 @@ def main(argv=None):
             rows.append(row)
             print(f"{row['folder'].name}: DRC {verdict_drc(row)}, LVS {verdict_lvs(row)}",
                   flush=True)
-    except ProbeError as error:
+    except (ProbeError, kit.KitRunError) as error:
         print(f"spiral_probe: {error}", file=sys.stderr)
         return 2
 

@@ -11,16 +11,17 @@ specification is signoff/lna.limits.toml and what is not met or not built yet is
 
 | command | what it does |
 |---|---|
-| `make` | makes the venv (.venv, Python 3.11, the packages of pyproject.toml), renders the netlists and benches into build/, draws the layouts into build/gds/, writes the LNA's S-parameters at every locked corner into build/touchstone/ (Touchstone, from its schematic), and runs `signoff run signoff/lna.toml -j 2` |
+| `make` | makes the venv (.venv, Python 3.11, the packages of pyproject.toml), renders the netlists and benches into build/, draws the layouts into build/gds/, writes our own extracted netlists of the spiral cells into build/extracted/ (docs/lna_spiral_layout.md), runs the spiral rule on every layout (`make rules`), writes the LNA's S-parameters at every locked corner into build/touchstone/ (Touchstone, from its schematic), and runs `signoff run signoff/lna.toml -j 2` |
 | `make test` | makes the venv and runs the project's tests (pytest) |
 
-Narrow targets: `make netlists`, `make gds`, `make signoff`, `make hand` (the LNA's first hand
+Narrow targets: `make netlists`, `make gds`, `make extracted`, `make rules` (the spiral rule on
+every built layout: docs/lna_spiral_layout.md), `make signoff`, `make hand` (the LNA's first hand
 sizes and the bias network's hand check: docs/lna_hand.md, docs/lna_bias.md), `make hand-core`
 (docs/lna_core_hand.md), `make studies` (the second review's cases: docs/design_review.md) and
 `make test-equations` (the hand equations' tests alone), `make spiral-probe` (the least three-turn
 degeneration spiral through the kit's DRC and LVS: docs/lna_spiral_probe.md), `make
 operating-point` (the LNA's candidate operating points: docs/lna_operating_point.md) and `make
-touchstone`. CI is `.ci/run`, which also runs `make hand-core studies`, whose figures the docs
+touchstone`. CI is `.ci/run`, which also runs `make rules` and `make hand-core studies`, whose figures the docs
 quote.
 
 ## Sizing search

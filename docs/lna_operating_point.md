@@ -6,13 +6,17 @@ gain is set by Ls and Q1's current sets NF, Q1's VCE and Idd. Ls is the least in
 turns allow (docs/lna_spiral_probe.md, DR-13), and the current and emitter count were chosen on
 NF, S21, S11, VCE at 1.14 V, the supply change and K over the corners.
 
+The figures on this page were made with the inductors as ideal L with the loss of an assumed Q
+(Lg 15, Ls 4.9, Ld 10). Since build step 4 they are the engine's spiral model, and Lg and Ld were
+re-centred on it; that point and its rows are in "LNA spirals" (docs/lna_spirals.md).
+
 ## Runs named on this page
 
 | run | what it is |
 |---|---|
 | op-study | `make operating-point` on 2026-12-24: blocks/lna/studies/operating_point.py takes each candidate of the hand step (blocks/lna/design.py: Cex and Lg for S11 at f0 on the kit's device, docs/lna_hand.md), scales MPO so Q1's current follows Ic / Nx, and runs the sp, noise, op and supply benches on the whole LNA's schematic in plain ngspice at typ 27 C, worst 0 and 85 C and slow_lowr 0 C; the last rows ("chosen") are the committed sizing |
 | op-explore | a count-limited Nelder-Mead search (100 evaluations) over Lg, Cex, Ld and C2 at 1.5 mA and Nx 4, on the whole LNA at typ 27 C, worst 85 C, best 0 C and slow_lowr 0 C, with the worst normalised margin of S21, S11 and NF (ngspice's sp noise figure) as its objective. Scratch scripts that were not kept; issue 10's optimiser replaces them. Its point is the committed sizing, which op-study and signoff-sim-schematic measure again |
-| ripple-lna-check | `pytest tests/test_ripple_lna.py` on 2026-12-24: the check deck blocks/lna/hand/ripple_lna_check.sp.j2 at typ, 27 C on the committed sizing |
+| ripple-lna-check | `pytest tests/test_ripple_lna.py` on 2026-12-24: the check deck blocks/lna/hand/ripple_lna_check.sp.j2 at typ, 27 C on the committed sizing with the spiral model |
 | signoff-sim-schematic | `signoff sim signoff/lna.toml op sp noise supply ripple --schematic` on a copy of the working tree on 2026-12-24: every locked corner at 0, 27 and 85 C, and 40 mismatch samples at typ |
 
 ## Candidates (op-study)
@@ -118,15 +122,15 @@ path's ripple as a phasor, and the figure is 60 mV times the magnitude of the ph
 times ripple. The slopes are quasi-static, so they hold while the ripple is slow against the RF
 match.
 
-At typ, 27 C the slopes are 100 dB/V on the base, 0.13 dB/V on VCAS and 0.73 dB/V on the rail
-(ripple-lna-check), so Q1's current is the path that counts. The check deck
+At typ, 27 C on the spiral model the slopes are 103 dB/V on the base, -0.04 dB/V on VCAS and
+0.91 dB/V on the rail (ripple-lna-check), so Q1's current is the path that counts. The check deck
 (blocks/lna/hand/ripple_lna_check.sp.j2) runs the bench's own macro at 200 MHz and a transient
 with a 1 mV RF tone at f0 and the 60 mV ripple, and reads the gain's modulation from the two
 sidebands at f0 +- 200 MHz against the carrier. tests/test_ripple_lna.py holds them within 10%.
 
 | figure at 200 MHz, typ, 27 C (ripple-lna-check) | AC, the bench's method | transient with the tone |
 |---|---|---|
-| S21 change for +-60 mV | 0.139 dB | 0.129 dB |
+| S21 change for +-60 mV | 0.139 dB | 0.132 dB |
 
 The check sits at 200 MHz, where the npn13G2's self-heating node no longer follows. Below about
 30 MHz ngspice's AC of that node moves Q1's current the wrong way (miss:bias_ripple_thermal,
@@ -137,7 +141,9 @@ transient.
 
 A sizing patch halves Q1's emitters (4 to 2), which the schematic and the layout both follow.
 The mirror ratio to QR halves with it, so Q1 carries half the current. Measured on 2026-12-24 in
-plain ngspice on the patched sizing (tests/test_faults.py): the S11 band's worst rises to
--8.5 dB at best, 0 C and S21 falls to 7.2 dB at worst, 85 C. The fault is declared on
-spec:s11_band. A patch that halves only le changes nothing the model or LVS can see
-(tests/faults/hbt_le_halved.patch, kept as a test case and the miss miss:hbt_le_only).
+plain ngspice on the patched sizing (tests/test_faults.py). With the ideal inductors of this page
+the S11 band's worst rose to -8.5 dB at best, 0 C and S21 fell to 7.2 dB at worst, 85 C. With the
+spiral model (docs/lna_spirals.md) S11 rises to -8.1 dB at best and slow_lowr, 0 C, while S21 at
+worst, 85 C stays at 10.0 dB. The fault is declared on spec:s11_band. A patch that halves only le
+changes nothing the model or LVS can see (tests/faults/hbt_le_halved.patch, kept as a test case
+and the miss miss:hbt_le_only).

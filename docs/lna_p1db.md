@@ -19,10 +19,15 @@ same macros at two levels.
 | p1db-check | the check deck p1db_check on the same copy at typ, 27 C, once with the default solver (Sparse) and once with KLU |
 | p1db-base | an exploratory run of the bench's settling transient at worst, 27 C on the same copy, with v(xdut.base) saved as well; the deck was not kept |
 | p1db-tests | `python -m pytest -q tests/test_p1db_bench.py` on 2026-12-24: 36 passed in 83 s |
+| spiral-full | `make signoff` (`signoff run signoff/lna.toml -j 2`) on 2026-12-24 in a private copy of the working tree with the spiral model (docs/lna_spirals.md), held to two cores; its p1db bench at every locked corner at 0, 27 and 85 C |
+| p1db-check-spiral | the check deck p1db_check of tests/test_p1db_bench.py on spiral-full's build at typ, 27 C, with the default solver and with KLU, at -40 and -20 dBm |
 
-The LNA in these runs is the schematic of blocks/lna/templates/lna.spice.j2 as it stood in the
-copy on 2026-12-24, with ideal inductors, Cin 0.25 pF, Ld 1.056 nH (Q 10) and C2 27.3 fF. Its
-figures will move as the design does.
+The LNA in p1db-corners, p1db-step, p1db-check and p1db-base is the schematic of
+blocks/lna/templates/lna.spice.j2 as it stood in the copy on 2026-12-24, with ideal inductors,
+Cin 0.25 pF, Ld 1.056 nH (Q 10) and C2 27.3 fF. In spiral-full and p1db-check-spiral its
+inductors are the spiral model, Lg 0.716 nH and Ld 0.818 nH at Q of about 25, which raises the
+gain by about 3 dB (docs/lna_spirals.md). The levels, the class-A bounds and the DR-15 and
+step-size sections below were worked on the first of these.
 
 ## Sweep
 
@@ -55,7 +60,8 @@ finite stops the deck.
 ### Levels
 
 The first level, -40 dBm, is the small-signal reference. At typ, 27 C its gain is 11.690 dB against
-11.688 dB from `.ac` (p1db-check). The other 15 levels run from -26 to -5 dBm in steps of 1.5 dB,
+11.688 dB from `.ac` (p1db-check), and 14.740 dB against 14.737 dB on the spiral model
+(p1db-check-spiral). The other 15 levels run from -26 to -5 dBm in steps of 1.5 dB,
 placed round two class-A bounds of the 1 dB point, both worked from the sizing by hand:
 
 - Current bound. The drain sees Ld's parallel loss (Q ω L = 1367 ohm) and the load through C2
@@ -89,7 +95,36 @@ error) and stops the deck.
 | settle_ns | the settling time, row p1db_settle (at most 5 ns, the length of a level) |
 | window_error_db | the fundamental over the sweep's window, 5 ns after the step, against that over the last 41 periods of the run, 50 ns after it (DR-8) |
 
-## Results (p1db-corners)
+## Results on the spiral model (spiral-full)
+
+| corner | temp | gain, first level | ip1db_dbm | step, dBm | settle_ns | window_error_db | idd first / last | idd_drift_pct |
+|---|---|---|---|---|---|---|---|---|
+| typ | 0 | 15.10 dB | -21.96 | -23 to -21.5 | 0.31 | 0.0005 | 1.93 / 2.57 mA | 33.1 |
+| typ | 27 | 14.74 dB | -21.77 | -23 to -21.5 | 0.31 | 0.0006 | 1.97 / 2.61 mA | 32.8 |
+| typ | 85 | 13.93 dB | -21.43 | -21.5 to -20 | 0.43 | 0.0009 | 2.06 / 2.71 mA | 31.5 |
+| worst | 0 | 13.51 dB | -19.62 | -20 to -18.5 | 0.61 | 0.0036 | 1.59 / 2.38 mA | 50.2 |
+| worst | 27 | 13.08 dB | -19.35 | -20 to -18.5 | 0.65 | 0.0038 | 1.61 / 2.41 mA | 49.4 |
+| worst | 85 | 12.12 dB | -18.74 | -20 to -18.5 | 0.70 | 0.0039 | 1.69 / 2.48 mA | 46.9 |
+| best | 0 | 16.05 dB | -23.29 | -24.5 to -23 | 0.39 | 0.0006 | 2.40 / 2.78 mA | 15.5 |
+| best | 27 | 15.75 dB | -23.21 | -24.5 to -23 | 0.39 | 0.0006 | 2.45 / 2.81 mA | 14.8 |
+| best | 85 | 15.08 dB | -23.12 | -24.5 to -23 | 0.36 | 0.0007 | 2.57 / 2.91 mA | 13.3 |
+| slow_lowr | 0 | 16.06 dB | -21.58 | -23 to -21.5 | 0.43 | 0.0012 | 2.40 / 2.57 mA | 7.4 |
+| slow_lowr | 27 | 15.75 dB | -21.46 | -21.5 to -20 | 0.31 | -0.0003 | 2.44 / 2.60 mA | 6.2 |
+| slow_lowr | 85 | 15.07 dB | -21.31 | -21.5 to -20 | 0.31 | 0.0008 | 2.57 / 2.69 mA | 4.4 |
+| fast_highr | 0 | 13.30 dB | -20.93 | -21.5 to -20 | 0.55 | 0.0026 | 1.60 / 2.69 mA | 67.6 |
+| fast_highr | 27 | 12.89 dB | -20.72 | -21.5 to -20 | 0.58 | 0.0029 | 1.63 / 2.72 mA | 66.8 |
+| fast_highr | 85 | 12.01 dB | -20.35 | -21.5 to -20 | 0.58 | 0.0028 | 1.70 / 2.79 mA | 64.0 |
+
+Every run crossed 1 dB (ip1db_dbm_bound 0).
+
+- Row ip1db (stretch, at least -10 dBm) is missed at every point, by 8.7 to 13.3 dB, 2.7 to
+  3.2 dB further than with ideal inductors (below), which is about the gain the spirals' Q added:
+  the output's compression point moved little.
+- Row p1db_settle (at most 5 ns) is met, with 0.70 ns at most (worst, 85 C).
+- At best, 0 to 85 C the crossing lies in the step from -24.5 to -23 dBm, so two levels of the
+  sweep (-26 and -24.5 dBm) stand between the reference and the step.
+
+## Results before the spiral model (p1db-corners)
 
 | corner | temp | gain, first level | ip1db_dbm | step, dBm | settle_ns | window_error_db | idd first / last | idd_drift_pct |
 |---|---|---|---|---|---|---|---|---|
@@ -125,9 +160,11 @@ Every run crossed 1 dB (ip1db_dbm_bound 0). One run of the bench takes about 70 
 
 DR-8 asked that the fundamental read in a 5 ns level equal that of a settled level within 0.1 dB.
 window_error_db answers it at every corner point, at the step that sets ip1db_dbm. It is 0.0068 dB
-at most (worst, 27 C in p1db-corners). tests/test_p1db_bench.py holds it within 0.1 dB on the LNA
+at most (worst, 27 C in p1db-corners), and 0.0039 dB at most on the spiral model (worst, 85 C in
+spiral-full). tests/test_p1db_bench.py holds it within 0.1 dB on the LNA
 at typ, 27 C. KLU and the default solver gave the same gains to every printed digit (11.6902 and
-10.6850 dB at -40 and -18.5 dBm, p1db-check). The test holds them within 0.01 dB.
+10.6850 dB at -40 and -18.5 dBm, p1db-check; 14.7395 and 13.0870 dB at -40 and -20 dBm on the
+spiral model, p1db-check-spiral). The test holds them within 0.01 dB.
 
 ## DR-15: settling with Cin and Lg in place
 

@@ -32,7 +32,7 @@ give.
 
 | key | ngspice parameter | what follows |
 |---|---|---|
-| inductors.lg.l_nh, inductors.ld.l_nh | lg_l_nh, ld_l_nh | the spiral's series R, from its Q at f0 |
+| inductors.lg.d_um, inductors.ld.d_um | lg_d_um, ld_d_um | the spiral model's L, R and C (w, s and turns stay as sized) |
 | devices.cex.w_um, devices.c2.w_um, devices.cin.w_um | cex_w_um, c2_w_um, cin_w_um | l_um = w_um (cex_l_um and so on) |
 | devices.q1.nx | q1_nx | rqbf.l_um and rqbb.l_um, N times RF and RB in squares |
 | devices.mpo.ng | mpo_ng | mpo.w_um, at the sizing's 15 um finger |
@@ -246,8 +246,8 @@ the report lists its row, p1db_settle, as not measured. It is measured on the wi
 
 | tunable | range | grid | note |
 |---|---|---|---|
-| inductors.lg.l_nh | 0.3 to 1.5 nH | 1 pH | |
-| inductors.ld.l_nh | 0.5 to 2.0 nH | 1 pH | |
+| inductors.lg.d_um | 14.83 to 80.51 um | 0.01 um | w 5, s 2, three turns; size-study ran on l_nh, 0.3 to 1.5 nH |
+| inductors.ld.d_um | 27.88 to 103.55 um | 0.01 um | w 5, s 2, three turns; size-study ran on l_nh, 0.5 to 2.0 nH |
 | devices.cex.w_um | 3.60 to 14.08 um (20 to 300 fF) | 0.01 um | square, l = w |
 | devices.c2.w_um | 3.60 to 11.49 um (20 to 200 fF) | 0.01 um | square, l = w |
 | devices.cin.w_um | 3.60 to 18.20 um (20 to 500 fF) | 0.01 um | square, l = w |
@@ -305,10 +305,13 @@ parasitic file in place.
 | run | what it is |
 |---|---|
 | size-study | the search of haven_sizer/optimise.py on 2026-12-24, TPE seed 1, 16 search trials and a polish of 8 evaluations, from the committed sizing, at every locked corner at 0, 27 and 85 C, benches op, sp, noise, supply, ripple, core and bias, one ngspice process at a time. It was killed after 5 trials and resumed with a count of 16. It ran through a scratch driver that was not kept, which added the bench macro lna_nodeset to the sp and noise decks (as blocks/lna/studies/operating_point.py does) and did not take ngspice's "Warning: singular matrix" as an error (see below) |
-| runner-1224 | a scratch script (not kept) on 2026-12-24 that calls haven_sizer.runner.evaluate on the committed sizing at the 15 corner points with the op, sp, noise, supply and ripple benches, jobs 2 |
+| runner-1224 | a scratch script (not kept) on 2026-12-24 that calls haven_sizer.runner.evaluate on the committed sizing (spiral model) at the 15 corner points with the op, sp, noise, supply and ripple benches, jobs 2 |
 | bench-tpe, bench-random | the same search and driver, stopped at the first trial that meets every row at every point, at most 10 trials, seed 1. bench-tpe starts from tests/cases/optimise/hand_start.yaml, which holds the hand step's sizes at 1.5 mA and Nx 4 (Cex 100.2 fF, Lg 0.606 nH, op-study in "LNA operating point") on the committed Ld, C2 and Cin, the values that `make bench-search` takes from build/hand/lna.yaml. bench-random starts from nothing |
 | optimise-tests | `python -m pytest -q tests/test_optimise.py` on 2026-12-24: 45 passed in 30 s, one worker, the runner as it stands (the tank test and the short study run on the kit's models, the rest on a fake evaluator) |
 | p1db-winner | the runner's evaluate on the p1db bench at worst, 27 C (the worst point of p1db-corners in "LNA compression point and RF settling") for the committed sizing and trial 24 of size-study, on 2026-12-24 |
+
+The search results below were made with the inductors as ideal L with an assumed Q, before the
+spiral model of build step 4. The tunables named l_nh there are now each spiral's d (docs/lna_spirals.md).
 
 ## Results (size-study)
 
@@ -372,13 +375,13 @@ several points and in the ripple bench at typ, 85 C, and the runner takes that l
 The sp and noise benches then carried no first guess, so the scratch driver of size-study added
 lna_nodeset to them.
 
-Since then the sp and noise benches carry lna_nodeset, and lna_nodeset no longer guesses Q1's
-collector (with v(xdut.xcore.col) = 0.45 V in it, the ripple bench at typ, 85 C still met the
-warning). Run runner-1224: `haven_sizer.runner.evaluate` on the committed sizing at all five
-corners at 0, 27 and 85 C with the op, sp, noise, supply and ripple benches, jobs 2, on
-2026-12-24, finished every point without the warning in 20 s, with S21 at least 9.389 dB and NF
-at most 4.119 dB, the figures of signoff-sim-schematic ("LNA operating point"). The sampled
-candidates of the runner's set were not run again after the fix.
+Since then the sp and noise benches carry lna_nodeset, and neither lna_nodeset nor the ripple
+bench's replica guesses Q1's collector (with such a guess the ripple bench at typ, 85 C still met
+the warning). Run runner-1224: `haven_sizer.runner.evaluate` on the committed sizing with the
+spiral model (docs/lna_spirals.md) at all five corners at 0, 27 and 85 C with the op, sp, noise,
+supply and ripple benches, jobs 2, on 2026-12-24, finished every point without the warning in
+23 s, with S21 at least 12.05 dB, NF at most 3.78 dB and the ripple figure at most 0.258 dB. The
+sampled candidates of the runner's set were not run again after the fix.
 
 ## The design point kept
 

@@ -6,17 +6,17 @@ and passes; the second review's cases are at the end.
 
 | id | finding | test or run | state |
 |---|---|---|---|
-| DR-1 | the kit's LVS deck would misread our own spirals | pytest: the deck reads every drawn spiral's w, s, d, nr_r as sized, within 1% | partly: the three-turn probe spiral is read as drawn (tests/test_spiral_probe.py, docs/lna_spiral_probe.md); the LNA's own spirals wait for build step 4 (unbuilt:spiral_model) |
+| DR-1 | the kit's LVS deck would misread our own spirals | pytest: the deck reads every drawn spiral's w, s, d, nr_r as sized, within 1% | done: the probe spiral (tests/test_spiral_probe.py, docs/lna_spiral_probe.md) and the LNA's lna_lg, lna_ls and lna_ld are read as sized, 0 % apart (tests/test_spiral_layout.py test_kit_deck_reads_the_spiral_as_sized, run spiral-layout-tests, docs/lna_spiral_layout.md) |
 | DR-2 | halving le cannot move the HBT | Q1 sized by Nx (blocks/lna/sizing.yaml); [[fault]] hbt_emitter_halved (tests/faults/hbt_emitter_halved.patch) on spec:s11_band, measured before it was declared (tests/test_faults.py, docs/lna_operating_point.md); the le-only patch tests/faults/hbt_le_halved.patch is a test case and miss:hbt_le_only | done; the le-only case is a listed miss, as planned |
 | DR-3 | a layout-only Ls cut is an error, not a catch | [[fault]] ls_turns_cut (fails spec:s11_band) and ls_turns_cut_layout (fails lvs) | open (unbuilt:fault_ls_turns_cut) |
 | DR-4 | NF source temperature | the noise bench holds its source at 290 K by a dtemp from the circuit temperature; tests/test_noise_bench.py reads a series 50 ohm at 2.88, 3.09, 3.49 dB at 0, 27, 85 C within 0.05 dB and the source's own 290 K (docs/lna_benches.md) | done |
-| DR-5 | own extraction may hold under half of Magic's wiring C | pytest on the first layout with spirals: own wiring C against Magic's total | open (unbuilt:extraction) |
+| DR-5 | own extraction may hold under half of Magic's wiring C | signoff's pex of each cell with our own extracted netlist | partly: the spiral cells' own netlists (inductor2 with its oxide C as port capacitors) hold 33.10, 7.21 and 36.22 fF against Magic's 15.31, 2.33 and 16.56 fF, and pex passes (run spiral-signoff, docs/lna_spiral_layout.md); the whole LNA's wiring waits for its layout (unbuilt:extraction) |
 | DR-6 | bias mirror headroom at 1.14 V | bench bias (blocks/lna/benches/bias.sp.j2) on the extracted lna_bias at every locked corner and 0, 27, 85 C: row bias_saturation, the least VDS - VDSsat of every mirror and reference MOS at the corner's rail and at 1.14 V; row bias_ic, Q1's current within 10%; Q1's base-current drop matched by N (RF + RB) in QR's base path (docs/lna_bias.md) | saturation met (least margin in docs/lna_bias.md); Q1's current within 10% not met: a stretch row and miss:bias_ic |
 | DR-7 | the highest reference current was never simulated | the locked corners slow_lowr and fast_highr in every run of bench bias: rows bias_idd, bias_saturation, bias_ic; the LNA's idd row comes with the LNA | bias cell run at both crossed corners; the highest bias current and Q1 current fall at the low-resistance corners (best, slow_lowr), docs/lna_bias.md; the LNA's idd is open (the LNA is not built) |
-| DR-8 | P1dB length is set by the bias filter | row bias_settle (bias cell); the p1db bench (16 levels of 5 ns, saves v(rfout) and i(VDD), prints idd_drift_pct); tests/test_p1db_bench.py: 5 ns against 50 ns within 0.1 dB, KLU against the default solver | done: the window error is at most 0.0068 dB over the corners, and KLU and the default solver agree to every printed digit (docs/lna_p1db.md) |
+| DR-8 | P1dB length is set by the bias filter | row bias_settle (bias cell); the p1db bench (16 levels of 5 ns, saves v(rfout) and i(VDD), prints idd_drift_pct); tests/test_p1db_bench.py: 5 ns against 50 ns within 0.1 dB, KLU against the default solver | done: the window error is at most 0.0068 dB over the corners with ideal inductors and 0.0039 dB on the spiral model (run spiral-full), and KLU and the default solver agree to every printed digit (docs/lna_p1db.md) |
 | DR-9 | fault runs and builds were not budgeted | .ci/run wall time on this machine with the signoff run held to 2 cores (-j 2), below | measured, see below; one fault (f_not_omega, a command) is listed |
 | DR-10 | 500 mismatch samples overrun one command | pytest: k_min on the bench grid against a 10 MHz grid at one point (tests/test_sp_bench.py); make mc time recorded | k_min grid check done; make mc open (unbuilt:proof_mc500) |
-| DR-11 | supply rejection is lost through VCE, not only through Q1's current | own binding rows vce_q1 (op bench, 1.14 V) and ripple (ripple bench: every bias path at once, AC, with one frequency checked by a transient with an RF tone, tests/test_ripple_lna.py) | rows met on the schematic at every corner (docs/lna_operating_point.md); the transient check at 200 MHz reads 0.129 dB against the bench's 0.139 dB (within 10%). Below about 30 MHz the AC figure is unchecked (miss:bias_ripple_thermal) |
+| DR-11 | supply rejection is lost through VCE, not only through Q1's current | own binding rows vce_q1 (op bench, 1.14 V) and ripple (ripple bench: every bias path at once, AC, with one frequency checked by a transient with an RF tone, tests/test_ripple_lna.py) | rows met on the schematic at every corner (docs/lna_operating_point.md); the transient check at 200 MHz reads 0.132 dB against the bench's 0.139 dB (within 10%). Below about 30 MHz the AC figure is unchecked (miss:bias_ripple_thermal) |
 | DR-12 | the hand match puts rb on the wrong side of Cex | pytest: the hand sizes give S11 at most -15 dB on the kit's device at each candidate point (tests/test_hand_device.py) | done: blocks/lna/design.py sizes Cex and Lg from an AC run of the device (docs/lna_hand.md) |
 | DR-13 | a three-turn Ls of 0.15 nH is below the kit PCell's floor | a drawn three-turn spiral through the kit's LVS deck reads nr_r = 3 and d as drawn | done: w = s = 2 um, d = 7.65 um, 0.156 nH at Q 4.9, DRC clean and read as drawn (make spiral-probe, docs/lna_spiral_probe.md) |
 | DR-14 | M2's gate lead and the decoupling grounds take K below 1 | own binding row (k_min, s11_band) with a failing 50 pH stand-in and a zero-lead case equal to sp.k_min | partly: M2's gate is decoupled inside lna_core (RG, CG on the core's ground, DRC and LVS clean) and Ld's cold end locally (RDL, CDL); the row on $SIGNOFF_NETLIST waits for the own extraction (unbuilt:extraction) |
@@ -29,7 +29,7 @@ and passes; the second review's cases are at the end.
 
 | case | finding | test or run | state |
 |---|---|---|---|
-| 1 | a closed guard ring is a shorted turn round every spiral | blocks/lna/studies/ring_shorted_turn.sp (`make studies`): Q of Lg 15 falls to 6.6 in that run with the ring closed; the rule (a gap through every conducting layer, no closed loop round a spiral) is in the pending rows unbuilt:lna_layout and unbuilt:rule_spiral_shield | held; not built yet (no spiral is drawn) |
+| 1 | a closed guard ring is a shorted turn round every spiral | blocks/lna/studies/ring_shorted_turn.sp (`make studies`): Q of Lg 15 falls to 6.6 in that run with the ring closed; the spiral rule (haven_sizer/layout/spiral_rule.py, `make rules` in CI) fails on a spiral without shield or ring and on any closed conducting loop round it (tests/test_spiral_rule.py); the planted fault spiral_shield_dropped is a [[fault]] of signoff/lna.toml | held; the spiral cells are drawn with an open ring and pass the rule (docs/lna_spiral_layout.md); the whole LNA's layout waits for build step 5 (unbuilt:lna_layout) |
 | 2 | supply rejection of the gain tested only at DC | row bias_ripple (bench bias, AC from VDD, 1 MHz to 5 GHz, limit 0.5 dB), binding; tests/test_ripple_check.py (AC against a transient at 200 MHz) | held (0.84 dB on the first bias cell, signoff run before the fix); fixed in lna_bias, 0.38 dB worst on extraction (signoff-bias, docs/lna_bias.md) |
 | 3 | the extracted netlist has no wiring inductance | blocks/lna/studies/wiring_inductance.sp (`make studies`): 50 pH in each of the emitter and base paths takes S11 from -16.8 dB to -8.4 dB; the rule is in the pending row unbuilt:extraction | held; not built yet (no own extraction) |
 
@@ -72,3 +72,4 @@ and killed. No new mutant draw was made at this review.
 | ci-fresh-6 (2026-12-23) | `bash .ci/run` on a fresh clone of commit 23141ad (after the review of the change), HOME an empty folder, held to two cores (`taskset -c 0,1`): 131 tests, both cells built from source, the whole signoff run; every own row figure equal to ci-fresh-3 | 312 s |
 | ci-fresh-7 (2026-12-24) | `bash .ci/run` on a fresh clone of commit 9b30930 (the DR-18 repairs), HOME an empty folder, held to two cores (`taskset -c 0,1`): 229 tests, both cells and `make hand-core studies` from source, the whole signoff run. Other simulations shared the two cores during this run, so the time is an upper figure | 470 s |
 | ci-fresh-8 (2026-12-24) | `bash .ci/run` on a fresh clone of commit 708457c (the whole LNA on its schematic), HOME an empty folder, held to two cores (`taskset -c 0,1`): 500 tests and 3 expected failures, the netlists, both cells' layouts, `make hand-core studies touchstone`, and the whole signoff run with the op, sp, noise, supply, ripple and p1db benches at 15 corner points and 40 mismatch samples and two faults. Nothing else ran beside it | 1182 s |
+| ci-fresh-9 (2026-12-24) | `bash .ci/run` on a fresh clone of commit 457a646 (the batch runner and the optimiser), HOME an empty folder, held to two cores (`taskset -c 0,1`): 626 tests and 3 expected failures, then the same build and signoff run as ci-fresh-8. Two other jobs shared the two cores during this run, so the time is an upper figure | 1322 s |

@@ -1,0 +1,246 @@
+# LNA spirals on the geometric model
+
+The LNA's three inductors are symmetric octagonal spirals on TopMetal2, drawn as the
+degeneration probe draws them ("LNA degeneration spiral: the least three-turn Ls (DR-13)"). Each
+of the cells lna_lg, lna_ls and lna_ld holds one instance of our spiral model inductor2 with its
+geometry from the sizing. The model computes L, R and C from w, s, d and nr_r, so the schematic
+rows now see each spiral's own loss and capacitance in place of the assumed Q of 15, 4.9 and 10.
+Ls stays the least three-turn spiral. Lg and Ld are 5 um wide with a 2 um space and three turns,
+and d sets their inductance.
+
+## Runs named on this page
+
+| run | what it is |
+|---|---|
+| spiral-figures | `python -m haven_sizer.spiral` on 2026-12-24: the model's figures of the committed spirals at 20.6 GHz |
+| spiral-sweep | `python -m haven_sizer.spiral --sweep 0.744` and `--sweep 0.818` on 2026-12-24: w, s and turns solved to one L |
+| spiral-tests | `pytest tests/test_spiral.py` on 2026-12-24: 68 tests in 3.0 s |
+| rows-before | a scratch script (not kept) on 2026-12-24 that runs haven_sizer.runner.evaluate on the sizing before the model (ideal L, Q 15, 4.9 and 10) with the op, sp, noise, supply, ripple, core and bias benches at all 15 corner points, one worker, and reads the binding rows with the optimiser's margins; 102 s |
+| rows-first | the same script on the model at the first geometries (Lg 0.744 nH, Ld 1.056 nH) in a private copy whose error pattern leaves out "singular matrix" (section "A warning of the ripple bench"); 113 s |
+| tank-recentre | a scratch script (not kept) on 2026-12-24: haven_sizer.optimise.tank_hz at typ, 27 C, Ld's d solved from its L times (f / f0)^2 until S21 peaks within 0.2 % of f0 |
+| lg-sweep | a scratch script (not kept) on 2026-12-24: the batch runner's sp and noise benches at worst 85 C, worst 0 C, best 0 C and slow_lowr 85 C for Lg's d from 38 to 46 um |
+| rows-after | `signoff sim signoff/lna.toml op sp noise supply ripple --schematic -j 1` on 2026-12-24 in a copy of the working tree with the committed sizing |
+| rows-after-runner | the rows-first script on the committed sizing; 90 s. Every figure equals rows-after's |
+| runner-nodeset | a scratch script (not kept) on 2026-12-24 after the nodesets lost Q1's collector: haven_sizer.runner.evaluate on the committed sizing, op, sp, noise, supply and ripple at the 15 corner points, two workers, with the project's own error pattern; 18 s, no point failed, S21 at least 12.05 dB, NF at most 3.78 dB, ripple at most 0.258 dB |
+
+## The spirals (spiral-figures)
+
+L is the current-sheet expression and L sum the partial-inductance sum over the drawn centre
+line with TopMetal2's 3 um. R and Q are at 20.6 GHz. Q is Im(Z)/Re(Z) into LA with LB and SUB
+grounded, so it holds C. The self-resonance is where that reactance crosses zero.
+
+| spiral | w, s, d (um) | turns | outer (um) | L (nH) | L sum (nH) | R dc (ohm) | R f0 (ohm) | of it TopVia2 (ohm) | C (fF) | Q f0 | wL/R | SRF (GHz) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| Lg | 5, 2, 40.5 | 3 | 78.50 | 0.7162 | 0.6516 | 2.012 | 2.899 | 0.416 | 33.10 | 25.63 | 31.98 | 46.2 |
+| Ls | 2, 2, 7.65 | 3 | 27.65 | 0.1557 | 0.1339 | 3.249 | 3.488 | 2.053 | 7.21 | 5.72 | 5.78 | 212.4 |
+| Ld | 5, 2, 46.13 | 3 | 84.13 | 0.8184 | 0.7449 | 2.124 | 3.094 | 0.379 | 36.22 | 25.73 | 34.23 | 41.3 |
+
+The landings hold 8, 11, 11 and 14 TopVia2 on Lg, 1, 3, 3 and 5 on Ls, and 9, 12, 12 and 15 on
+Ld. The vias are 59 % of Ls's R, and only 12 to 14 % of Lg's and Ld's, whose wider turns hold
+more vias on each landing.
+
+## Choosing w, s and turns (spiral-sweep)
+
+Q at f0 for Lg's first target of 0.744 nH, with d solved for each shape:
+
+| w (um) | s (um) | two turns: outer, Q | three turns: outer, Q | four turns: outer, Q |
+|---|---|---|---|---|
+| 2 | 2 | 86.7 um, 18.6 | 60.2 um, 18.7 | 51.6 um, 16.9 |
+| 3 | 2 | 94.2 um, 21.7 | 67.2 um, 21.6 | 59.0 um, 19.1 |
+| 4 | 2 | 101.0 um, 24.3 | 73.8 um, 23.9 | 66.0 um, 20.6 |
+| 5 | 2 | 107.3 um, 26.4 | 80.0 um, 25.6 | 72.9 um, 21.8 |
+| 6 | 2 | 113.2 um, 28.1 | 86.0 um, 27.0 | 79.5 um, 22.5 |
+| 8 | 2 | 124.1 um, 30.3 | 97.5 um, 28.6 | 92.2 um, 22.3 |
+| 5 | 3 | 110.3 um, 25.5 | 84.1 um, 24.5 | 77.8 um, 20.6 |
+
+We took three turns, w = 5 um and s = 2 um for both Lg and Ld, for these reasons.
+
+- Up to w = 5 um, three turns give within 1 of two turns' Q on a quarter less side. Four turns
+  lose Q because their inner turns are small and carry more landings.
+- Q rises by about 2 per um of width up to 5 um and by under 1.5 above it, while C rises with the
+  plate. The match and the tank absorb C, but past 5 um each um of width buys little Q for the
+  area.
+- A wider space lowers Q at every shape, so s stays at TM2.b's 2 um.
+
+At Ld's committed 0.818 nH the same shape gives Q 25.7 on an 84.1 um side (spiral-sweep), against
+21.9 for w = 3 um.
+
+## The model
+
+### Geometry
+
+The geometry follows the probe's drawing. d is the inner diameter across the flats, as the
+kit's LVS deck takes it, and the outer size is d_out = d + 2 n w + 2 (n - 1) s. Each turn's
+centre line is a regular octagon of half-width d / 2 + w / 2 + k (w + s). The leads leave the
+outer turn's bottom flat s apart, and the crossings alternate top and bottom with the outermost
+on top. The centre line runs from LA through every crossing to LB, clockwise in every turn.
+
+Its length is the sum of the turns' octagons, less the leads' gap of w + s, with each crossing's
+two gaps of one pitch bridged by diagonals of pitch times sqrt 2. The drawn centre line and this
+closed form agree within 2e-5 (spiral-tests).
+
+Each crossing lands on the vertical flat of both its rings. The drawing also allows a landing on
+the crossing's own flat, but that flat is always the shorter, and no geometry from w = 2 to
+10 um, s = 2 to 6 um and two to eight turns put a landing there (238,000 landings in a scratch
+sweep, not kept). The TopVia2 count of each landing comes from the drawn ring levels on the
+5 nm grid, as the drawing computes it, with TV2.a, TV2.b and TV2.c ("SG13G2 Open Source Layout
+Rules", TopVia2). The TopMetal1 of a landing runs a quarter turn, from the crossing to the middle
+of its vias, less half a pitch, and each crossing adds its diagonal under the TopMetal2 jog.
+
+The least d is the least on the 0.01 um grid at which every landing holds a via and no jog
+passes the end of its inner ring's outer flat (DR-13: 7.65 um at w = s = 2 um). For one turn the
+leads must also fit the bottom flat. This rule is ours and was not run through DRC.
+
+### Series L
+
+L is the current-sheet expression for octagons ("Simple Accurate Expressions for Planar Spiral
+Inductances", section on the current-sheet approximation), with c1 to c4 = 1.07, 2.29, 0, 0.19:
+
+    L = mu0 n^2 d_avg c1 / 2 (ln(c2 / rho) + c3 rho + c4 rho^2),  rho = (d_out - d) / (d_out + d)
+
+The second method is our own Greenhouse sum over the drawn centre line ("Design of Planar
+Rectangular Microelectronic Inductors"): the self term of a straight bar of rectangular section
+for every piece, and the Neumann mutual term of every pair, signed by the current's direction. The
+mutual's inner integral is closed, and the outer one is Gauss-Legendre after a substitution
+that flattens the logarithm where two pieces meet. Build step 5 takes the same function
+(haven_sizer.spiral.partial_inductance_h) for the wiring.
+
+With TopMetal2's 3 um thickness the sum is 9 % below the current sheet at Lg and Ld and 14 %
+below it at Ls (spiral-figures). For a thin sheet of 0.1 um the sum is within 2 % at Ls, as the
+probe found, so the gap is the thickness. The model keeps the current sheet, so its L is high by
+up to that much, and the rows' re-centring absorbs it for Lg and Ld.
+
+### Series R
+
+R is summed along the centre line from the sheet resistances and thicknesses of the kit's
+parasitic technology file for the typical corner (TopMetal2 0.011 ohm/sq and 3.0 um, TopMetal1
+0.018 ohm/sq and 2.0 um, TopVia2 1.1 ohm each). TopMetal2 takes the centre line less the
+TopMetal1 runs, and a landing's vias are in parallel. At f0 each metal's R is raised by the skin
+effect, with the current in a shell one skin depth deep round the whole section:
+
+    delta = sqrt(R_sq t / (pi f0 mu0)),  factor = w t / (w t - (w - 2 delta) (t - 2 delta))
+
+delta is 0.637 um in TopMetal2 and 0.665 um in TopMetal1. The factor is 1.264 and 1.126 at
+w = 2 um, and 1.75 and 1.33 at w = 5 um. The model holds R at its f0 value at every frequency,
+DC included, which raises Ld's DC drop by under 2 mV at 1.7 mA.
+
+### Oxide C
+
+The shield is slotted Metal1 under each spiral, so C runs from TopMetal2 and the TopMetal1 runs
+to Metal1 through the stack between them. From the parasitic technology file, Metal1's top
+(0.42 um thick) sits under the rest of ox1, then ox2 to ox5 and oxTopMetal1, all of relative
+permittivity 4.1. TopMetal2's foot is 9.73 um over Metal1's top and TopMetal1's foot 4.93 um.
+
+- The turns and the gaps between them act as one plate, because s is small against the height.
+  Its area is the octagonal band between d and d_out, 2 (sqrt 2 - 1) (d_out^2 - d^2).
+- Where a landing's quarter turn runs on TopMetal1, that area is counted at TopMetal1's height.
+- The band's inner and outer edges each add the edge term of a line over a plane, 1.40 (t/h)^0.222
+  per unit length ("Simple Formulas for Two- and Three-Dimensional Capacitances", half of its
+  term for both edges), with t = 3 um and h = 9.73 um.
+
+The fringe is 64 % of C at Ls and 47 % at Lg and Ld. The model splits C
+half to SUB at each port. The slots of the shield are taken as a solid plate, since they are
+narrow against the height.
+
+### What the model leaves out
+
+Proximity effect between turns, current crowding at the corners, substrate and shield loss, the
+leads, and any change of L with frequency are not in the model, so its Q is an upper bound. In
+the extracted view the instance has oxide=0 and its C stands as capacitors at the ports (DR-5).
+
+## The SPICE model
+
+netlist.render_spiral_model renders haven_sizer/templates/spiral_model.jinja into
+build/netlists/spiral_model.spice. Its numbers come from haven_sizer.spiral, and its .param
+expressions are the same formulas, with each landing's via count unrolled for up to eight turns.
+signoff takes it in `[spice] include` of signoff/lna.toml, and the batch runner and the tank
+re-centring write it beside their cells.
+
+    X1 LA LB SUB inductor2 w=5u s=2u d=40.5u nr_r=3
+
+| parameter | default | meaning |
+|---|---|---|
+| w, s, d | 2u, 2u, 7.65u | width, space and inner diameter across the flats, in metres |
+| nr_r | 3 | turns, one to eight |
+| oxide | 1 | 1: C split half to SUB at each port; 0: no C, for an extracted view that writes its own capacitors (DR-5) |
+| f0 | 2.06e+10 | frequency of R's skin effect, the table's s21_f0 |
+
+A geometry the model can't draw (w or s below 2 um, d below its least, nr_r outside one to
+eight) makes R infinite, so ngspice stops with an error on that instance.
+
+## Sizing
+
+Each inductor in blocks/lna/sizing.yaml is {w_um, s_um, d_um, nr_r}, with a comment that names
+its target L. The sizing check takes w and s of at least 2 um (TM2.a, TM2.b), all three on the
+0.01 um grid, d from the least to 200 um, and nr_r a whole number from 1 to 8. Ls has at least
+three turns, which is the block's own rule, so spirals.jinja stops the rendering of lna_ls with
+fewer.
+
+The search moves inductors.lg.d_um (14.83 to 80.51 um) and inductors.ld.d_um (27.88 to
+103.55 um) on the 0.01 um grid, which span 0.3 to 1.5 nH and 0.5 to 2.0 nH at w = 5 um,
+s = 2 um and three turns. w, s and nr_r stay as committed. The tank re-centring scales Ld's
+current-sheet L by (f / f0)^2 and solves d for it, and a start from the hand step solves Lg's
+d from its L. haven_sizer.spiral.solve_d takes the d on the grid whose L is nearest a target.
+
+The hand step moves Lg as a number, so its decks take each spiral as the model's L with its
+series loss at f0 (netlist.hand_context).
+
+## Schematic rows before and after
+
+The model first moved the drain tank down to 17.7 GHz at typ, 27 C, because Ld's own C adds
+about 22 fF at the drain (rows-first: S21 4.88 dB at worst, 85 C, a miss). Ld's d went from
+58.65 to 46.13 um, 1.056 to 0.818 nH, and S21 then peaked at 20.62 GHz (tank-recentre). The match
+then had the least S11 margin, and Lg's d was moved from 42.05 to 40.5 um, 0.744 to 0.716 nH,
+which took S11 over the band from -10.48 to -11.69 dB at its worst point (lg-sweep). Nothing else
+of the sizing changed.
+
+Worst value of each binding row over the 15 corner points:
+
+| row | limit | before (rows-before) | after (rows-after) |
+|---|---|---|---|
+| s21_f0 | >= 8 dB | 9.389, fast_highr 85 C | 12.05, fast_highr 85 C |
+| s11_band | <= -10 dB | -11.75, slow_lowr 0 C | -11.69, best 0 C |
+| nf_f0 | <= 4.5 dB | 4.119, worst 85 C | 3.780, worst 85 C |
+| idd | <= 10 mA | 2.537, slow_lowr 85 C | 2.571, slow_lowr 85 C |
+| rollet_k | >= 1 | 9.195, best 0 C | 5.637, best 0 C |
+| rollet_delta | <= 1 | 0.9842, worst 0 C | 0.9866, worst 0 C |
+| supply_s21 | <= 0.5 dB | 0.261, worst 85 C | 0.2764, worst 85 C |
+| vce_q1 | >= 0.3 V | 0.3667, slow_lowr 0 C | 0.3659, slow_lowr 0 C |
+| ripple | <= 0.5 dB | 0.2454, worst 85 C | 0.2583, worst 85 C |
+| device_voltages | >= 0 mV | 247.1, best 85 C | 247.1, best 85 C |
+
+Every binding row is met. The rows of lna_core and lna_bias (core_ft and the bias_ rows) hold no
+spiral and read as before (rows-after-runner). The worst margin of the search's objective is
+still rollet_delta at worst, 0 C, 0.0134 against 0.0158 before. The spirals' Q of about 25 for
+Lg and Ld, above the assumed 15 and 10, is what raises S21 by about 2.7 dB and lowers the NF by
+0.34 dB. The same high Q takes the stretch row s22_band further from its limit, -2.7 to -1.0 dB
+against -5.2 to -2.1 dB before, and s12_band to -38.4 to -36.5 dB, still met. In rows-after the
+mismatch rows read mc_idd at most 2.29 mA and mc_s21 at least 14.04 dB. p1db_settle was not run.
+
+## A warning of the ripple bench
+
+With the model, the ripple bench's replica at best 85 C and slow_lowr 85 C printed "Warning:
+singular matrix" on the first Newton step of its operating point, and gmin stepping then
+converged. haven_sizer.ngspice counts that line as an error, so the batch runner failed those
+two points in rows-first, although their figures equalled signoff's. In scratch decks (not kept)
+the warning came and went with the spirals' R and with whether their capacitors were in the
+netlist. Its cause was the benches' .nodeset, which set Q1's collector to 0.45 V. The nodesets
+of lna_bench.jinja and of the ripple bench's replica now leave that node out, and in
+runner-nodeset no point failed.
+
+## Checks (spiral-tests)
+
+| check | result |
+|---|---|
+| current sheet by hand at w = s = 2 um, d = 7.65 um, three turns | 0.1557 nH |
+| Greenhouse sum against the current sheet at Lg's first geometry (5, 2, 42.05 um, three turns), 3 um thick | 0.677 nH against 0.744 nH, 9.0 % below, within 10 % |
+| Greenhouse sum with a 0.1 um sheet at the least Ls | 2.0 % above the current sheet |
+| mutual of two filaments against Grover's parallel pair, and of two in a row | within 1e-6 and 1e-4 |
+| square loop of four bars against its hand sum | within 1e-6 |
+| R by hand at the least Ls: 61.80 um of TopMetal1, 116.29 um of TopMetal2, vias 1, 3, 3 and 5 | 3.488 ohm, the model 3.488 ohm, the probe's drawn areas 3.51 ohm |
+| oxide C by hand at the least Ls | 7.21 fF |
+| self-resonance against 1 / (2 pi sqrt(L C / 2)) | within 1 % (212 GHz) |
+| rendered inductor2 against spiral.py, Z into LA at 20.6 GHz, five geometries (one with oxide=0, one of one turn) | within 0.1 % |
+| landings against the drawing (haven_sizer.layout.spiral) at six geometries | equal |
+| constants and heights against the kit's parasitic technology file | equal |
+| a geometry past each bound, in Python and in ngspice | fails |
