@@ -555,6 +555,31 @@ class _Folder:
 def evaluate(root, candidates, points, benches, jobs=1, run_root=None, parasitics=None):
     """Figures of each candidate at each point, one ngspice process per point: each bench's
     circuit loads once and every candidate is applied to it with alterparam and reset."""
+    def run_point(call, units, params_of, valid, here, point):
+        blocks = []
+        for bench in call.benches:
+            for cells, text, members in units[bench]:
+                params = {index: params_of[index] for index in members}
+                extra = _param_lines(params[members[0]])
+                circuit, control = split_control(call.deck(text, point, cells, extra), bench)
+                blocks.append(Block(bench, members, circuit, control, params))
+        deck = batch_deck(blocks, here, point_tag(point))
+        segments = sum(len(block.members) for block in blocks)
+        try:
+            text, code = _run_ngspice(deck, LOAD_TIMEOUT_S * len(blocks)
+                                      + SEGMENT_TIMEOUT_S * segments)
+            return read_batch(text, code, blocks)
+        except ngspice.NgspiceError as exc:
+            return {index: str(exc) for index in valid}
+
+    return _evaluate(root, candidates, points, benches, jobs, run_root, parasitics, run_point,
+                     setup=_spiceinit)
+
+
+def _evaluate(root, candidates, points, benches, jobs, run_root, parasitics, run_point,
+              setup=None):
+    """Candidates checked and rendered once, then run_point for every point in the workers'
+    folders; the figures or reason of each candidate at each point."""
     call = _Call(root, points, benches, jobs, parasitics)
     sizings = call.sizings(candidates)
     valid = [index for index, data in enumerate(sizings) if not isinstance(data, str)]
@@ -566,27 +591,10 @@ def evaluate(root, candidates, points, benches, jobs=1, run_root=None, parasitic
 
         def work(worker, share):
             here = folder / f"worker{worker}"
-            _spiceinit(here)
-            found = {}
-            for point in share:
-                tag = point_tag(point)
-                blocks = []
-                for bench in call.benches:
-                    for cells, text, members in units[bench]:
-                        params = {index: params_of[index] for index in members}
-                        extra = _param_lines(params[members[0]])
-                        circuit, control = split_control(call.deck(text, point, cells, extra),
-                                                         bench)
-                        blocks.append(Block(bench, members, circuit, control, params))
-                deck = batch_deck(blocks, here, tag)
-                segments = sum(len(block.members) for block in blocks)
-                try:
-                    text, code = _run_ngspice(deck, LOAD_TIMEOUT_S * len(blocks)
-                                              + SEGMENT_TIMEOUT_S * segments)
-                    found[point] = read_batch(text, code, blocks)
-                except ngspice.NgspiceError as exc:
-                    found[point] = {index: str(exc) for index in valid}
-            return found
+            if setup is not None:
+                setup(here)
+            return {point: run_point(call, units, params_of, valid, here, point)
+                    for point in share}
 
         by_point = {}
         for found in _in_workers(work, _spread(call.points, call.jobs)):
@@ -632,45 +640,28 @@ def _units(call, sizings, valid, folder):
 def evaluate_fresh(root, candidates, points, benches, jobs=1, run_root=None, parasitics=None):
     """The reference: one ngspice process per candidate, point and bench, on the same deck as
     evaluate with the candidate's values in its .param lines, run as signoff runs a bench deck."""
-    call = _Call(root, points, benches, jobs, parasitics)
-    sizings = call.sizings(candidates)
-    valid = [index for index, data in enumerate(sizings) if not isinstance(data, str)]
-    if not valid:
-        return _results(candidates, sizings, {})
-    params_of = _params(sizings, valid)
-    with _Folder(run_root) as folder:
-        units = _units(call, sizings, valid, folder / "netlists")
+    def run_point(call, units, params_of, valid, here, point):
+        found = {index: {} for index in valid}
+        for bench in call.benches:
+            for cells, text, members in units[bench]:
+                for index in members:
+                    if isinstance(found[index], str):
+                        continue
+                    run_dir = here / f"c{index}_{point_tag(point)}_{bench}"
+                    run_dir.mkdir(parents=True, exist_ok=True)
+                    deck = call.deck(text, point, cells, _param_lines(params_of[index]))
+                    (run_dir / f"{bench}.sp").write_text(deck)
+                    wanted = echoed_figures(split_control(deck, bench)[1])
+                    try:
+                        printed = ngspice.run_deck(run_dir / f"{bench}.sp", run_dir, wanted)
+                    except ngspice.NgspiceError as exc:
+                        found[index] = f"{bench}: {exc}"
+                        continue
+                    found[index].update(
+                        {f"{bench}.{name}": value for name, value in printed.items()})
+        return found
 
-        def work(worker, share):
-            here = folder / f"worker{worker}"
-            found = {}
-            for point in share:
-                found[point] = {index: {} for index in valid}
-                for bench in call.benches:
-                    for cells, text, members in units[bench]:
-                        for index in members:
-                            if isinstance(found[point][index], str):
-                                continue
-                            run_dir = here / f"c{index}_{point_tag(point)}_{bench}"
-                            run_dir.mkdir(parents=True, exist_ok=True)
-                            deck = call.deck(text, point, cells, _param_lines(params_of[index]))
-                            (run_dir / f"{bench}.sp").write_text(deck)
-                            wanted = echoed_figures(split_control(deck, bench)[1])
-                            try:
-                                printed = ngspice.run_deck(run_dir / f"{bench}.sp", run_dir,
-                                                           wanted)
-                            except ngspice.NgspiceError as exc:
-                                found[point][index] = f"{bench}: {exc}"
-                                continue
-                            found[point][index].update(
-                                {f"{bench}.{name}": value for name, value in printed.items()})
-            return found
-
-        by_point = {}
-        for found in _in_workers(work, _spread(call.points, call.jobs)):
-            by_point.update(found)
-    by_point = {point: by_point[point] for point in call.points}
-    return _results(candidates, sizings, by_point)
+    return _evaluate(root, candidates, points, benches, jobs, run_root, parasitics, run_point)
 
 
 # ---- THROUGHPUT ----

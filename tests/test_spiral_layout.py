@@ -9,6 +9,7 @@ from haven_sizer import sizing
 from haven_sizer import spiral as model
 from haven_sizer.layout import guardring, pcells, route, rules
 from haven_sizer.layout import spiral as drawing
+from haven_sizer.layout.layers import LAYERS
 from haven_sizer.layout import spiral_extract as kit
 from haven_sizer.layout import spiral_rule
 
@@ -16,18 +17,15 @@ ROOT = Path(__file__).resolve().parent.parent
 SIZED = sizing.load(ROOT / "blocks" / "lna" / "sizing.yaml")["inductors"]
 READ_TOLERANCE = 0.01      # DR-1: the kit's deck reads w, s and d within 1 % of the sizing
 
-LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "Metal1": (8, 0)}
-
 
 def region(cell, name):
     ly = cell.layout()
-    number, datatype = LAYERS.get(name) or drawing.LAYERS.get(name) or drawing.UNDER_MARKER[name]
-    return db.Region(cell.begin_shapes_rec(ly.layer(number, datatype))).merged()
+    return db.Region(cell.begin_shapes_rec(ly.layer(*LAYERS[name]))).merged()
 
 
 def texts(cell, name):
     ly = cell.layout()
-    layer = ly.layer(*drawing.LAYERS[name])
+    layer = ly.layer(*LAYERS[name])
     return {shape.text.string: shape.text for shape in cell.shapes(layer).each() if shape.is_text()}
 
 

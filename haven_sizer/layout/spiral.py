@@ -4,6 +4,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from . import guardring
+from .layers import LAYERS
 
 # ---- KIT FACTS ----
 # Rule values from "SG13G2 Open Source Layout Rules" (TopVia2 table); TM2.a and TM2.b (2 um)
@@ -13,35 +14,11 @@ TV2_SIZE_NM = 900         # TV2.a
 TV2_SPACE_NM = 1060       # TV2.b
 TV2_ENC_NM = 500          # TV2.c and TV2.d
 
-# The spiral's own layers; layers.py holds those of the devices and their wiring.
-LAYERS = {
-    "Metal1": (8, 0),
-    "Metal1.text": (8, 25),
-    "TopMetal1": (126, 0),
-    "TopVia2": (133, 0),
-    "TopMetal2": (134, 0),
-    "TopMetal2.text": (134, 25),
-    "IND": (27, 0),
-    "IND.pin": (27, 2),
-    "IND.text": (27, 25),
-    "TEXT": (63, 0),
-    "PWell.block": (46, 21),
-}
-
 # Fill is kept out from under the marker, and PWell:block drawn there, as the kit's inductor
 # cells do. Neither is needed by the kit's DRC or LVS (docs/lna_spiral_layout.md).
-UNDER_MARKER = {
-    "PWell.block": (46, 21),
-    "Activ.nofill": (1, 23),
-    "GatPoly.nofill": (5, 23),
-    "Metal1.nofill": (8, 23),
-    "Metal2.nofill": (10, 23),
-    "Metal3.nofill": (30, 23),
-    "Metal4.nofill": (50, 23),
-    "Metal5.nofill": (67, 23),
-    "TopMetal1.nofill": (126, 23),
-    "TopMetal2.nofill": (134, 23),
-}
+UNDER_MARKER = ("PWell.block", "Activ.nofill", "GatPoly.nofill", "Metal1.nofill", "Metal2.nofill",
+                "Metal3.nofill", "Metal4.nofill", "Metal5.nofill", "TopMetal1.nofill",
+                "TopMetal2.nofill")
 
 RECOGNITION = "inductor2"  # the TEXT the kit's deck looks for in the marker
 GROUND = "SUB"            # the ring and shield: the schematic's third port, the ground above
@@ -295,7 +272,7 @@ def tm2_pieces(spiral):
 
 def insert(cell, name, shapes):
     ly = cell.layout()
-    cell.shapes(ly.layer(*LAYERS.get(name) or UNDER_MARKER[name])).insert(shapes)
+    cell.shapes(ly.layer(*LAYERS[name])).insert(shapes)
 
 
 def label(cell, name, text, x, y):

@@ -10,7 +10,8 @@ import klayout.db as db
 
 from .. import spiral as model
 from .spice_reader import SpiceError, number
-from .spiral import GROUND, LAYERS, RECOGNITION
+from .layers import LAYERS
+from .spiral import GROUND, RECOGNITION
 
 KIT_SECONDS = 600
 READ_KEYS = ("w", "s", "d", "nr_r")

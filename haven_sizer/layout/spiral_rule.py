@@ -5,35 +5,26 @@ from pathlib import Path
 
 import klayout.db as db
 
+from .layers import LAYERS
+
 # ---- LAYERS ----
 # Everything that conducts, and what joins one conductor to another: a cut layer, or an overlap
 # (a tap's Activ in its well, a well on its buried layer).
-CONDUCTORS = {
-    "nBuLay": (32, 0),
-    "NWell": (31, 0),
-    "Activ": (1, 0),
-    "GatPoly": (5, 0),
-    "Metal1": (8, 0),
-    "Metal2": (10, 0),
-    "Metal3": (30, 0),
-    "Metal4": (50, 0),
-    "Metal5": (67, 0),
-    "MIM": (36, 0),
-    "TopMetal1": (126, 0),
-    "TopMetal2": (134, 0),
-}
+CONDUCTORS = ("nBuLay", "NWell", "Activ", "GatPoly", "Metal1", "Metal2", "Metal3", "Metal4",
+              "Metal5", "MIM", "TopMetal1", "TopMetal2")
+# cut: the conductors below it and above it
 CUTS = {
-    "Cont": ((6, 0), ("Activ", "GatPoly"), ("Metal1",)),
-    "Via1": ((19, 0), ("Metal1",), ("Metal2",)),
-    "Via2": ((29, 0), ("Metal2",), ("Metal3",)),
-    "Via3": ((49, 0), ("Metal3",), ("Metal4",)),
-    "Via4": ((66, 0), ("Metal4",), ("Metal5",)),
-    "Vmim": ((129, 0), ("MIM",), ("TopMetal1",)),
-    "TopVia1": ((125, 0), ("Metal5",), ("TopMetal1",)),
-    "TopVia2": ((133, 0), ("TopMetal1",), ("TopMetal2",)),
+    "Cont": (("Activ", "GatPoly"), ("Metal1",)),
+    "Via1": (("Metal1",), ("Metal2",)),
+    "Via2": (("Metal2",), ("Metal3",)),
+    "Via3": (("Metal3",), ("Metal4",)),
+    "Via4": (("Metal4",), ("Metal5",)),
+    "Vmim": (("MIM",), ("TopMetal1",)),
+    "TopVia1": (("Metal5",), ("TopMetal1",)),
+    "TopVia2": (("TopMetal1",), ("TopMetal2",)),
 }
 OVERLAPS = (("Activ", "NWell"), ("NWell", "nBuLay"))
-MARKERS = {"IND": (27, 0), "pSD": (14, 0)}
+MARKERS = ("IND", "pSD")
 
 # ---- LIMITS ----
 SHIELD_COVER_MIN = 0.50   # Metal1 tied to the ring, of the spiral's footprint
@@ -63,9 +54,8 @@ def read_layers(path):
     if abs(ly.dbu - 0.001) > 1e-12:
         raise RuleError(f"{path}: database unit {ly.dbu} um, not 1 nm")
     layers = {}
-    table = {**CONDUCTORS, **{name: spec[0] for name, spec in CUTS.items()}, **MARKERS}
-    for name, (number, datatype) in table.items():
-        index = ly.find_layer(number, datatype)
+    for name in CONDUCTORS + tuple(CUTS) + MARKERS:
+        index = ly.find_layer(*LAYERS[name])
         region = db.Region() if index is None else db.Region(tops[0].begin_shapes_rec(index))
         layers[name] = region.merged()
     return tops[0].name, layers
@@ -162,7 +152,7 @@ def loop_layers(layers, point, reach):
     regions = {name: l2n.make_layer(index, name) for name, index in indices.items()}
     for name in CONDUCTORS:
         l2n.connect(regions[name])
-    for name, (_, lower, upper) in CUTS.items():
+    for name, (lower, upper) in CUTS.items():
         for conductor in lower + upper:
             l2n.connect(regions[name], regions[conductor])
     for first, second in OVERLAPS:
