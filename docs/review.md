@@ -74,3 +74,4 @@ and killed. No new mutant draw was made at this review.
 | ci-fresh-8 (2026-12-24) | `bash .ci/run` on a fresh clone of commit 708457c (the whole LNA on its schematic), HOME an empty folder, held to two cores (`taskset -c 0,1`): 500 tests and 3 expected failures, the netlists, both cells' layouts, `make hand-core studies touchstone`, and the whole signoff run with the op, sp, noise, supply, ripple and p1db benches at 15 corner points and 40 mismatch samples and two faults. Nothing else ran beside it | 1182 s |
 | ci-fresh-9 (2026-12-24) | `bash .ci/run` on a fresh clone of commit 457a646 (the batch runner and the optimiser), HOME an empty folder, held to two cores (`taskset -c 0,1`): 626 tests and 3 expected failures, then the same build and signoff run as ci-fresh-8. Two other jobs shared the two cores during this run, so the time is an upper figure | 1322 s |
 | ci-fresh-10 (2026-12-24) | `bash .ci/run` on a fresh clone of commit e6afda8 (the spiral model and the spiral cells), HOME an empty folder, held to two cores (`taskset -c 0,1`): 781 tests and 3 expected failures, the netlists, the five cells' layouts, our own extracted netlists of the three spirals, `make rules`, `make hand-core studies touchstone`, and the whole signoff run with drc, lvs and pex of five cells and three faults. Nothing else ran beside it | 1203 s |
+| ci-fresh-11 (2026-12-24) | `bash .ci/run` on a fresh clone of commit 3ba0630 (the layer numbers in one table, one evaluation loop in the runner), HOME an empty folder, held to two cores (`taskset -c 0,1`): the same tests, build and signoff run as ci-fresh-10, every row figure equal to it. Nothing else ran beside it | 1246 s |
