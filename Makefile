@@ -83,31 +83,51 @@ operating-point: netlists
 touchstone: netlists
 	$(BIN)/python -m haven_sizer.sparams signoff/lna.limits.toml build/touchstone build/netlists/*.spice
 
-# The LNA's sizing search from the committed sizing: TPE, then a Nelder-Mead polish, on the
-# schematic at every locked corner and temperature, into build/size/lna.yaml and report.md.
-# A killed run resumes from build/size/lna.db with the same command (docs/lna_sizing.md).
+# The LNA's sizing search from the committed sizing: TPE in the designer's coordinates of
+# blocks/lna/search.yaml with the layout budget, then a Nelder-Mead polish, on the schematic at
+# every locked corner and temperature, into build/size/lna.yaml and report.md. A killed run
+# resumes from build/size/lna.db with the same command (docs/lna_sizing.md).
 SIZE_TRIALS ?= 40
 SIZE_SEED ?= 1
 SIZE_POLISH ?= 20
+SIZE_JOBS ?= 2
 size: venv
-	$(BIN)/haven-sizer lna size --trials $(SIZE_TRIALS) --seed $(SIZE_SEED) --polish $(SIZE_POLISH)
+	$(BIN)/haven-sizer lna size --trials $(SIZE_TRIALS) --seed $(SIZE_SEED) --polish $(SIZE_POLISH) \
+	  --jobs $(SIZE_JOBS)
 
-# Trials to the first design that meets every row at every point: TPE from the hand step's
-# sizes against optuna's random sampler, the same seed and count, into build/bench_search/
-# (docs/lna_sizing.md, "Trials to the first design that meets every row").
-BENCH_TRIALS ?= 10
-BENCH_SEARCH := $(BIN)/haven-sizer lna size --trials $(BENCH_TRIALS) --seed $(SIZE_SEED) \
-	--stop-when-met --storage sqlite:///build/bench_search/bench.db
+# Trials to the first design that meets every binding row at every point, from the hand step's
+# sizes, with the layout budget: TPE in the designer's coordinates, TPE on the raw tunables and
+# optuna's random sampler on the raw tunables, each with three seeds and the same trial count,
+# into build/bench_search/ and its table.md (docs/lna_sizing.md, "Trials to the first design").
+BENCH_TRIALS ?= 60
+BENCH_SEEDS ?= 1 2 3
+BENCH_JOBS ?= 2
+BENCH_STORAGE := sqlite:///build/bench_search/bench.db
+BENCH_SEARCH := $(BIN)/haven-sizer lna size --trials $(BENCH_TRIALS) --stop-when-met \
+	--jobs $(BENCH_JOBS) --start build/hand/lna.yaml --storage $(BENCH_STORAGE)
+BENCH_STUDIES := $(foreach seed,$(BENCH_SEEDS),designer-tpe-seed$(seed) raw-tpe-seed$(seed) \
+	raw-random-seed$(seed))
 bench-search: hand
 	rm -rf build/bench_search
-	$(BENCH_SEARCH) --sampler tpe --start build/hand/lna.yaml --study bench-tpe --out build/bench_search/tpe
-	$(BENCH_SEARCH) --sampler random --start none --study bench-random --out build/bench_search/random
+	for seed in $(BENCH_SEEDS); do \
+	  $(BENCH_SEARCH) --seed $$seed --coordinates designer --sampler tpe \
+	    --study designer-tpe-seed$$seed --out build/bench_search/designer-tpe-seed$$seed && \
+	  $(BENCH_SEARCH) --seed $$seed --coordinates raw --sampler tpe \
+	    --study raw-tpe-seed$$seed --out build/bench_search/raw-tpe-seed$$seed && \
+	  $(BENCH_SEARCH) --seed $$seed --coordinates raw --sampler random \
+	    --study raw-random-seed$$seed --out build/bench_search/raw-random-seed$$seed || exit 1; \
+	done
+	$(BIN)/python -m haven_sizer.optimise table --storage $(BENCH_STORAGE) \
+	  --out build/bench_search/table.md $(BENCH_STUDIES)
 
 # Candidate evaluations per CPU-second of the batch runner against one ngspice process per
-# candidate, on the same 20 candidates at typ, 27 C (docs/lna_sizing.md, "Batch runner"), then
-# the search half (bench-search).
+# candidate, on the same 20 candidates at typ, 27 C; then the matching capacitors applied by
+# alter on the expanded instances without reset, against both (docs/lna_sizing.md, "Batch
+# runner"); then the search half (bench-search).
 bench-size: venv
-	$(BIN)/python -m haven_sizer.runner bench --out build/bench_size
+	$(BIN)/python -m haven_sizer.runner bench --block lna --benches op,sp,noise \
+	  --out build/bench_size
+	$(BIN)/python blocks/lna/studies/alter_passive.py --out build/alter_passive
 	$(MAKE) bench-search
 
 # Every binding row with the layout budget (DR-22) at every corner and temperature, through the

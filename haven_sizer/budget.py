@@ -1,5 +1,6 @@
 from pathlib import Path
 
+from . import block as block_mod
 from . import optimise, runner, sizing, spiral
 from . import spec as spec_mod
 
@@ -56,7 +57,8 @@ def run(root, block, parasitic_file, jobs=1, run_root=None, spiral_l="sheet"):
     if spiral_l not in ("sheet", "sum"):
         raise BudgetError(f"spiral L {spiral_l!r}: sheet or sum")
     table = spec_mod.load_config(root / "signoff" / f"{block}.toml", root)
-    rows = [row for row in optimise.rows_of(table) if row.cell == block]
+    scales = block_mod.load(root, block).scales
+    rows = [row for row in optimise.rows_of(table, scales) if row.cell == block]
     if not rows:
         raise BudgetError(f"signoff/{block}.toml: no binding row of cell {block}")
     points = optimise.points_of(table, rows)
@@ -67,7 +69,7 @@ def run(root, block, parasitic_file, jobs=1, run_root=None, spiral_l="sheet"):
 
         def cell_filter(text):
             return scale_spirals(text, ratios)
-    found = runner.evaluate(root, [{}], points, benches, jobs, run_root, parasitic_file,
+    found = runner.evaluate(root, block, [{}], points, benches, jobs, run_root, parasitic_file,
                             cell_filter)[0]
     if isinstance(found, runner.CandidateFailed):
         raise BudgetError(f"the committed sizing was not measured: {found.reason}")

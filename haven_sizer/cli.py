@@ -70,27 +70,28 @@ def cmd_hand(block, args):
 
 def cmd_size(block, args):
     from . import optimise
-    if block != "lna":
-        raise SystemExit(f"haven-sizer: the search knows the tunables of lna only, not {block}")
     block_dir(block)
+    if args.parasitics and args.no_parasitics:
+        raise SystemExit("haven-sizer: --parasitics and --no-parasitics exclude each other")
+    parasitics = None if args.no_parasitics else (args.parasitics or "block")
     try:
-        table = optimise.spec_mod.load_config(ROOT / "signoff" / "lna.toml", ROOT)
+        table = optimise.spec_mod.load_config(ROOT / "signoff" / f"{block}.toml", ROOT)
         points = optimise.parse_points(args.points, table) if args.points else None
         benches = [b.strip() for b in args.benches.split(",")] if args.benches else None
         best, study, written = optimise.size(
-            ROOT, args.trials, args.seed, storage=args.storage, study_name=args.study,
+            ROOT, block, args.trials, args.seed, storage=args.storage, study_name=args.study,
             sampler=args.sampler, polish_count=args.polish, points=points, benches=benches,
-            parasitics=args.parasitics, start=args.start,
+            parasitics=parasitics, start=args.start,
             out_dir=(args.out or args.build / "size").resolve(), jobs=args.jobs,
-            stop_when_met=args.stop_when_met, progress=lambda line: print(line, flush=True))
+            batch=args.batch, stop_when_met=args.stop_when_met, coordinates=args.coordinates,
+            progress=lambda line: print(line, flush=True))
     except optimise.SearchError as exc:
         raise SystemExit(f"haven-sizer: {exc}")
     print(f"best: trial {best.number + 1}, worst margin {best.user_attrs['worst']:+.4f} "
           f"({best.user_attrs['limiting']})")
-    if args.stop_when_met:
-        met = optimise.first_met(study)
-        print(f"first trial to meet every row at every point: {met}" if met else
-              f"no trial met every row at every point in {len(study.trials)}")
+    met = optimise.first_met(study)
+    print(f"first trial to meet every binding row at every point: {met}" if met else
+          f"no trial met every binding row at every point in {len(study.trials)}")
     for path in written:
         print(f"wrote {shown(path)}")
     return 0
@@ -127,20 +128,30 @@ def main(argv=None):
     search.add_argument("--polish", type=int, default=20,
                         help="Nelder-Mead evaluations after the search (0: none)")
     search.add_argument("--storage", help="optuna RDB URL (default: SQLite in build/size)")
-    search.add_argument("--study", help="study name (default: lna-SAMPLER-seedSEED)")
+    search.add_argument("--study",
+                        help="study name (default: BLOCK-COORDINATES-SAMPLER-seedSEED)")
     search.add_argument("--start", default="sizing",
-                        help="first trial: sizing (blocks/lna/sizing.yaml), none, or a sizing or "
-                             "hand-step YAML file")
+                        help="first trial: sizing (blocks/BLOCK/sizing.yaml), none, or a sizing "
+                             "or hand-step YAML file")
+    search.add_argument("--coordinates", choices=("designer", "raw"), default="designer",
+                        help="search the designer's coordinates of blocks/BLOCK/search.yaml, or "
+                             "its raw tunables")
     search.add_argument("--points", help="corner:temp,... (default: every corner and "
                                          "temperature of the binding rows)")
     search.add_argument("--benches", help="bench,... (default: every bench of a binding row "
                                           "but p1db)")
     search.add_argument("--parasitics", type=Path,
-                        help="parasitic file of the drawn circuit, or the layout budget")
+                        help="parasitic file of the drawn circuit (default: the block's own, "
+                             "blocks/BLOCK/search.yaml)")
+    search.add_argument("--no-parasitics", action="store_true",
+                        help="run the benches without any parasitic file")
     search.add_argument("--out", type=Path, help="folder of the results (default: build/size)")
-    search.add_argument("--jobs", type=int, default=1)
+    search.add_argument("--jobs", type=int, default=1, help="trials run at once")
+    search.add_argument("--batch", type=int, default=4,
+                        help="trials asked of the sampler at a time (the study is the same "
+                             "whatever --jobs)")
     search.add_argument("--stop-when-met", action="store_true",
-                        help="stop at the first trial that meets every row (no polish)")
+                        help="stop at the first trial that meets every binding row (no polish)")
     rows = parser.add_argument_group("budget")
     rows.add_argument("--spiral-l", choices=("sheet", "sum"), default="sheet",
                       help="spirals at the current-sheet L or at the partial-inductance sum")

@@ -4,6 +4,7 @@ from pathlib import Path
 
 import jinja2
 
+from . import block as block_mod
 from . import sizing as sizing_mod
 from . import spec as spec_mod
 from . import spiral
@@ -218,8 +219,10 @@ def render_block(block_dir, build_dir):
     context["spec"] = spec_mod.load(project_root(block_dir) / "signoff"
                                     / f"{context['block']}.limits.toml")
     written = render_folder(block_dir / "templates", context, build_dir / "netlists")
-    f0_hz = context["spec"].frequency_hz("s21_f0")
-    written.append(render_spiral_model(build_dir / "netlists" / SPIRAL_MODEL, f0_hz))
+    row = block_mod.load(project_root(block_dir), block_dir.name).spiral_f0_row
+    f0_hz = context["spec"].frequency_hz(row) if row else None
+    if f0_hz:
+        written.append(render_spiral_model(build_dir / "netlists" / SPIRAL_MODEL, f0_hz))
     if any((block_dir / "benches").glob("*.j2")):
         written += render_folder(block_dir / "benches", context, build_dir / "benches")
     if any((block_dir / "hand").glob("*.j2")):

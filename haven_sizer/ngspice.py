@@ -14,6 +14,14 @@ _ERROR = re.compile(r"^\s*(Error|ERROR)\b|\berror:|Fatal|doAnalyses: TRAN:  Time
                     re.IGNORECASE)
 # Lines the kit's models print on every run that hold a word the error pattern would catch.
 _BENIGN = ("Note: No compatibility mode selected",)
+# A singular matrix met on a Newton step that ngspice's own continuation then carries through:
+# the next line after the warning is a stepping note, and the stepping reaches its completed note
+# with no error line and no figure between. The kit's models may print their own notes there
+# (npn13G2's self-heating meets a NaN on a step). A stepping that fails prints its own line
+# ("gmin stepping failed", "Error: ...").
+_SINGULAR = re.compile(r"^\s*Warning: singular matrix", re.IGNORECASE)
+_STEP_NOTE = re.compile(r"^\s*(Note:.*(stepping|gmin|Transient op)|Trying gmin)", re.IGNORECASE)
+_STEP_DONE = re.compile(r"stepping completed|op finished successfully", re.IGNORECASE)
 
 
 class NgspiceError(RuntimeError):
@@ -48,13 +56,37 @@ def parse_figures(text, source="ngspice output"):
     return figures
 
 
-def error_lines(text):
-    return [line for line in text.splitlines()
-            if _ERROR.search(line) and not any(b in line for b in _BENIGN)]
+def error_lines(text, recovered=False):
+    """The lines that mark a failed run. With recovered, a singular-matrix warning that the
+    stepping after it carried through to its completed note is left out."""
+    lines = text.splitlines()
+    found = []
+    for number, line in enumerate(lines):
+        if not _ERROR.search(line) or any(b in line for b in _BENIGN):
+            continue
+        if recovered and _SINGULAR.search(line) and _stepped_through(lines, number + 1):
+            continue
+        found.append(line)
+    return found
 
 
-def run_deck(deck, run_dir, wanted, timeout_s=600):
-    """Run deck (a path) in run_dir; return the figures, which must hold every name in wanted."""
+def _stepped_through(lines, start):
+    rest = [line for line in lines[start:] if line.strip()]
+    if not rest or not _STEP_NOTE.search(rest[0]):
+        return False
+    for line in rest:
+        if _STEP_NOTE.search(line) and _STEP_DONE.search(line):
+            return True
+        if _SINGULAR.search(line) or _STEP_NOTE.search(line):
+            continue
+        if _ERROR.search(line) or _FIGURE.match(line) or "failed" in line.lower():
+            return False
+    return False
+
+
+def run_deck(deck, run_dir, wanted, timeout_s=600, recovered=False):
+    """Run deck (a path) in run_dir; return the figures, which must hold every name in wanted.
+    recovered is error_lines'."""
     deck = Path(deck)
     run_dir = Path(run_dir)
     exe = shutil.which("ngspice")
@@ -75,7 +107,7 @@ def run_deck(deck, run_dir, wanted, timeout_s=600):
         raise NgspiceError(f"{deck.name}: ngspice timed out after {timeout_s} s") from exc
     output = result.stdout + result.stderr
     (run_dir / (deck.stem + ".out")).write_text(output)
-    errors = error_lines(output)
+    errors = error_lines(output, recovered)
     shown = "; ".join(line.strip() for line in errors[:3])
     if result.returncode != 0:
         raise NgspiceError(f"{deck.name}: ngspice exited {result.returncode}"

@@ -17,33 +17,11 @@ from pathlib import Path
 import yaml
 
 from . import bench as bench_mod
+from . import block as block_mod
 from . import corners, netlist, ngspice, parasitics, report, sizing
 from . import spec as spec_mod
 from .errors import InputError, SizingError
 
-TUNABLES = (
-    "inductors.lg.d_um",
-    "inductors.ld.d_um",
-    "devices.cex.w_um",
-    "devices.c2.w_um",
-    "devices.cin.w_um",
-    "devices.q1.nx",
-    "devices.mpo.ng",
-)
-# Values that follow the tunables: the caps stay square, MPO keeps its finger width, and QR's
-# base resistors stay N times RF and RB in squares. design.ic_q1_ma follows too, but it is left
-# a number, because the bias and core benches print it into their control lines.
-DERIVED = (
-    "devices.cex.l_um",
-    "devices.c2.l_um",
-    "devices.cin.l_um",
-    "devices.mpo.w_um",
-    "devices.rqbf.l_um",
-    "devices.rqbb.l_um",
-)
-PARAM_KEYS = TUNABLES + DERIVED
-CELLS = ("lna_core", "lna_bias", "lna")
-PLACES = "parasitic_places.yaml"
 
 # ngspice time allowed: a bench's load, and each candidate's run of one bench
 LOAD_TIMEOUT_S = 600
@@ -90,10 +68,10 @@ def _get(data, key):
     return node[last]
 
 
-def tunables(sized):
+def tunables(block, sized):
     """The sizing's tunable values by dotted key."""
     found = {}
-    for key in TUNABLES:
+    for key in block.keys:
         try:
             found[key] = _get(sized, key)
         except KeyError:
@@ -109,16 +87,17 @@ def _as_printed(key, value):
     return value
 
 
-def candidate_sizing(sized, candidate, label="candidate"):
+def candidate_sizing(block, sized, candidate, label="candidate"):
     """The whole sizing of a candidate (tunable overrides by dotted key, or a whole sizing whose
-    other values follow its tunables); raises SizingError at a garbled key or value."""
+    other values follow its tunables by the block's rule); raises SizingError at a garbled key
+    or value."""
     if not isinstance(candidate, dict):
         raise SizingError(label, None, f"{candidate!r} is not a mapping of tunables")
     whole = "devices" in candidate
-    overrides = tunables(candidate) if whole else candidate
+    overrides = tunables(block, candidate) if whole else candidate
     data = copy.deepcopy(sized)
     for key, value in overrides.items():
-        if key not in TUNABLES:
+        if key not in block.keys:
             raise SizingError(label, key, "is not a tunable")
         if isinstance(value, bool) or not isinstance(value, (int, float)):
             raise SizingError(label, key, f"{value!r} is not a number")
@@ -126,23 +105,7 @@ def candidate_sizing(sized, candidate, label="candidate"):
             raise SizingError(label, key, f"{value!r} is not a finite number")
         node, last = _node(data, key)
         node[last] = _as_printed(key, value)
-
-    devices = data["devices"]
-    for key in TUNABLES:
-        name = key.split(".")[1]
-        if key.endswith(".w_um") and devices[name]["model"] == "cap_cmim":
-            devices[name]["l_um"] = devices[name]["w_um"]
-    nx, fingers = devices["q1"]["nx"], devices["mpo"]["ng"]
-    if isinstance(nx, int) and isinstance(fingers, int):
-        base = sized["devices"]
-        finger_um = base["mpo"]["w_um"] / base["mpo"]["ng"]
-        devices["mpo"]["w_um"] = round(fingers * finger_um, 3)
-        data["design"]["ic_q1_ma"] = round(sized["design"]["ic_q1_ma"] * nx * fingers
-                                           / (base["q1"]["nx"] * base["mpo"]["ng"]), 6)
-        ratio = nx / devices["qr"]["nx"]
-        for resistor, source in (("rqbf", "rf"), ("rqbb", "rb")):
-            squares = ratio * devices[source]["l_um"] / devices[source]["w_um"]
-            devices[resistor]["l_um"] = round(squares * devices[resistor]["w_um"], 2)
+    block.follow(sized, data)
     sizing.check(data, label)
 
     if whole:
@@ -175,7 +138,10 @@ def _first_difference(made, given, prefix=""):
 
 def load_parasitics(path, block):
     """A parasitic file, its names those of the block's places file."""
-    return parasitics.load(path, parasitics.load_places(Path(block) / PLACES))
+    if block.places is None:
+        raise RunnerError(f"{block.path}: names no places file, so no parasitic file can be "
+                          f"placed")
+    return parasitics.load(path, parasitics.load_places(block.places))
 
 
 # ---- RENDERING ----
@@ -183,11 +149,12 @@ def load_parasitics(path, block):
 class _Call:
     """What every run of one call shares: the project's files, the points and the benches."""
 
-    def __init__(self, root, points, benches, jobs, parasitics, cell_filter=None):
+    def __init__(self, root, block, points, benches, jobs, parasitics, cell_filter=None):
         self.root = Path(root)
-        self.block = self.root / "blocks" / "lna"
-        self.spec = spec_mod.load(self.root / "signoff" / "lna.limits.toml")
-        self.sized = sizing.load(self.block / "sizing.yaml")
+        self.block = block_mod.of(root, block)
+        self.spec = spec_mod.load(self.block.limits)
+        self.sized = self.block.sizing()
+        self.params = self.block.keys + self.block.follows
         self.points = self._points(points)
         self.benches = self._benches(benches)
         if isinstance(jobs, bool) or not isinstance(jobs, int) or jobs < 1:
@@ -225,9 +192,9 @@ class _Call:
         if len(set(benches)) != len(benches):
             raise RunnerError("a bench is named twice")
         for name in benches:
-            template = self.block / "benches" / f"{name}.sp.j2"
-            if not isinstance(name, str) or not template.is_file():
-                raise RunnerError(f"{name!r} is not a bench of blocks/lna/benches")
+            if not isinstance(name, str) \
+                    or not (self.block.folder / "benches" / f"{name}.sp.j2").is_file():
+                raise RunnerError(f"{name!r} is not a bench of blocks/{self.block.name}/benches")
         return benches
 
     def sizings(self, candidates):
@@ -235,24 +202,17 @@ class _Call:
         found = []
         for index, candidate in enumerate(candidates):
             try:
-                found.append(candidate_sizing(self.sized, candidate, "tunables"))
+                found.append(candidate_sizing(self.block, self.sized, candidate, "tunables"))
             except SizingError as exc:
                 found.append(str(exc))
         return found
 
     def render(self, data, folder):
-        """The spiral model and the three cells into folder and the benches' text, from a sizing
-        (plain numbers) or a sizing with_params gave."""
-        folder = Path(folder)
-        folder.mkdir(parents=True, exist_ok=True)
+        """The spiral model and the block's cells into folder and the benches' text, from a
+        sizing (plain numbers) or a sizing with_params gave."""
+        cells = render_cells(self.block, self.spec, data, folder, self._template,
+                             self.cell_filter)
         context = dict(data, spec=self.spec)
-        cells = [netlist.render_spiral_model(folder / netlist.SPIRAL_MODEL,
-                                             self.spec.frequency_hz("s21_f0"))]
-        for cell in CELLS:
-            path = folder / f"{cell}.spice"
-            text = self._template("templates", f"{cell}.spice.j2").render(**context)
-            path.write_text(self.cell_filter(text) if self.cell_filter else text)
-            cells.append(path)
         texts = {name: self._template("benches", f"{name}.sp.j2").render(**context)
                  for name in self.benches}
         return cells, texts
@@ -260,12 +220,42 @@ class _Call:
     def _template(self, folder, name):
         # one environment per folder, so each template compiles once a call
         if folder not in self.environments:
-            self.environments[folder] = netlist.environment(self.block / folder, self.parasitics)
+            self.environments[folder] = netlist.environment(self.block.folder / folder,
+                                                            self.parasitics)
         return self.environments[folder].get_template(name)
 
     def deck(self, text, point, cells, extra=()):
         corner, temp = point
         return bench_mod.standalone(text, self.spec, corner, cells, temp, list(extra))
+
+
+def render_cells(block, table, data, folder, template, cell_filter=None):
+    """The spiral model (if the block has spirals) and each of the block's cells into folder;
+    template(folder, name) gives a compiled template."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    context = dict(data, spec=table)
+    cells = []
+    if block.spiral_f0_row:
+        cells.append(netlist.render_spiral_model(folder / netlist.SPIRAL_MODEL,
+                                                 table.frequency_hz(block.spiral_f0_row)))
+    for cell in block.cells:
+        path = folder / f"{cell}.spice"
+        text = template("templates", f"{cell}.spice.j2").render(**context)
+        path.write_text(cell_filter(text) if cell_filter else text)
+        cells.append(path)
+    return cells
+
+
+def candidate_cells(root, block, candidate, folder, parasitic_file=None):
+    """A candidate's cells as plain netlists (no parameters) with the parasitic file's elements,
+    for a run of the block's own."""
+    block = block_mod.of(root, block)
+    table = spec_mod.load(block.limits)
+    data = candidate_sizing(block, block.sizing(), dict(candidate), "candidate")
+    loaded = load_parasitics(parasitic_file, block) if parasitic_file else None
+    env = netlist.environment(block.folder / "templates", loaded)
+    return render_cells(block, table, data, folder, lambda _, name: env.get_template(name))
 
 
 def point_tag(point):
@@ -334,7 +324,7 @@ def _run_ngspice(deck, timeout_s):
 
 # ---- BATCH DECK ----
 
-class Block:
+class Circuit:
     """One bench circuit in the batch deck and the candidates run on it."""
 
     def __init__(self, bench, members, circuit, control, params):
@@ -452,7 +442,8 @@ def _read_segment(lines, block, figures):
     if not any(line.strip().startswith(_RELOADED) and title in line.lower() for line in lines):
         return f"{block.bench}: reset did not re-load the circuit, so the candidate's values " \
                f"were not applied"
-    errors = ngspice.error_lines("\n".join(lines))
+    # a singular matrix that gmin stepping carried through is no failure
+    errors = ngspice.error_lines("\n".join(lines), recovered=True)
     if errors:
         return f"{block.bench}: {len(errors)} error line(s): {_shown(errors)}"
     try:
@@ -516,7 +507,7 @@ class _Folder:
 
 # ---- EVALUATION ----
 
-def evaluate(root, candidates, points, benches, jobs=1, run_root=None, parasitics=None,
+def evaluate(root, block, candidates, points, benches, jobs=1, run_root=None, parasitics=None,
              cell_filter=None):
     """Figures of each candidate at each point, one ngspice process per point: each bench's
     circuit loads once and every candidate is applied to it with alterparam and reset.
@@ -528,7 +519,7 @@ def evaluate(root, candidates, points, benches, jobs=1, run_root=None, parasitic
                 params = {index: params_of[index] for index in members}
                 extra = _param_lines(params[members[0]])
                 circuit, control = split_control(call.deck(text, point, cells, extra), bench)
-                blocks.append(Block(bench, members, circuit, control, params))
+                blocks.append(Circuit(bench, members, circuit, control, params))
         deck = batch_deck(blocks, here, point_tag(point))
         segments = sum(len(block.members) for block in blocks)
         try:
@@ -538,20 +529,20 @@ def evaluate(root, candidates, points, benches, jobs=1, run_root=None, parasitic
         except ngspice.NgspiceError as exc:
             return {index: str(exc) for index in valid}
 
-    return _evaluate(root, candidates, points, benches, jobs, run_root, parasitics, run_point,
-                     setup=_spiceinit, cell_filter=cell_filter)
+    return _evaluate(root, block, candidates, points, benches, jobs, run_root, parasitics,
+                     run_point, setup=_spiceinit, cell_filter=cell_filter)
 
 
-def _evaluate(root, candidates, points, benches, jobs, run_root, parasitics, run_point,
+def _evaluate(root, block, candidates, points, benches, jobs, run_root, parasitics, run_point,
               setup=None, cell_filter=None):
     """Candidates checked and rendered once, then run_point for every point in the workers'
     folders; the figures or reason of each candidate at each point."""
-    call = _Call(root, points, benches, jobs, parasitics, cell_filter)
+    call = _Call(root, block, points, benches, jobs, parasitics, cell_filter)
     sizings = call.sizings(candidates)
     valid = [index for index, data in enumerate(sizings) if not isinstance(data, str)]
     if not valid:
         return _results(candidates, sizings, {})
-    params_of = _params(sizings, valid)
+    params_of = _params(call.params, sizings, valid)
     with _Folder(run_root) as folder:
         units = _units(call, sizings, valid, folder / "netlists")
 
@@ -569,8 +560,8 @@ def _evaluate(root, candidates, points, benches, jobs, run_root, parasitics, run
     return _results(candidates, sizings, by_point)
 
 
-def _params(sizings, valid):
-    return {index: {netlist.param_name(key): _get(sizings[index], key) for key in PARAM_KEYS}
+def _params(keys, sizings, valid):
+    return {index: {netlist.param_name(key): _get(sizings[index], key) for key in keys}
             for index in valid}
 
 
@@ -585,13 +576,13 @@ def _units(call, sizings, valid, folder):
     groups = {}
     for index in valid:
         plain = copy.deepcopy(sizings[index])
-        for key in PARAM_KEYS:
+        for key in call.params:
             node, last = _node(plain, key)
             node[last] = None
         groups.setdefault(json.dumps(plain, sort_keys=True, default=str), []).append(index)
     units = {bench: {} for bench in call.benches}
     for number, members in enumerate(groups.values()):
-        data, _ = netlist.with_params(sizings[members[0]], PARAM_KEYS)
+        data, _ = netlist.with_params(sizings[members[0]], call.params)
         cells, texts = call.render(data, folder / f"group{number}")
         cell_texts = tuple(path.read_text() for path in cells)
         for bench, text in texts.items():
@@ -603,7 +594,8 @@ def _units(call, sizings, valid, folder):
             for bench, found in units.items()}
 
 
-def evaluate_fresh(root, candidates, points, benches, jobs=1, run_root=None, parasitics=None):
+def evaluate_fresh(root, block, candidates, points, benches, jobs=1, run_root=None,
+                   parasitics=None):
     """The reference: one ngspice process per candidate, point and bench, on the same deck as
     evaluate with the candidate's values in its .param lines, run as signoff runs a bench deck."""
     def run_point(call, units, params_of, valid, here, point):
@@ -619,7 +611,8 @@ def evaluate_fresh(root, candidates, points, benches, jobs=1, run_root=None, par
                     (run_dir / f"{bench}.sp").write_text(deck)
                     wanted = echoed_figures(split_control(deck, bench)[1])
                     try:
-                        printed = ngspice.run_deck(run_dir / f"{bench}.sp", run_dir, wanted)
+                        printed = ngspice.run_deck(run_dir / f"{bench}.sp", run_dir, wanted,
+                                                   recovered=True)
                     except ngspice.NgspiceError as exc:
                         found[index] = f"{bench}: {exc}"
                         continue
@@ -627,25 +620,28 @@ def evaluate_fresh(root, candidates, points, benches, jobs=1, run_root=None, par
                         {f"{bench}.{name}": value for name, value in printed.items()})
         return found
 
-    return _evaluate(root, candidates, points, benches, jobs, run_root, parasitics, run_point)
+    return _evaluate(root, block, candidates, points, benches, jobs, run_root, parasitics,
+                     run_point)
 
 
 # ---- THROUGHPUT ----
 
-def sample_candidates(sized, count, seed):
-    """count candidates around the sizing, on the grids the netlist prints, from a fixed seed."""
+def sample_candidates(block, sized, count, seed):
+    """count candidates within 25% of the sizing's whole tunables and 20% of the others, inside
+    each tunable's range and on the grids the netlist prints, from a fixed seed."""
     rng = random.Random(seed)
-    values = tunables(sized)
+    values = tunables(block, sized)
     found = []
     for _ in range(count):
         candidate = {}
-        for key, value in values.items():
-            if key.endswith("nx"):
-                candidate[key] = rng.choice([value - 1, value, value + 1])
-            elif key.endswith("ng"):
-                candidate[key] = rng.randint(round(value * 0.75), round(value * 1.25))
+        for tunable in block.tunables:
+            value = values[tunable.key]
+            if tunable.whole:
+                candidate[tunable.key] = rng.randint(max(tunable.low, round(value * 0.75)),
+                                                     min(tunable.high, round(value * 1.25)))
             else:
-                candidate[key] = round(value * rng.uniform(0.8, 1.2), 2)
+                drawn = round(value * rng.uniform(0.8, 1.2), 2)
+                candidate[tunable.key] = min(max(drawn, tunable.low), tunable.high)
         found.append(candidate)
     return found
 
@@ -683,20 +679,19 @@ def _largest_difference(first, second):
     return largest
 
 
-def throughput(root, count=20, seed=1, point=("typ", 27.0), benches=("op", "sp", "noise"),
-               run_root=None):
+def throughput(root, block, benches, count=20, seed=1, point=("typ", 27.0), run_root=None):
     """Candidate evaluations per CPU-second of the ngspice processes, fresh against batch, on
     the same candidates at one point, one worker each."""
     root = Path(root)
-    sized = sizing.load(root / "blocks" / "lna" / "sizing.yaml")
-    candidates = sample_candidates(sized, count, seed)
+    block = block_mod.of(root, block)
+    candidates = sample_candidates(block, block.sizing(), count, seed)
     run_root = Path(run_root) if run_root else None
-    fresh, fresh_cost = _timed(evaluate_fresh, root, candidates, [point], list(benches),
+    fresh, fresh_cost = _timed(evaluate_fresh, root, block, candidates, [point], list(benches),
                                run_root=run_root / "fresh" if run_root else None)
-    batch, batch_cost = _timed(evaluate, root, candidates, [point], list(benches),
+    batch, batch_cost = _timed(evaluate, root, block, candidates, [point], list(benches),
                                run_root=run_root / "batch" if run_root else None)
-    summary = {"candidates": count, "seed": seed, "point": [point[0], float(point[1])],
-               "benches": list(benches)}
+    summary = {"block": block.name, "candidates": count, "seed": seed,
+               "point": [point[0], float(point[1])], "benches": list(benches)}
     for name, results, cost in (("fresh", fresh, fresh_cost), ("batch", batch, batch_cost)):
         summary[name] = dict(cost, failed=sum(isinstance(r, CandidateFailed) for r in results),
                              per_cpu_s=count / cost["ngspice_cpu_s"])
@@ -715,7 +710,8 @@ def _bench_main(args):
     out = Path(args.out)
     if out.exists():
         shutil.rmtree(out)
-    summary = throughput(Path.cwd(), args.count, args.seed, point, benches, out / "runs")
+    summary = throughput(Path.cwd(), args.block, benches, args.count, args.seed, point,
+                         out / "runs")
     print(f"batch runner throughput: {args.count} candidates (seed {args.seed}) at "
           f"{point[0]} {point[1]:g} C, benches {', '.join(benches)}")
     for name, label in (("fresh", "one process per candidate"), ("batch", "batch runner")):
@@ -743,7 +739,8 @@ def main(argv=None):
     bench.add_argument("--count", type=int, default=20)
     bench.add_argument("--seed", type=int, default=1)
     bench.add_argument("--point", default="typ:27", help="CORNER:TEMP")
-    bench.add_argument("--benches", default="op,sp,noise")
+    bench.add_argument("--block", required=True, help="blocks/BLOCK")
+    bench.add_argument("--benches", required=True, help="bench,...")
     bench.add_argument("--out", default="build/bench_size")
     args = parser.parse_args(argv)
     try:

@@ -147,7 +147,8 @@ def run_sp(includes, header, run_dir, sweep, cell="lna", z0=50.0, title="sp data
     path = run_dir / "sp_data.sp"
     path.write_text(sp_deck(title, header, relative(includes, run_dir), sweep, "sp.txt", cell,
                             z0))
-    ngspice.run_deck(path, run_dir, [])
+    # a singular matrix that gmin stepping carried through is no failure (ngspice.error_lines)
+    ngspice.run_deck(path, run_dir, [], recovered=True)
     return network_from_sp(run_dir / "sp.txt", z0)
 
 
@@ -165,6 +166,19 @@ def run_ac(includes, header, run_dir, sweep, cell="lna", z0=50.0):
 
 
 # ---- COMPARISONS ----
+
+def peak_hz(freqs, gain_db):
+    """The frequency of the greatest gain, by a parabola through the grid's highest point and its
+    neighbours; a peak on the sweep's edge is an error."""
+    index = int(np.argmax(gain_db))
+    if index == 0 or index == len(gain_db) - 1:
+        raise ValueError(f"S21 peaks at the sweep's edge ({freqs[index] / 1e9:.4g} GHz): the "
+                         f"tank is outside {freqs[0] / 1e9:g} to {freqs[-1] / 1e9:g} GHz")
+    left, middle, right = gain_db[index - 1:index + 2]
+    bend = left - 2 * middle + right
+    shift = 0.5 * (left - right) / bend if bend < 0 else 0.0
+    return float(freqs[index] + shift * (freqs[index + 1] - freqs[index]))
+
 
 def index_at(network, f_hz):
     """The grid point at f_hz; a frequency off the grid is an error, never the nearest point."""

@@ -358,3 +358,22 @@ def test_nf_at_t0_by_hand():
                                         (-0.04, "50.0 + j0.0"), (0.0, "50.0 + j0.0")])
 def test_impedance_prints_the_sign_of_its_rounded_reactance(imag, text):
     assert load_design()._ohm(50.0, imag) == text
+
+
+# ---- MATCH TO A CHOSEN RESISTANCE ----
+
+def test_a_higher_match_resistance_takes_less_cex(tmp_path):
+    # Re(Zin) ~ gm Ls / (Cpi + Cex): aiming above the port's 50 ohm needs less Cex
+    from haven_sizer import block, netlist, spec
+    module = load_design()
+    lna = block.load(ROOT, "lna")
+    table = spec.load(lna.limits)
+    hand_context = netlist.hand_context(lna.sizing(), table.frequency_hz("s21_f0"))
+    found = {}
+    for r_match in (None, 60.0):
+        found[r_match], _, _, runs = module.device_match(
+            lna.folder, hand_context, table, 1.5, 4, tmp_path / f"r{r_match}", None, r_match)
+        # the last run's Re(Zin) lies within its residual of the aim
+        assert abs(runs[-1][1]) < 2.0
+    assert found[60.0]["side_um"] < found[None]["side_um"]
+    assert found[60.0]["l_g"] > found[None]["l_g"]

@@ -168,7 +168,7 @@ def test_s11_at_best_0c_worsens_as_the_emitter_lead_grows(root, tmp_path):
     for lead_ph in (0, 15, 30, 45):
         budget = tmp_path / f"ls_{lead_ph}.yaml"
         budget.write_text(f"lead_ph: {{LS: {lead_ph}}}\nnode_c_ff: {{}}\n")
-        result = runner.evaluate(root, [{}], [("best", 0.0)], ["sp"],
+        result = runner.evaluate(root, "lna", [{}], [("best", 0.0)], ["sp"],
                                  run_root=tmp_path / f"run_{lead_ph}", parasitics=budget)[0]
         assert isinstance(result, dict), result
         found.append(result[("best", 0.0)]["sp.s11_band_db"])

@@ -84,3 +84,65 @@ def test_command_line_prints_the_figures(cases, tmp_path, capsys):
     deck.write_text("* one\nR1 a 0 1k\nV1 a 0 1\n.control\nop\necho \"i = 2\"\n.endc\n.end\n")
     assert ngspice.main([str(deck), str(tmp_path / "run")]) == 0
     assert "i = 2" in capsys.readouterr().out
+
+
+# ---- SINGULAR MATRIX CARRIED THROUGH BY STEPPING ----
+
+STEPPED = """Note: Starting dynamic gmin stepping
+Warning: singular matrix:  check node q.xdut.xqr.qnpn13g2#baseBI
+
+Note: Dynamic gmin stepping completed
+ic_ma = 1.5
+"""
+BEFORE = """Warning: singular matrix:  check node n.xdut.xrgm.nr1#i1
+
+Note: Starting dynamic gmin stepping
+Note: Dynamic gmin stepping completed
+"""
+STEPPING_FAILED = """Warning: singular matrix:  check node x
+
+Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting source stepping
+"""
+KIT_NOTES = """Warning: singular matrix:  check nodes q.xdut.xq1.qnpn13g2#baseBI and n.x#i1
+
+Note: Starting dynamic gmin stepping
+
+
+The temperature limiting function received NaN.
+Please check your power dissipation and improve your heat sink Rth!
+    This message will be shown only once.
+
+Note: Dynamic gmin stepping completed
+"""
+FIGURE_BETWEEN = """Warning: singular matrix:  check node x
+
+Note: Starting dynamic gmin stepping
+ic_ma = 1.5
+Note: Dynamic gmin stepping completed
+"""
+NO_STEPPING = """Warning: singular matrix:  check node x
+ic_ma = 1.5
+Note: Dynamic gmin stepping completed
+"""
+
+
+def test_singular_matrix_is_an_error_by_default():
+    assert len(ngspice.error_lines(STEPPED)) == 1
+
+
+@pytest.mark.parametrize("text", [STEPPED, BEFORE, KIT_NOTES])
+def test_singular_matrix_that_stepping_completes_is_recovered(text):
+    assert ngspice.error_lines(text, recovered=True) == []
+
+
+@pytest.mark.parametrize("text", [STEPPING_FAILED, NO_STEPPING, FIGURE_BETWEEN,
+                                  "Warning: singular matrix:  check node x\n"])
+def test_singular_matrix_without_a_completed_stepping_stays_an_error(text):
+    assert ngspice.error_lines(text, recovered=True)[0].startswith("Warning: singular matrix")
+
+
+def test_recovered_keeps_every_other_error():
+    text = STEPPED + "Error: The operating point could not be simulated successfully.\n"
+    assert ngspice.error_lines(text, recovered=True) == [text.splitlines()[-1]]

@@ -131,9 +131,9 @@ def test_a_place_not_found_once_fails_naming_it(folder, places_file, netlist_fil
 
 def test_the_lna_spliced_equals_the_lna_rendered_with_the_budget(root, tmp_path, sized):
     budget = root / "blocks" / "lna" / "layout_budget.yaml"
-    templated = runner._Call(root, [("typ", 27.0)], ["sp"], 1, budget)
+    templated = runner._Call(root, "lna", [("typ", 27.0)], ["sp"], 1, budget)
     cells, _ = templated.render(sized, tmp_path / "templated")
-    plain = runner._Call(root, [("typ", 27.0)], ["sp"], 1, None)
+    plain = runner._Call(root, "lna", [("typ", 27.0)], ["sp"], 1, None)
     bare, _ = plain.render(sized, tmp_path / "plain")
     places = parasitics.load_places(root / "blocks" / "lna" / "parasitic_places.yaml")
     values = parasitics.load(budget, places)

@@ -5,9 +5,13 @@ import subprocess
 
 import pytest
 
-from haven_sizer import netlist, parasitics, runner, sizing
+from haven_sizer import block, netlist, parasitics, runner, sizing
 from haven_sizer.corners import CornerError
 from haven_sizer.errors import SizingError
+
+from conftest import ROOT
+
+LNA = block.load(ROOT, "lna")
 
 POINT = ("typ", 27)
 LNA_BENCHES = ["op", "sp", "noise", "supply", "ripple"]
@@ -31,7 +35,9 @@ def case_root(root, cases, tmp_path):
     copy = tmp_path / "project"
     for folder in ("templates", "benches"):
         shutil.copytree(root / "blocks" / "lna" / folder, copy / "blocks" / "lna" / folder)
-    shutil.copy(root / "blocks" / "lna" / "sizing.yaml", copy / "blocks" / "lna")
+    for name in ("sizing.yaml", "search.yaml", "search.py", "parasitic_places.yaml",
+                 "layout_budget.yaml"):
+        shutil.copy(root / "blocks" / "lna" / name, copy / "blocks" / "lna")
     (copy / "signoff").mkdir()
     shutil.copy(root / "signoff" / "lna.limits.toml", copy / "signoff")
     shutil.copy(cases / "runner" / "fragile.sp.j2", copy / "blocks" / "lna" / "benches")
@@ -56,18 +62,18 @@ def assert_same(first, second, rel=1e-6):
 # ---- CANDIDATES ----
 
 def test_tunables_read_the_sizing(sized):
-    found = runner.tunables(sized)
+    found = runner.tunables(LNA, sized)
     assert found["devices.q1.nx"] == 4
     assert found["inductors.lg.d_um"] == sized["inductors"]["lg"]["d_um"]
-    assert set(found) == set(runner.TUNABLES)
+    assert set(found) == set(LNA.keys)
 
 
 def test_no_override_gives_the_sizing_itself(sized):
-    assert runner.candidate_sizing(sized, {}) == sized
+    assert runner.candidate_sizing(LNA, sized, {}) == sized
 
 
 def test_derived_values_follow_the_tunables(sized):
-    data = runner.candidate_sizing(sized, {"devices.q1.nx": 5, "devices.mpo.ng": 50,
+    data = runner.candidate_sizing(LNA, sized, {"devices.q1.nx": 5, "devices.mpo.ng": 50,
                                            "devices.cex.w_um": 7.0})
     devices = data["devices"]
     assert devices["cex"]["l_um"] == 7.0
@@ -78,12 +84,12 @@ def test_derived_values_follow_the_tunables(sized):
 
 
 def test_values_are_taken_as_the_netlist_prints_them(sized):
-    data = runner.candidate_sizing(sized, {"devices.c2.w_um": 4.2149,
+    data = runner.candidate_sizing(LNA, sized, {"devices.c2.w_um": 4.2149,
                                            "inductors.ld.d_um": 60.1200004})
     assert data["devices"]["c2"]["w_um"] == 4.215
     assert data["inductors"]["ld"]["d_um"] == 60.12
     with pytest.raises(SizingError, match="0.01 um grid"):
-        runner.candidate_sizing(sized, {"inductors.ld.d_um": 60.121})
+        runner.candidate_sizing(LNA, sized, {"inductors.ld.d_um": 60.121})
 
 
 @pytest.mark.parametrize("key, value, passes", [
@@ -97,10 +103,10 @@ def test_values_are_taken_as_the_netlist_prints_them(sized):
 ])
 def test_kit_bounds_just_inside_and_just_past(sized, key, value, passes):
     if passes:
-        runner.candidate_sizing(sized, {key: value})
+        runner.candidate_sizing(LNA, sized, {key: value})
     else:
         with pytest.raises(SizingError, match="past its bound"):
-            runner.candidate_sizing(sized, {key: value})
+            runner.candidate_sizing(LNA, sized, {key: value})
 
 
 @pytest.mark.parametrize("candidate, key", [
@@ -115,7 +121,7 @@ def test_kit_bounds_just_inside_and_just_past(sized, key, value, passes):
     ({"devices.cex.w_um": 0.5}, "devices.cex.w_um"),
 ])
 def test_garbled_candidate_fails_before_any_run(root, tmp_path, candidate, key):
-    results = runner.evaluate(root, [candidate], [POINT], ["op"], run_root=tmp_path / "runs")
+    results = runner.evaluate(root, "lna", [candidate], [POINT], ["op"], run_root=tmp_path / "runs")
     assert isinstance(results[0], runner.CandidateFailed)
     assert results[0].candidate == 0
     assert key in results[0].reason
@@ -124,15 +130,15 @@ def test_garbled_candidate_fails_before_any_run(root, tmp_path, candidate, key):
 
 def test_a_candidate_that_is_no_mapping_fails(sized):
     with pytest.raises(SizingError, match="not a mapping"):
-        runner.candidate_sizing(sized, [("devices.q1.nx", 4)])
+        runner.candidate_sizing(LNA, sized, [("devices.q1.nx", 4)])
 
 
 def test_whole_sizing_is_taken_when_it_follows_its_tunables(sized):
-    whole = runner.candidate_sizing(sized, {"devices.q1.nx": 5, "devices.mpo.ng": 50})
-    assert runner.candidate_sizing(sized, whole) == whole
+    whole = runner.candidate_sizing(LNA, sized, {"devices.q1.nx": 5, "devices.mpo.ng": 50})
+    assert runner.candidate_sizing(LNA, sized, whole) == whole
     whole["devices"]["rf"]["l_um"] = 3.0
     with pytest.raises(SizingError, match="devices.rf.l_um"):
-        runner.candidate_sizing(sized, whole)
+        runner.candidate_sizing(LNA, sized, whole)
 
 
 # ---- PARAMETER MODE ----
@@ -197,10 +203,10 @@ def _half_digit(token):
 
 @pytest.mark.parametrize("candidate", [{}, MOVED])
 def test_param_netlists_round_to_the_plain_netlists(sized, root, tmp_path, candidate):
-    call = runner._Call(root, [POINT], ["ripple"], 1, None)
-    data = runner.candidate_sizing(sized, candidate)
+    call = runner._Call(root, "lna", [POINT], ["ripple"], 1, None)
+    data = runner.candidate_sizing(LNA, sized, candidate)
     plain_cells, plain_benches = call.render(data, tmp_path / "plain")
-    with_params, params = netlist.with_params(data, runner.PARAM_KEYS)
+    with_params, params = netlist.with_params(data, (LNA.keys + LNA.follows))
     param_cells, param_benches = call.render(with_params, tmp_path / "param")
     # the spiral model has no sizing in it
     assert plain_cells[0].read_text() == param_cells[0].read_text()
@@ -223,7 +229,7 @@ def test_param_netlists_round_to_the_plain_netlists(sized, root, tmp_path, candi
                     difference = abs(_number(other, params) - _number(one, params))
                     assert difference <= _half_digit(one) * (1 + 1e-9), param_line
                     compared += 1
-    assert compared >= len(runner.PARAM_KEYS)
+    assert compared >= len((LNA.keys + LNA.follows))
 
 
 def test_the_planted_fault_patches_still_apply(root, tmp_path):
@@ -242,7 +248,7 @@ def test_the_planted_fault_patches_still_apply(root, tmp_path):
 
 def test_parasitic_file_fills_every_missing_name_with_zero(root, cases):
     found = runner.load_parasitics(cases / "runner" / "parasitics_leads.yaml",
-                                   root / "blocks" / "lna")
+                                   LNA)
     assert found == {"node_c_ff": {"DRAIN": 0.0, "RFOUT": 0.0, "BASE": 0.0, "EMIT": 0.0,
                                    "RFIN": 0.0},
                      "lead_ph": {"LS": 20.0, "LG": 0.0, "LD": 35.5, "GATE": 0.0, "CGGND": 0.0}}
@@ -263,20 +269,20 @@ def test_parasitic_file_fills_every_missing_name_with_zero(root, cases):
 ])
 def test_garbled_parasitic_file_fails_naming_file_and_key(root, cases, name, key):
     with pytest.raises(parasitics.ParasiticError) as caught:
-        runner.load_parasitics(cases / "runner" / name, root / "blocks" / "lna")
+        runner.load_parasitics(cases / "runner" / name, LNA)
     assert name in str(caught.value)
     assert key in str(caught.value)
 
 
 def test_garbled_parasitic_file_fails_the_call_before_any_run(root, cases, tmp_path):
     with pytest.raises(parasitics.ParasiticError, match="node_c_ff.DRAIN"):
-        runner.evaluate(root, [{}], [POINT], ["op"], run_root=tmp_path / "runs",
+        runner.evaluate(root, "lna", [{}], [POINT], ["op"], run_root=tmp_path / "runs",
                         parasitics=cases / "runner" / "parasitics_text_value.yaml")
     assert not (tmp_path / "runs").exists()
 
 
 def test_leads_sit_in_series_with_their_spirals(root, cases, tmp_path, sized):
-    call = runner._Call(root, [POINT], ["op"], 1, cases / "runner" / "parasitics_leads.yaml")
+    call = runner._Call(root, "lna", [POINT], ["op"], 1, cases / "runner" / "parasitics_leads.yaml")
     cells, _ = call.render(sized, tmp_path)
     text = (tmp_path / "lna.spice").read_text()
     assert cells[-1] == tmp_path / "lna.spice"
@@ -289,22 +295,22 @@ def test_leads_sit_in_series_with_their_spirals(root, cases, tmp_path, sized):
 
 
 def test_no_parasitic_file_leaves_the_netlist_as_it_was(root, tmp_path, sized):
-    call = runner._Call(root, [POINT], ["op"], 1, None)
+    call = runner._Call(root, "lna", [POINT], ["op"], 1, None)
     cells, _ = call.render(sized, tmp_path / "runner")
     netlist.render_folder(root / "blocks" / "lna" / "templates", dict(sized, spec=call.spec),
                           tmp_path / "plain")
     model = netlist.render_spiral_model(tmp_path / "plain" / netlist.SPIRAL_MODEL,
                                         call.spec.frequency_hz("s21_f0"))
     assert [path.name for path in cells] == [model.name] + [f"{cell}.spice"
-                                                            for cell in runner.CELLS]
+                                                            for cell in LNA.cells]
     for path in cells:
         assert path.read_text() == (tmp_path / "plain" / path.name).read_text()
     assert "PARASITICS" not in cells[-1].read_text()
 
 
 def test_drain_capacitance_is_in_the_netlist_and_moves_the_drain(root, cases, tmp_path):
-    bare = runner.evaluate(root, [{}], [POINT], ["op", "sp"], run_root=tmp_path / "bare")
-    loaded = runner.evaluate(root, [{}], [POINT], ["op", "sp"], run_root=tmp_path / "loaded",
+    bare = runner.evaluate(root, "lna", [{}], [POINT], ["op", "sp"], run_root=tmp_path / "bare")
+    loaded = runner.evaluate(root, "lna", [{}], [POINT], ["op", "sp"], run_root=tmp_path / "loaded",
                              parasitics=cases / "runner" / "parasitics_drain.yaml")
     text = (tmp_path / "loaded" / "netlists" / "group0" / "lna.spice").read_text()
     assert re.search(r"^CP_DRAIN DRAIN GND 10f$", text, re.M)
@@ -319,8 +325,8 @@ def test_drain_capacitance_is_in_the_netlist_and_moves_the_drain(root, cases, tm
 
 def test_reused_process_equals_fresh_processes(root, tmp_path):
     candidates = [{"inductors.lg.d_um": 38.0, "devices.cex.w_um": 6.9}, MOVED]
-    reused = runner.evaluate(root, candidates, [POINT], LNA_BENCHES, run_root=tmp_path / "reused")
-    fresh = runner.evaluate_fresh(root, candidates, [POINT], LNA_BENCHES,
+    reused = runner.evaluate(root, "lna", candidates, [POINT], LNA_BENCHES, run_root=tmp_path / "reused")
+    fresh = runner.evaluate_fresh(root, "lna", candidates, [POINT], LNA_BENCHES,
                                   run_root=tmp_path / "fresh")
     assert_same(reused, fresh)
     first, second = reused[0][POINT], reused[1][POINT]
@@ -334,8 +340,8 @@ def test_reused_process_equals_fresh_processes(root, tmp_path):
 
 def test_every_tunable_is_changed_by_alterparam(root, tmp_path):
     candidates = [{}] + [{key: value} for key, value in SINGLE.items()]
-    reused = runner.evaluate(root, candidates, [POINT], ["op", "sp"], run_root=tmp_path / "reused")
-    fresh = runner.evaluate_fresh(root, candidates, [POINT], ["op", "sp"],
+    reused = runner.evaluate(root, "lna", candidates, [POINT], ["op", "sp"], run_root=tmp_path / "reused")
+    fresh = runner.evaluate_fresh(root, "lna", candidates, [POINT], ["op", "sp"],
                                   run_root=tmp_path / "fresh")
     assert_same(reused, fresh)
     base = reused[0][POINT]
@@ -346,7 +352,7 @@ def test_every_tunable_is_changed_by_alterparam(root, tmp_path):
 def test_failed_candidates_keep_their_reasons_and_neighbours_pass(case_root, tmp_path):
     # Nx 3 can't converge, 5 prints garbage, 6 prints an error line, 7 leaves a figure out
     candidates = [{"devices.q1.nx": nx} for nx in (4, 3, 5, 6, 7, 2)]
-    results = runner.evaluate(case_root, candidates, [POINT], ["fragile"],
+    results = runner.evaluate(case_root, "lna", candidates, [POINT], ["fragile"],
                               run_root=tmp_path / "runs")
     passed, nonconverged, garbage, error, missing, neighbour = results
     assert passed[POINT]["fragile.late"] == 2.0
@@ -360,7 +366,7 @@ def test_failed_candidates_keep_their_reasons_and_neighbours_pass(case_root, tmp
 
 def test_fresh_runs_fail_the_same_candidates(case_root, tmp_path):
     candidates = [{"devices.q1.nx": nx} for nx in (4, 5, 6, 7)]
-    results = runner.evaluate_fresh(case_root, candidates, [POINT], ["fragile"],
+    results = runner.evaluate_fresh(case_root, "lna", candidates, [POINT], ["fragile"],
                                     run_root=tmp_path / "runs")
     assert isinstance(results[0], dict)
     assert "not a number" in results[1].reason
@@ -370,7 +376,7 @@ def test_fresh_runs_fail_the_same_candidates(case_root, tmp_path):
 
 def test_a_process_that_dies_fails_the_whole_point(case_root, tmp_path):
     candidates = [{"devices.q1.nx": nx} for nx in (4, 8, 2)]
-    results = runner.evaluate(case_root, candidates, [POINT], ["fragile"],
+    results = runner.evaluate(case_root, "lna", candidates, [POINT], ["fragile"],
                               run_root=tmp_path / "runs")
     for result in results:
         assert isinstance(result, runner.CandidateFailed)
@@ -379,12 +385,12 @@ def test_a_process_that_dies_fails_the_whole_point(case_root, tmp_path):
 
 def test_the_reference_runs_again_into_a_folder_it_has_used(root, tmp_path, monkeypatch):
     # the folders are what is tested here, so ngspice is stood in for
-    def run_deck(deck, run_dir, wanted):
+    def run_deck(deck, run_dir, wanted, **_):
         return {name: 1.0 for name in wanted}
 
     monkeypatch.setattr(runner.ngspice, "run_deck", run_deck)
-    first = runner.evaluate_fresh(root, [{}], [POINT], ["op"], run_root=tmp_path)
-    again = runner.evaluate_fresh(root, [{}], [POINT], ["op"], run_root=tmp_path)
+    first = runner.evaluate_fresh(root, "lna", [{}], [POINT], ["op"], run_root=tmp_path)
+    again = runner.evaluate_fresh(root, "lna", [{}], [POINT], ["op"], run_root=tmp_path)
     assert figures_of(again) == figures_of(first)
     assert (tmp_path / "worker0" / "c0_typ_27_op" / "op.sp").is_file()
 
@@ -392,8 +398,8 @@ def test_the_reference_runs_again_into_a_folder_it_has_used(root, tmp_path, monk
 def test_two_jobs_give_the_figures_of_one(root, tmp_path):
     points = [("typ", 27), ("worst", 85), ("best", 0)]
     candidates = [{}, {"devices.q1.nx": 5, "devices.mpo.ng": 40}]
-    one = runner.evaluate(root, candidates, points, ["op"], jobs=1, run_root=tmp_path / "one")
-    two = runner.evaluate(root, candidates, points, ["op"], jobs=2, run_root=tmp_path / "two")
+    one = runner.evaluate(root, "lna", candidates, points, ["op"], jobs=1, run_root=tmp_path / "one")
+    two = runner.evaluate(root, "lna", candidates, points, ["op"], jobs=2, run_root=tmp_path / "two")
     assert figures_of(one) == figures_of(two)
     assert list(one[0]) == points
     assert sorted(p.name for p in (tmp_path / "two").glob("worker*")) == ["worker0", "worker1"]
@@ -420,14 +426,14 @@ def test_a_call_that_cant_run_fails(root, tmp_path, call, error):
     arguments = dict(points=[POINT], benches=["op"], jobs=1)
     arguments.update(call)
     with pytest.raises(error):
-        runner.evaluate(root, [{}], arguments["points"], arguments["benches"],
+        runner.evaluate(root, "lna", [{}], arguments["points"], arguments["benches"],
                         jobs=arguments["jobs"], run_root=tmp_path)
 
 
 def test_a_missing_simulator_fails_the_call(root, tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(runner.ngspice.NgspiceError, match="ngspice is not on PATH"):
-        runner.evaluate(root, [{}], [POINT], ["op"], run_root=tmp_path / "runs")
+        runner.evaluate(root, "lna", [{}], [POINT], ["op"], run_root=tmp_path / "runs")
     assert not (tmp_path / "runs").exists()
 
 
@@ -445,7 +451,7 @@ def test_a_candidate_failed_at_many_points_names_the_first_two():
 # ---- OUTPUT ----
 
 def block_of_two():
-    return runner.Block("op", [0, 1], ["* op bench: test case"],
+    return runner.Circuit("op", [0, 1], ["* op bench: test case"],
                         ['echo "x_ma = $&x_ma"', "op", 'echo "y_v = $&y_v"'], {0: {}, 1: {}})
 
 
@@ -456,6 +462,8 @@ def block_of_two():
     ("batch_missing_figure.out", None, "printed no y_v"),
     ("batch_no_reset.out", "reset did not re-load", None),
     ("batch_wrong_circuit.out", "reset did not re-load", None),
+    # gmin stepping carried the first through and failed in the second
+    ("batch_singular.out", None, "Warning: singular matrix"),
 ])
 def test_each_segment_is_read_on_its_own(cases, name, first, second):
     found = runner.read_batch((cases / "runner" / name).read_text(), 0, [block_of_two()])
@@ -514,21 +522,21 @@ def test_a_figure_missing_on_one_side_is_the_largest_difference():
 
 
 def test_samples_are_fixed_by_the_seed(sized):
-    one = runner.sample_candidates(sized, 3, seed=7)
-    assert one == runner.sample_candidates(sized, 3, seed=7)
-    assert one != runner.sample_candidates(sized, 3, seed=8)
+    one = runner.sample_candidates(LNA, sized, 3, seed=7)
+    assert one == runner.sample_candidates(LNA, sized, 3, seed=7)
+    assert one != runner.sample_candidates(LNA, sized, 3, seed=8)
     for candidate in one:
-        runner.candidate_sizing(sized, candidate)
+        runner.candidate_sizing(LNA, sized, candidate)
 
 
 def test_samples_draw_emitters_either_side_of_the_sizing(sized):
-    found = runner.sample_candidates(sized, 30, seed=1)
+    found = runner.sample_candidates(LNA, sized, 30, seed=1)
     assert {candidate["devices.q1.nx"] for candidate in found} == {3, 4, 5}
     assert all(34 <= candidate["devices.mpo.ng"] <= 56 for candidate in found)
 
 
 def test_throughput_counts_both_runners_on_the_same_candidates(root, tmp_path):
-    summary = runner.throughput(root, count=2, seed=1, point=POINT, benches=("op",),
+    summary = runner.throughput(root, "lna", ("op",), count=2, seed=1, point=POINT,
                                 run_root=tmp_path)
     assert summary["largest_relative_difference"] == 0
     for name in ("fresh", "batch"):

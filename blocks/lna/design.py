@@ -164,17 +164,17 @@ def search_cex(start_side, evaluate, name, passes=SEARCH_PASSES,
 
 # ---- DECKS ----
 
-def render_deck(block, template, context, run_dir, **values):
+def render_deck(block, template, context, run_dir, parasitics=None, **values):
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
-    env = netlist.environment(Path(block) / "hand")
+    env = netlist.environment(Path(block) / "hand", parasitics)
     deck = run_dir / template[: -len(".j2")]
     deck.write_text(env.get_template(template).render(**context, **values))
     return deck
 
 
-def run_hand_deck(block, template, context, run_dir, wanted, **values):
-    deck = render_deck(block, template, context, run_dir, **values)
+def run_hand_deck(block, template, context, run_dir, wanted, parasitics=None, **values):
+    deck = render_deck(block, template, context, run_dir, parasitics, **values)
     return ngspice.run_deck(deck, run_dir, wanted)
 
 
@@ -192,19 +192,25 @@ def nf_at_t0(nf_db, t_kelvin):
     return eq.nf_db(1.0 + (factor - 1.0) * t_kelvin / eq.T0_KELVIN)
 
 
-def size_candidate(block, sized, table, ic_ma, nx, run_root):
-    """Hand start, then Cex and Lg on the kit's device, then its S11 and noise at f0."""
+def device_match(block, sized, table, ic_ma, nx, run_dir, parasitics=None, r_match=None):
+    """Cex and Lg of a candidate point on the kit's device: the hand start, then the Cex side on
+    its grid where Re(Zin) meets r_match (the port's resistance when None) with Lg cancelling the
+    reactance. The parasitic
+    file's leads and node capacitances of the input (LG, LS, BASE, EMIT, RFIN), when given,
+    are in the device's deck and Ls's lead in the hand start. Returns (found, start, q1_op,
+    runs), found as search_cex gives it with the hand start's side."""
     name = point_name(ic_ma, nx)
     f0 = table.frequency_hz("s21_f0")
-    r_source = table.port_ohm("s21_f0")
-    w = eq.omega(f0)
+    r_source = table.port_ohm("s21_f0") if r_match is None else r_match
     context = candidate_context(sized, table, ic_ma, nx)
     inductors = sized["inductors"]
     l_s = inductors["ls"]["l_nh"] * 1e-9
+    if parasitics:
+        l_s += parasitics["lead_ph"].get("LS", 0.0) * 1e-12
     q_lg, q_ls = inductors["lg"]["q"], inductors["ls"]["q"]
     cin = sized["devices"]["cin"]
     c_in = kit.cmim_capacitance(cin["w_um"], cin["l_um"])
-    run_dir = Path(run_root) / point_dir(ic_ma, nx)
+    run_dir = Path(run_dir)
 
     op = run_hand_deck(block, "q1_op.sp.j2", context, run_dir / "q1_op", OP_FIGURES)
     try:
@@ -220,13 +226,31 @@ def size_candidate(block, sized, table, ic_ma, nx, run_root):
         # the first run carries the hand Lg, so its Zin is the equations' match on the device
         l_g = start["l_g"] if not runs else runs[-1][0]
         figures = run_hand_deck(block, "zin_device.sp.j2", context,
-                                run_dir / f"zin_{len(runs) + 1:02d}", ZIN_FIGURES,
+                                run_dir / f"zin_{len(runs) + 1:02d}", ZIN_FIGURES, parasitics,
                                 point={"ic_ma": ic_ma, "nx": nx, "cex_um": side,
                                        "lg_nh": l_g * 1e9})
         runs.append(match_from_device(figures, f0, q_lg, r_source, name) + (figures,))
         return runs[-1]
 
     found = search_cex(start_side, evaluate, name)
+    return dict(found, start_side_um=start_side), start, op, runs
+
+
+def size_candidate(block, sized, table, ic_ma, nx, run_root):
+    """Hand start, then Cex and Lg on the kit's device, then its S11 and noise at f0."""
+    name = point_name(ic_ma, nx)
+    f0 = table.frequency_hz("s21_f0")
+    r_source = table.port_ohm("s21_f0")
+    w = eq.omega(f0)
+    context = candidate_context(sized, table, ic_ma, nx)
+    inductors = sized["inductors"]
+    l_s = inductors["ls"]["l_nh"] * 1e-9
+    q_lg, q_ls = inductors["lg"]["q"], inductors["ls"]["q"]
+    cin = sized["devices"]["cin"]
+    c_in = kit.cmim_capacitance(cin["w_um"], cin["l_um"])
+    run_dir = Path(run_root) / point_dir(ic_ma, nx)
+
+    found, start, op, runs = device_match(block, sized, table, ic_ma, nx, run_dir)
     before = runs[0][2]
     sized_point = {"ic_ma": ic_ma, "nx": nx, "cex_um": found["side_um"],
                    "lg_nh": found["l_g"] * 1e9}
@@ -252,7 +276,7 @@ def size_candidate(block, sized, table, ic_ma, nx, run_root):
             "l_g_h": start["l_g"],
             "zin_real_ohm": start["zin"].real,
             "zin_imag_ohm": start["zin"].imag,
-            "cex_side_um": start_side,
+            "cex_side_um": found["start_side_um"],
             "device_zin_real_ohm": before["zin_real_ohm"],
             "device_zin_imag_ohm": before["zin_imag_ohm"],
         },

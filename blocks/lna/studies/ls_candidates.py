@@ -9,6 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[3]
 sys.path.insert(0, str(ROOT))
 
+from haven_sizer import block as block_mod  # noqa: E402
 from haven_sizer import budget, optimise, runner, sizing, spec, spiral  # noqa: E402
 
 BLOCK = "lna"
@@ -195,7 +196,7 @@ def cell_filter(candidate, sized, f0_hz, spiral_l, r_scale):
 
 def points(root):
     table = spec.load_config(Path(root) / "signoff" / f"{BLOCK}.toml", root)
-    return optimise.points_of(table, optimise.rows_of(table))
+    return optimise.points_of(table, optimise.rows_of(table, block_mod.load(root, BLOCK).scales))
 
 
 def run_candidate(root, candidate, out, parasitics, spiral_l, f0_hz, progress=print):
@@ -208,7 +209,7 @@ def run_candidate(root, candidate, out, parasitics, spiral_l, f0_hz, progress=pr
     found = {point: {} for point in where}
     for group, benches, margin in GROUPS:
         rewrite = cell_filter(candidate, sized, f0_hz, spiral_l, factor if margin else 1.0)
-        result = runner.evaluate(tree, [{}], where, list(benches), JOBS, here / group,
+        result = runner.evaluate(tree, BLOCK, [{}], where, list(benches), JOBS, here / group,
                                  parasitics, rewrite)[0]
         if isinstance(result, runner.CandidateFailed):
             raise StudyError(f"{group} benches: {result.reason}")
@@ -245,7 +246,8 @@ def worst(found, key, side):
 def choice_rows(root):
     """The block's binding rows of the figures Ls is chosen by, one for each."""
     table = spec.load_config(Path(root) / "signoff" / f"{BLOCK}.toml", root)
-    rows = [row for row in optimise.rows_of(table) if (row.key, "max") in CHOICE_KEYS]
+    scales = block_mod.load(root, BLOCK).scales
+    rows = [row for row in optimise.rows_of(table, scales) if (row.key, "max") in CHOICE_KEYS]
     keys = sorted(row.key for row in rows)
     if keys != sorted(key for key, _ in CHOICE_KEYS):
         raise StudyError(f"rows of {', '.join(keys)}: expected one row for each of "

@@ -1,0 +1,6 @@
+include = "signoff/rc.limits.toml"
+
+[[bench]]
+name = "fc"
+deck = "build/benches/fc.sp"
+cell = "rc"

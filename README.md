@@ -31,12 +31,21 @@ quote.
 ## Sizing search
 
 `make size` runs the LNA's sizing search (haven_sizer/optimise.py, docs/lna_sizing.md): optuna's
-TPE sampler from the committed sizing with a fixed seed and trial count, then a count-limited
-Nelder-Mead polish, on the schematic at every locked corner and temperature. It writes the best
-point to build/size/lna.yaml and a report with the trial history to build/size/report.md. The
-study is kept in build/size/lna.db, so a killed run resumes where it stopped when the same command
-is given again. `SIZE_TRIALS`, `SIZE_SEED` and `SIZE_POLISH` change the count, the seed and the
-polish.
+TPE sampler in the designer's coordinates (Q1's emitters and current, Cin and the output
+capacitor) from the committed sizing, with a fixed seed and trial count, then a count-limited
+Nelder-Mead polish, on the schematic with the layout budget at every locked corner and
+temperature. `SIZE_JOBS` trials run at once (2 by default). It writes the best point to
+build/size/lna.yaml and a report with the trial history to build/size/report.md. The study is
+kept in build/size/lna.db, so a killed run resumes where it stopped when the same command is given
+again. `SIZE_TRIALS`, `SIZE_SEED` and `SIZE_POLISH` change the count, the seed and the polish.
+The search space is the block's own: blocks/lna/search.yaml (tunables, ranges, grids, the cells
+each reaches, the designer's coordinates) and blocks/lna/search.py (the rules that complete a
+sizing), so `haven-sizer BLOCK size` sizes any block that has the two files.
+
+`make bench-search` (about an hour on 2 cores) compares TPE in the designer's coordinates, TPE
+on the raw tunables and optuna's random sampler, three seeds each, from the hand step's sizes, and
+writes build/bench_search/table.md; `make bench-size` runs the batch runner's throughput and the
+`alter` study first.
 
 Several workers on several machines can share one study through a PostgreSQL server that is
 already running. Each worker gives the same study name and URL and its own seed:
