@@ -42,9 +42,10 @@ The search space is the block's own: blocks/lna/search.yaml (tunables, ranges, g
 each reaches, the designer's coordinates) and blocks/lna/search.py (the rules that complete a
 sizing), so `haven-sizer BLOCK size` sizes any block that has the two files.
 
-`make bench-search` (about an hour on 2 cores) compares TPE in the designer's coordinates, TPE
-on the raw tunables and optuna's random sampler, three seeds each, from the hand step's sizes, and
-writes build/bench_search/table.md; `make bench-size` runs the batch runner's throughput and the
+`make bench-search` (about two hours on 2 cores: its nine studies took 7 to 26 minutes each in
+runs bench-search-1 and bench-search-2, docs/lna_sizing.md) compares TPE in the designer's
+coordinates, TPE on the raw tunables and optuna's random sampler, three seeds each, from the hand
+step's sizes, and writes build/bench_search/table.md; `make bench-size` runs the batch runner's throughput and the
 `alter` study first.
 
 Several workers on several machines can share one study through a PostgreSQL server that is

@@ -1,13 +1,17 @@
 # LNA sizing search
 
 The LNA's design point is found by a search of our own (haven_sizer/optimise.py, `haven-sizer lna
-size`, `make size`). It moves the match and tank elements, Q1's emitters and MPO's fingers, runs
-the benches of every binding row on the schematic at every locked corner and temperature through
-the batch runner, and keeps the point with the widest worst margin. optuna's TPE sampler does the
-search from the committed sizing, with a fixed seed and a fixed trial count, and a count-limited
-Nelder-Mead polish from scipy follows on the continuous tunables. The result goes to
-build/size/lna.yaml and build/size/report.md. Promoting it to blocks/lna/sizing.yaml is a commit of
-its own whose chosen_by names the run.
+size`, `make size`). The engine reads the block's search space from the block: blocks/lna/search.yaml
+names the tunables, their ranges and grids, the cells each reaches, the designer's coordinates,
+the screen and the stretch rows, and blocks/lna/search.py holds the rules that complete a sizing
+from them (haven_sizer/block.py loads both). optuna's TPE sampler searches the designer's
+coordinates (Q1's emitters and current, Cin and the output capacitor); for each draw the block's
+rules set MPO's fingers, take Lg and Cex from the device's own AC run and re-centre Ld on the S21
+peak. Every binding row runs on the schematic with the layout budget at every locked corner and
+temperature through the batch runner, trials are ranked in two tiers (binding rows, then the
+stretch rows), and a count-limited Nelder-Mead polish from scipy follows on the continuous
+coordinates. The result goes to build/size/lna.yaml and build/size/report.md. Promoting it to
+blocks/lna/sizing.yaml is a commit of its own whose chosen_by names the run.
 
 ## Batch runner
 
@@ -104,10 +108,21 @@ between the markers of the candidate that printed it.
 | found | result |
 |---|---|
 | an error line (haven_sizer.ngspice's patterns) in a candidate's segment | that candidate fails, with the first three lines |
+| "Warning: singular matrix" followed only by gmin stepping's notes up to "stepping completed" | not an error: ngspice's continuation carried the Newton step through |
 | a figure that is no finite number | that candidate fails |
 | no figure for a name that an echo line of the bench gives | that candidate fails |
 | no "Reset re-loads circuit" line naming the bench | that candidate fails, because its values were not applied |
 | a non-zero exit, a time-out, no done marker, a missing segment, or an error line outside every segment | every candidate of the point fails, with the reason |
+
+The singular-matrix warning comes and goes with the benches' first guess ("LNA spirals on the
+geometric model", section "A warning of the ripple bench"). In the first designer runs (not kept)
+most of the failed trials failed on it alone, with every figure printed. In singular-check, the sp bench at
+fast_highr 85 C met the warning inside gmin stepping, and the same deck with its nodeset removed
+met none and printed the same S21, S11, S12, S22, K and delta to every digit (8.33935 dB, -13.232
+dB and so on). A stepping that fails prints its own line, which stays an error, and so does a
+warning followed by anything else (tests/test_ngspice.py, tests/cases/runner/batch_singular.out).
+The tank sweep of choose() (haven_sizer.sparams.run_sp) reads it the same way; the hand decks
+(`make hand`) still take the warning as an error.
 
 A candidate fails on the first bench and point that fail it, and the reason names them. The other
 candidates keep their figures. A process is allowed 600 s for each bench circuit and 600 s for
@@ -176,6 +191,29 @@ parameter library inside its subcircuit. With the kit's four corner libraries lo
 took 2 ms with one resistor and 66 ms with 20 sg13_lv_nmos instances (reset-cost). The LNA holds
 17 MOS.
 
+In bench-size-2 the same command gave 1.62 evaluations per ngspice CPU-second for one process
+per candidate and 3.69 for the batch runner (ratio 2.28, every figure equal).
+
+### Alter without reset
+
+A matching capacitor could be changed without `reset` by `alter` on its expanded instance, the
+kit's cap_cmim C1 taking w and l in um (`alter c.xdut.xcex.c1 w = 8.84 l = 8.84`).
+blocks/lna/studies/alter_passive.py (`make bench-size`) measures it on 20 candidates (seed 1) that
+differ from the committed sizing in Cex, C2 and Cin only, at typ, 27 C on the op, sp and noise
+benches. The first candidate of each circuit is applied with alterparam and reset, each later one
+by alter alone. The figures are compared with one fresh process per candidate.
+
+| run | fresh process | alterparam and reset | alter, no reset |
+|---|---|---|---|
+| alter-passive-1 | 2.01 per CPU-second (9.97 s) | 4.87 per CPU-second (4.11 s), equal to fresh | 6.29 per CPU-second (3.18 s), up to 47% off fresh |
+| alter-passive-2 | 1.68 per CPU-second (11.91 s) | 3.48 per CPU-second (5.75 s), equal to fresh | 5.46 per CPU-second (3.66 s), up to 47% off fresh |
+
+Alter without reset is about 1.3 to 1.6 times faster, but its figures are not a fresh process's,
+so the runner keeps alterparam and reset. The op figures moved as well (Q1's VCE 0.493 against
+0.439 V, IDD 2.063 against 2.045 mA for the same DC circuit), so the difference is not the
+capacitors alone. Without reset the operating point starts from the state the last candidate's
+analyses left and without the bench's nodeset. We did not pursue which state the op found there.
+
 The p1db bench takes about 80 s per candidate and point, so tests/test_runner.py leaves it out.
 In runner-p1db, two candidates at typ, 27 C gave the same 41 figures from evaluate and
 evaluate_fresh, in 162 s and 161 s. Its transient outweighs a circuit load so far that reuse gains
@@ -202,14 +240,23 @@ fault patches still apply to the templates. The file ran in 37 s (81 tests) in r
 | suffix-probe | scratch decks (not kept) on 2026-12-24 with `R1 a 0 {r}k`, and with an sg13_lv_nmos given `w={mw}u` against one given the width as a number |
 | runner-p1db | a scratch script (not kept) on 2026-12-24 that runs evaluate and evaluate_fresh on two candidates at typ, 27 C on the p1db bench |
 | runner-tests | `pytest tests/test_runner.py` on 2026-12-24, one worker, with other simulations on the machine |
+| bench-size-2 | `python -m haven_sizer.runner bench --block lna --benches op,sp,noise` (the first step of `make bench-size`) on 2026-12-25, on one core shared with a search run |
+| alter-passive-1 | `blocks/lna/studies/alter_passive.py` on 2026-12-24, on one core with other simulations on the machine |
+| alter-passive-2 | the same on 2026-12-25 (the second step of `make bench-size`), on one core shared with a search run |
+| singular-check | the sp bench of a designer's choice (Nx 6, 1.4 mA, Cin 15.55 um, C2 5.91 um) at fast_highr 85 C on 2026-12-25, as the runner wrote it and again with its nodeset removed |
 
 ## Objective
 
 Every binding row of signoff/lna.limits.toml and every own binding row of signoff/lna.toml is a
-row of the objective. Stretch rows and mismatch rows (those with `samples`) are not. Device
-voltages, Q1's VCE, the ripple on the gain and the bias cell's rows are rows like the others, not
-penalties. A row's figure is its `figure` (BENCH.NAME), read from the bench that the row's cell
-names.
+binding row of the objective; s22_band, s12_band and ip1db are its stretch rows (search.yaml,
+`stretch`). Mismatch rows (those with `samples`) are not measured by the search. Device voltages,
+Q1's VCE, the ripple on the gain, k_wide, the loss-margin rows and the bias cell's rows are rows
+like the others, not penalties. A row's figure is its `figure` (BENCH.NAME), read from the bench
+that the row's cell names. The benches of every row of cell lna run with the block's parasitic
+file, today the layout budget (blocks/lna/layout_budget.yaml), so k_wide and the margin rows are
+in the objective with the budget in place. The core and bias benches (search.yaml,
+`own_layout_benches`) run without it, as `make budget` does, because those cells are signed off on
+their own extracted layouts.
 
 The margin of a row at a point is normalised by a scale:
 
@@ -219,7 +266,7 @@ The margin of a row at a point is normalised by a scale:
 | max | (max - value) / scale |
 
 The scale is the size of the row's limit, so a margin of 0.1 is a tenth of the limit. Two rows
-have a limit of 0 and a scale of their own, 100 mV each:
+have a limit of 0 and a scale of their own (search.yaml, `scales`):
 
 | row | limit | scale | reason |
 |---|---|---|---|
@@ -227,79 +274,141 @@ have a limit of 0 and a scale of their own, 100 mV each:
 | bias_saturation | >= 0 mV | 100 mV | a tenth of a volt of VDS - VDSsat counts as a whole margin |
 
 A row with both limits takes the smaller of its two margins. The worst margin of a candidate is the
-least over every row and every point (corner and temperature) the row names, and the report names
-the row and point where it falls. A margin below 0 is a miss.
+least over every row and every point (corner and temperature) the row names.
 
-The search ranks trials by the worst margin plus 0.01 times the least margin of any other row,
-that term held at most 0.5. A row that no tunable moves can hold many trials to one worst margin,
-and the second term still ranks them. A worst margin wider by more than 0.005 always ranks higher.
+Trials rank in two tiers, and the report states the rule:
 
-A candidate that the runner can't measure (a failed ngspice run, a figure not printed) is a failed
-trial with its reason stored (optuna's state FAIL, user attribute fail_reason), never a score. A
-row's figure that is missing from a result the runner calls good, or is no finite number, stops
-the search with an error naming the row, figure and point.
+| trial | score |
+|---|---|
+| misses a binding row | worst binding margin + 0.01 x the least margin of any other binding row (that term held at most 0.5) |
+| meets every binding row | 1 + the same figure over the stretch rows, held at -0.99 or above |
+| its rules or simulations fail | -10, and it counts as failed |
 
-The p1db bench runs a long transient at every point, so the search leaves it out by default and
-the report lists its row, p1db_settle, as not measured. It is measured on the winner afterwards.
+A margin wider by more than 0.005 always ranks higher within a tier, and every trial that meets
+every binding row ranks above every trial that misses one. A failed trial keeps its reason (user
+attribute fail_reason) and is told to the sampler at -10 rather than as optuna's FAIL, because TPE
+leaves FAIL trials out of its model and would draw the same region again. A row's figure that is
+missing from a result the runner calls good, or is no finite number, stops the search with an
+error naming the row, figure and point.
+
+The p1db bench runs an 80 s transient at every point, so it is a late bench (search.yaml,
+`late`): it runs only on a trial that meets every other binding row, at best 0 C and worst 27 C
+(ip1db's and p1db_settle's worst points in "LNA compression point and RF settling"). A trial that
+misses p1db_settle there falls back to the first tier.
 
 ## Search space
 
+### The block's search file
+
+blocks/lna/search.yaml, read by haven_sizer/block.py:
+
+| key | what it holds |
+|---|---|
+| cells | the cells rendered from templates/CELL.spice.j2, in order: lna_core, lna_bias, lna |
+| spiral_f0_row | the row whose frequency sets the spiral model's series R (s21_f0) |
+| places, parasitics | the parasitic file's names and the default parasitic file |
+| tunables | the raw tunables: low, high, step, whole, and the cells each reaches |
+| follows | the sizing values that search.py's follow() sets from the tunables |
+| designer | the designer's coordinates, with their ranges and grids |
+| own_layout_benches, scales, screen, stretch, late | as described on this page |
+
+A malformed file stops the command with the file and the dotted key named: an unknown key, a range
+whose low end is above its high end, a grid step of 0 or below, a tunable that reaches no cell (an
+empty list or a cell the block does not render), a follow that is also a tunable, a parasitic file
+without its places file (tests/test_block.py). optimise.py and runner.py name no cell, tunable or
+path of the LNA: tests/cases/rc_block/ is an RC low-pass with its own sizing, search file, cell
+template and a bench that prints its corner frequency, and
+test_a_small_block_is_sized_with_no_engine_edit in tests/test_optimise.py sizes it with
+`python -m haven_sizer.cli rc size` (the `haven-sizer` command) in a copy of its folder and checks
+that the result meets its row (fc from 85 to 115 MHz at typ and slow, 27 and 85 C).
+
+### The designer's coordinates (DR-24)
+
+| coordinate | range | grid | note |
+|---|---|---|---|
+| devices.q1.nx | 2 to 8 | 1 | Q1's emitters |
+| design.ic_q1_ma | 0.8 to 3.0 mA | 0.05 mA | Q1's current; MPO's fingers are the nearest count that gives it |
+| devices.cin.w_um | 10.0 to 18.2 um (150 to 500 fF) | 0.01 um | the input DC block |
+| devices.c2.w_um | 3.6 to 7.5 um (20 to 85 fF) | 0.01 um | the output series C and DC block |
+
+For each draw, choose() in blocks/lna/search.py completes the sizing:
+
+1. MPO's fingers: the count nearest the current at the draw's Nx (Q1 carries Nx / QR's Nx times
+   MPO's share of the reference), within MPO's range of 12 to 90.
+2. Lg and Cex from the device's own AC run at that Nx and current (design.device_match, the
+   hand step's run), with the parasitic file's input leads and node C in the device deck; Lg's
+   d from its L at the sizing's w, s and turns.
+3. Ld re-centred on the S21 peak with the parasitic file in place (below).
+
+Ls stays as drawn since run ls-candidates, one turn of 4 um, 0.156 nH ("LNA spirals on the
+geometric model", section "Ls on its merit"). A draw whose match or tank falls outside the raw
+tunables' ranges is a failed trial with the reason. In the first designer runs (not kept), every
+draw with C2 over 6.9 um failed because the tank needed Ld under its 0.5 nH, so the designer's C2
+stops at 7.5 um; the raw tunable keeps its full range.
+
+### The raw tunables
+
+`--coordinates raw` searches these instead, for comparison:
+
 | tunable | range | grid | note |
 |---|---|---|---|
-| inductors.lg.d_um | 14.83 to 80.51 um | 0.01 um | w 5, s 2, three turns; size-study ran on l_nh, 0.3 to 1.5 nH |
-| inductors.ld.d_um | 27.88 to 103.55 um | 0.01 um | w 5, s 2, three turns; size-study ran on l_nh, 0.5 to 2.0 nH |
+| inductors.lg.d_um | 14.83 to 80.51 um | 0.01 um | w 5, s 2, three turns: 0.3 to 1.5 nH |
+| inductors.ld.d_um | 27.88 to 103.55 um | 0.01 um | w 5, s 2, three turns: 0.5 to 2.0 nH |
 | devices.cex.w_um | 3.60 to 14.08 um (20 to 300 fF) | 0.01 um | square, l = w |
 | devices.c2.w_um | 3.60 to 11.49 um (20 to 200 fF) | 0.01 um | square, l = w |
 | devices.cin.w_um | 3.60 to 18.20 um (20 to 500 fF) | 0.01 um | square, l = w |
 | devices.q1.nx | 1 to 10 | 1 | the kit's bound |
 | devices.mpo.ng | 12 to 90 | 1 | 15 um fingers |
 
-Ls is not searched. It stays at 0.156 nH, the least inductance of three turns ("LNA degeneration
-spiral: the least three-turn Ls"), drawn since run ls-candidates as one turn of 4 um ("LNA
-spirals on the geometric model", section "Ls on its merit"). Q1's current follows Nx and MPO's fingers, because Q1 carries Nx / QR's Nx times MPO's share
-of the reference. MPO keeps its 15 um finger, and QR's base resistors stay N times RF and RB in
-squares, as in the operating-point study ("LNA operating point", section "Candidates").
+Each matching capacitor is at least 20 fF, four times the 5 fF of a TopMetal1 lead 50 um long and
+2 um wide by the kit's Magic extraction rules (5.65 aF/um² of area and 37.4 aF/um of edge give
+4.3 fF), so no wiring outweighs it (DR-16). Cin stays at most 0.5 pF because the base feed's
+settling depends on it (DR-15, "LNA compression point and RF settling", section "DR-15: settling
+with Cin and Lg in place").
 
-Each matching capacitor (Cex, C2, Cin) is at least 20 fF, four times the wiring we allow on its
-node. We take the wiring as 5 fF, a TopMetal1 lead 50 um long and 2 um wide over the substrate by
-the kit's Magic extraction rules (5.65 aF/um² of area and 37.4 aF/um of edge give 4.3 fF), so the
-wiring can't outweigh a capacitor (DR-16). Cin stays at most 0.5 pF because the base feed's
-settling depends on it (DR-15, "LNA compression point and RF settling", section "DR-15:
-settling with Cin and Lg in place").
+## Search, screen, batches and storage
 
-The bias and core benches read no tunable but Nx and MPO's fingers, and no element of the
-parasitic file, so their figures are run once for each pair of the two and kept for the rest of
-the run.
+The first trial is the start: `--start sizing` (the committed sizing) or a file. The hand step's
+file (build/hand/lna.yaml) gives Nx 4 and 1.5 mA in the designer's coordinates, with the committed
+Cin and C2; in the raw tunables its Cex side and Lg on the committed sizing. TPE then draws the
+rest (`--trials` is the study's total); its own model takes over after 5 random draws.
 
-## Search, polish and storage
+The screen: a trial first runs at the 3 points (search.yaml, `screen`) where the best trial so far
+had its thinnest margins, thinnest first. It goes on to every point only if its score there is
+within 0.05 of the best's score. A score over fewer points can only be higher, so a trial stopped
+there could not have beaten the best by more than the reach. It is told to optuna as PRUNED with
+its screened score, and the report and the terminal count it as stopped after the screen. The
+rule is by count and by the best trial's stored points, so it is the same on every machine.
 
-The first trial is the committed sizing (`--start sizing`, enqueued). TPE then draws the rest
-(`--trials` is the study's total). A trial at every point costs about 100 s, so TPE's own model
-takes over after 5 random draws rather than optuna's default of 10. The polish runs Nelder-Mead
-on Lg, Ld and the three capacitor sides from the best search trial, with Nx and MPO's fingers
-held, for at most `--polish` evaluations. Each polish point is a trial of the study too (user
-attribute stage = polish), and a point the study already holds is read back rather than run.
+Batches and jobs: trials are asked 4 at a time (`--batch`), run on `--jobs N` threads, and told to
+the study in their order. The screen of a batch uses the best trial as it stood when the batch was
+asked. The bias and core benches read only Nx and MPO's fingers, so their figures are run once
+for each pair and point and kept for the run; they are the same whichever trial ran them, so the
+sharing changes the count of simulations, not a score. The trials, their states and their scores
+are therefore the same whatever N is, for a fixed seed, count and batch:
+test_two_jobs_give_the_trials_of_one runs a short study (on a stand-in evaluator) with N = 1 and
+N = 2 and compares every trial's number, state, values and scores. Each candidate's runs go to a
+run folder of its own, each ngspice run on one thread.
 
-The study lives in an optuna RDB storage, by default build/size/lna.db (SQLite). Every finished
-trial is written as it finishes, so a run that is killed loses only the trial it was running. The
-same command resumes it. The sampler is then seeded with the seed plus the number of finished
-trials, so the resumed run does not repeat the draws of the first. A study remembers its points,
-benches, search space, parasitic file and the rest of the sizing, and a run with any of them
-changed is refused. Any optuna RDB URL can be given with `--storage`, so several workers can share
-one study (README.md gives the command for a PostgreSQL server).
+The study lives in an optuna RDB storage, by default build/size/lna.db (SQLite), and is written
+as each batch is told, so a killed run loses only its running batch and the same command resumes
+it. A study remembers its block, coordinates, points, benches, search space, parasitic file and
+sizing, and a run with any of them changed is refused. Any optuna RDB URL can be given with
+`--storage`, so several workers can share one study (README.md).
 
-The terminal gets one line per trial with the trial's worst margin and its row and point, and the
-best so far with its trial number.
+The polish runs Nelder-Mead on the continuous coordinates from the best search trial, with the
+whole ones held, for at most `--polish` evaluations; each point is a trial of stage polish, and a
+point the study already holds is read back rather than run. `--stop-when-met` ends the search at
+the first trial that meets every binding row, and the report names that trial.
 
-## Parasitic file and the tank (DR-16)
+## The tank on the drawn circuit (DR-16)
 
-`--parasitics FILE` hands the extraction's parasitic file to the runner for every trial. Before
-the first trial, the start's Ld is re-centred on the drawn circuit. S21 at typ, 27 C is swept from
-15 to 26 GHz on a 25 MHz grid, its peak is read by a parabola through the highest point and its
-neighbours, and Ld is scaled by (f_peak / f0)² until the peak lies within 0.2% of f0, in at most
-four passes. The S21 peak stands for the tank's centre because the input match is far broader
-than the drain tank. The search and the polish then re-centre Lg, Cex, C2 and Cin with the
-parasitic file in place.
+choose() re-centres Ld for every designer draw with the parasitic file in place. S21 at typ, 27 C
+is swept from 15 to 26 GHz on a 25 MHz grid, its peak is read by a parabola through the highest
+point and its neighbours, and Ld is scaled by (f_peak / f0)² at its w, s and turns until the peak
+lies within 0.2% of f0, in at most 6 passes. A peak on the sweep's edge takes that edge as f_peak,
+which still tells the direction, and the next pass sweeps again. The S21 peak stands for the
+tank's centre because the input match is far broader than the drain tank.
 
 ## Runs named on this page
 
@@ -307,7 +416,10 @@ parasitic file in place.
 |---|---|
 | size-study | the search of haven_sizer/optimise.py on 2026-12-24, TPE seed 1, 16 search trials and a polish of 8 evaluations, from the committed sizing, at every locked corner at 0, 27 and 85 C, benches op, sp, noise, supply, ripple, core and bias, one ngspice process at a time. It was killed after 5 trials and resumed with a count of 16. It ran through a scratch driver that was not kept, which added the bench macro lna_nodeset to the sp and noise decks (as blocks/lna/studies/operating_point.py does) and did not take ngspice's "Warning: singular matrix" as an error (see below) |
 | runner-1224 | a scratch script (not kept) on 2026-12-24 that calls haven_sizer.runner.evaluate on the committed sizing (spiral model) at the 15 corner points with the op, sp, noise, supply and ripple benches, jobs 2 |
-| bench-tpe, bench-random | the same search and driver, stopped at the first trial that meets every row at every point, at most 10 trials, seed 1. bench-tpe starts from tests/cases/optimise/hand_start.yaml, which holds the hand step's sizes at 1.5 mA and Nx 4 (Cex 100.2 fF, Lg 0.606 nH, op-study in "LNA operating point") on the committed Ld, C2 and Cin, the values that `make bench-search` takes from build/hand/lna.yaml. bench-random starts from nothing |
+| bench-search-1 | `make bench-search` on 2026-12-24 and 25, commit b50273a, each study on two cores of its own (taskset) with other studies on the others, into a storage of its own: the three designer-tpe studies and raw-tpe seeds 1 (none in 60) and 3 (met at trial 39). The machine restarted before the rest ended and the storages were lost; the designer rows above are from the table of `python -m haven_sizer.optimise table` on those storages before that |
+| bench-search-2 | the raw-tpe and raw-random studies of `make bench-search` on 2026-12-25, commit b50273a, run again the same way: raw-tpe seed 1 met none in 60 and seed 3 met every row at trial 39, as in bench-search-1 |
+| timing-2-cores, timing-4-cores | `haven-sizer lna size --trials 12 --stop-when-met --seed 2 --coordinates designer --sampler tpe --start build/hand/lna.yaml` on 2026-12-25, commit b50273a, with `--jobs 2` under taskset on two cores and with `--jobs 4` on four |
+| bench-tpe, bench-random | the former search and driver, stopped at the first trial that meets every row at every point, at most 10 trials, seed 1. bench-tpe starts from tests/cases/optimise/hand_start.yaml, which holds the hand step's sizes at 1.5 mA and Nx 4 (Cex 100.2 fF, Lg 0.606 nH, op-study in "LNA operating point") on the committed Ld, C2 and Cin, the values that `make bench-search` takes from build/hand/lna.yaml. bench-random starts from nothing |
 | optimise-tests | `python -m pytest -q tests/test_optimise.py` on 2026-12-24: 45 passed in 30 s, one worker, the runner as it stands (the tank test and the short study run on the kit's models, the rest on a fake evaluator) |
 | p1db-winner | the runner's evaluate on the p1db bench at worst, 27 C (the worst point of p1db-corners in "LNA compression point and RF settling") for the committed sizing and trial 24 of size-study, on 2026-12-24 |
 
@@ -396,23 +508,65 @@ committed sizing is trial 1.
 
 ## Trials to the first design that meets every row
 
-`make bench-search`, which `make bench-size` runs after the runner's throughput, runs the search
-twice with the same seed and trial count and stops each at the first trial that meets every row
-at every point. TPE starts from the hand step's sizes (build/hand/lna.yaml, from `make hand`) and
-optuna's random sampler from nothing. Neither polishes.
+`make bench-search` (which `make bench-size` runs after the runner's throughput) runs nine
+studies of 60 trials from the hand step's sizes (build/hand/lna.yaml): TPE in the designer's
+coordinates, TPE on the raw tunables and optuna's random sampler on the raw tunables, seeds 1, 2
+and 3 each, `--jobs 2`, each stopped at the first trial that meets every binding row and own
+binding row at every locked corner and 0, 27 and 85 C, with the layout budget of commit b50273a
+(LS 30 pH, no ground lead, no coupling) and the loss-margin rows. No study polishes.
 
-| run | sampler, first trial | trials to the first design that meets every row | best worst margin | wall time |
-|---|---|---|---|---|
-| bench-tpe | TPE, the hand step's sizes | none in 10 | -0.168 (trial 1, nf_f0 at worst, 85 C) | 1071 s |
-| bench-random | random | none in 10 | -0.359 (trial 5, s11_band at best, 0 C) | 967 s |
+| study | first trial to meet every row | best worst margin | trials run | stopped after the screen | failed | simulations per trial | wall time per trial | run |
+|---|---|---|---|---|---|---|---|---|
+| designer-tpe-seed1 | 23 | +0.015 (rollet_delta at worst 0 C) | 24 | 7 | 9 | 27.6 | 24.3 s | bench-search-1 |
+| designer-tpe-seed2 | 12 | +0.019 (rollet_delta at worst 0 C, trial 12) | 12 | 5 | 1 | 36.3 | 42.5 s | bench-search-1 |
+| designer-tpe-seed3 | 10 | +0.018 | 12 | 3 | 3 | 38.5 | 35.1 s | bench-search-1 |
+| raw-tpe-seed1 | none in 60 | -0.172 (s21_rmargin at fast_highr 85 C, trial 1) | 60 | 55 | 1 | 10.6 | 11.0 s | bench-search-2 |
+| raw-tpe-seed2 | none in 60 | -0.148 (s11_rmargin at best 0 C, trial 42) | 60 | 38 | 3 | 19.6 | 25.8 s | bench-search-2 |
+| raw-tpe-seed3 | 39 | +0.017 (rollet_delta at worst 0 C, trial 39) | 40 | 28 | 4 | 14.5 | 18.4 s | bench-search-2 |
+| raw-random-seed1 | none in 60 | -0.172 (s21_rmargin at fast_highr 85 C, trial 1) | 60 | 51 | 5 | 10.8 | 12.6 s | bench-search-2 |
+| raw-random-seed2 | none in 60 | -0.172 (s21_rmargin at fast_highr 85 C, trial 1) | 60 | 50 | 5 | 11.5 | 13.3 s | bench-search-2 |
+| raw-random-seed3 | none in 60 | -0.172 (s21_rmargin at fast_highr 85 C, trial 1) | 60 | 51 | 4 | 11.7 | 13.0 s | bench-search-2 |
 
-- The hand step's sizes miss NF at worst, 85 C (5.25 dB), and no later trial of bench-tpe came
-  nearer to meeting every row.
-- TPE draws its first 5 trials at random from the same seed as the random sampler, so trials 2 to
-  5 of bench-tpe are trials 1 to 4 of bench-random. Only trials 7 to 10 of bench-tpe came from TPE's
-  model.
-- Ten trials over the whole space are too few to tell the two samplers apart. In size-study only
-  the committed sizing and the polish points near it met every row.
+Trials are asked 4 at a time, so a study that meets every row at trial 23 has run 24. A
+simulation is one bench at one point; the screen and the shared bias and core runs are why a
+raw trial runs fewer than a designer's, which also runs the device deck and the S21 sweeps that
+place Lg, Cex and Ld. "Failed" counts trials whose rules or simulations failed (scored -10).
+
+- Every seed of TPE in the designer's coordinates reached a design within 60 trials: at 23, 12
+  and 10. The aim of the issue is met for all three.
+- TPE on the raw tunables reached one at trial 39 with seed 3, and none in 60 with seeds 1 and 2.
+  optuna's random sampler reached none with any seed, and none of its trials beat the start.
+- The start is the same sizing in both spaces but is not the same design: in the designer's
+  coordinates Ld is re-centred and Lg and Cex come from the device's AC run with the budget, so
+  the first trial misses by -0.080 (nf_rmargin at worst 85 C); in the raw tunables it keeps the
+  hand step's Lg, Cex and the committed Ld, and misses by -0.172 (s21_rmargin at fast_highr 85 C).
+- A search that places Ld, Lg and Cex by rule searches five coordinates where the raw one
+  searches seven, and every one of its draws lies on the tank and match that a designer would
+  draw. The raw searches spend most trials on points that the screen stops (38 to 55 of 60).
+
+### Wall time on 2 and 4 cores
+
+The same study, designer-tpe-seed2 with `--trials 12 --stop-when-met`, run twice on this
+machine with other studies on the other cores:
+
+| run | cores (taskset) | --jobs | trials | first to meet every row | simulations per trial | wall time | per trial |
+|---|---|---|---|---|---|---|---|
+| timing-2-cores | 2 | 2 | 12 | 12 | 36.3 | 575 s | 47.7 s |
+| timing-4-cores | 4 | 4 | 12 | 12 | 36.3 | 387 s | 32.1 s |
+
+The two runs hold the same trials, states and scores (trial 12 meets every row at +0.019 in
+both, 5 stopped after the screen, 1 failed), and both equal designer-tpe-seed2 of bench-search-1,
+which ran on another day. Four cores take 0.67 times the wall time of two: a batch of 4 trials
+runs at once, but the trials of a batch differ in length (a screened trial stops early) and the
+rules of a designer's draw run its S21 sweeps one after another. The wall time of
+designer-tpe-seed2 in bench-search-1 (42.5 s per trial) was measured with other studies on the
+machine too; wall times on this page are not comparable to better than about 15 %.
+
+### Former results (bench-tpe, bench-random)
+
+Before the designer's coordinates and the screen, TPE from the hand step's sizes met every row in
+none of 10 trials (best -0.168, nf_f0 at worst 85 C; 1071 s) and the random sampler from nothing
+in none of 10 (best -0.359; 967 s). Those runs used a scratch driver and ideal inductors.
 
 ## DR-16 check (optimise-tests)
 

@@ -71,8 +71,8 @@ and killed. No new mutant draw was made at this review.
 | DR-21 | "50 ohm out" holds at one frequency | issue 17 (the wye) | open: miss:s22_band |
 | DR-22 | the input match has no room for the emitter return | blocks/lna/layout_budget.yaml with its places and its wiring (blocks/lna/layout_budget.py, budget-wiring); `make budget` (budget-rows, docs/lna_budget.md); tests/test_layout_budget.py: S11 at best, 0 C worsens with the emitter lead at 0, 15, 30, 45 pH (-11.37, -11.11, -10.74, -10.29 dB, run emitter-lead); a budget file with a negative value, an unknown net or a missing section fails with file and key (tests/test_parasitics.py) | the budget and its tests done; with the budget every binding row of cell lna is met but s21_f0, 7.96 dB at fast_highr 85 C, and s21_rmargin (budget-rows, docs/lna_budget.md); the drain tank is re-centred for the budget with the design point (issue 17) |
 | DR-23 | Ls at Q 5.7 spends its loss in vias | Ls candidates side by side with the budget and the margin (make ls-candidates, docs/lna_spirals.md); the chosen Ls drawn, DRC, LVS and pex clean; [[fault]] ls_turns_cut (spec:s11_band/schematic) and ls_turns_cut_layout (lvs:lna_ls); each spiral's closed forms against the Greenhouse sum (run spiral-forms) and the rows at the sum's L (budget-rows, `--spiral-l sum`) | done: Ls is one turn, w 4, s 2, d 60.22 um (run ls-candidates): worst NF with the budget 3.66 against 3.90 dB and with the margin 3.97 against 4.34 dB; both faults measured before they were declared (run ls-faults); the current sheet lies 9 to 22 % above the sum for every spiral, and at the sum's L every binding row of cell lna is met with the budget (budget-rows) |
-| DR-24 | the optimiser does not reach a design from the hand sizes | issue 16 | open |
-| DR-25 | the engine holds the LNA | issue 16; the parasitic file's names now come from the block's places file (blocks/lna/parasitic_places.yaml), not from runner.py | open |
+| DR-24 | the optimiser does not reach a design from the hand sizes | TPE in the designer's coordinates (Nx, current, Cin, C2, the match's resistance) with Lg and Cex from the device's AC run and Ld re-centred on the S21 peak (blocks/lna/search.py); the screen, the two tiers, batches on --jobs, failed trials told at -10 (tests/test_optimise.py: the screen just within and just past its reach, two jobs against one, the tiers in both orders, the late benches, a short study from the hand sizes); `make bench-search` (bench-search-1, docs/lna_sizing.md, "Trials to the first design"); a higher match resistance takes less Cex on the kit's device (tests/test_design.py) | every designer seed reached a design that meets every binding row with the budget, at trials 23, 12 and 10 of 60 (bench-search-1); TPE on the raw tunables at trial 39 with seed 3 and none in 60 with seeds 1 and 2, the random sampler none in 60 with any seed (bench-search-2); the same study's trials on 2 and 4 cores equal, 47.7 and 32.1 s per trial (timing-2-cores, timing-4-cores, docs/lna_sizing.md) |
+| DR-25 | the engine holds the LNA | blocks/lna/search.yaml and search.py hold the tunables, ranges, grids, cells, designer's coordinates and rules (haven_sizer/block.py); optimise.py and runner.py take a block and name no cell, tunable or path of the LNA; tests/test_block.py: an unknown key, a range with low above high, a step of 0 or below, a tunable reaching no cell, each failing with file and key; tests/cases/rc_block sized by the command with no engine edit (test_a_small_block_is_sized_with_no_engine_edit) | done |
 
 ### Survivors of the review's mutant draws
 
