@@ -12,7 +12,7 @@ def table(root):
 
 def test_header_goes_after_the_title(table, tmp_path):
     netlist = tmp_path / "lna.spice"
-    netlist.write_text(".subckt lna a b vdd gnd\n.ends lna\n")
+    netlist.write_text(".subckt lna a b vdd vss\n.ends lna\n")
     text = bench.standalone(DECK, table, "worst", [netlist], temp=85)
     lines = text.splitlines()
     assert lines[0] == "* a bench"
@@ -39,6 +39,6 @@ def test_missing_netlist_fails(table, tmp_path):
 
 def test_extra_lines_follow_the_includes(table, tmp_path):
     netlist = tmp_path / "lna.spice"
-    netlist.write_text(".subckt lna a b vdd gnd\n.ends lna\n")
+    netlist.write_text(".subckt lna a b vdd vss\n.ends lna\n")
     lines = bench.standalone(DECK, table, "typ", [netlist], extra=[".nodeset v(a)=1"]).splitlines()
     assert lines.index(".nodeset v(a)=1") == lines.index(f".include {netlist.resolve()}") + 1

@@ -14,7 +14,7 @@ from haven_sizer.layout.spice_reader import read_subckt
 
 from conftest import engine_env
 
-PORTS = {"BASE": "Metal2", "EMIT": "Metal2", "DRAIN": "Metal2", "VCAS": "Metal2", "GND": "Metal1"}
+PORTS = {"BASE": "Metal2", "EMIT": "Metal2", "DRAIN": "Metal2", "VCAS": "Metal2", "VSS": "Metal1"}
 POLY_RES = (128, 0)   # the kit's PolyRes: a poly resistor's body
 
 
@@ -123,7 +123,7 @@ def test_bias_ports_are_labelled_on_metal4_tracks(bias_gds):
     ly, _ = bias_gds
     name, found = port_labels(ly)
     assert name == "lna_bias"
-    for port in ("VDD", "GND", "VBASE", "VCAS"):
+    for port in ("VDD", "VSS", "VBASE", "VCAS"):
         assert found.get(port) == ("Metal4", True), f"{port}: {found.get(port)}"
 
 

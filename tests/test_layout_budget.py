@@ -128,8 +128,8 @@ def test_no_pdk_root_fails(monkeypatch):
 CELLS = """.subckt lna_lg LA LB SUB
 X1 LA LB SUB inductor2 w=5u s=2u d=40.5u nr_r=3
 .ends lna_lg
-.subckt lna LA GND
-XLG LA GND GND lna_lg
+.subckt lna LA VSS
+XLG LA VSS VSS lna_lg
 .ends lna
 """
 
@@ -137,7 +137,7 @@ XLG LA GND GND lna_lg
 def test_spirals_get_their_sum_ratio_and_nothing_else_moves():
     found = budget.scale_spirals(CELLS, {"lna_lg": 0.9098})
     assert "X1 LA LB SUB inductor2 w=5u s=2u d=40.5u nr_r=3 lscale=0.9098" in found
-    assert "XLG LA GND GND lna_lg\n" in found
+    assert "XLG LA VSS VSS lna_lg\n" in found
     assert found.count("lscale") == 1
 
 

@@ -34,17 +34,17 @@ def test_core_instances_follow_the_sizing(root, tmp_path):
     text = render_core(root, tmp_path, data)
     q1 = data["devices"]["q1"]
     m2 = data["devices"]["m2"]
-    assert re.search(rf"^XQ1 COL BASE EMIT GND npn13G2 Nx={q1['nx']} ", text, re.M)
-    assert re.search(rf"^XM2 DRAIN GATE COL GND sg13_lv_nmos w={netlist.um(m2['w_um'])}u "
+    assert re.search(rf"^XQ1 COL BASE EMIT VSS npn13G2 Nx={q1['nx']} ", text, re.M)
+    assert re.search(rf"^XM2 DRAIN GATE COL VSS sg13_lv_nmos w={netlist.um(m2['w_um'])}u "
                      rf"l={netlist.um(m2['l_um'])}u ng={m2['ng']}$", text, re.M)
     rg, cg, rgm = data["devices"]["rg"], data["devices"]["cg"], data["devices"]["rgm"]
-    assert re.search(rf"^XRG VCAS GDEC GND rppd w={netlist.um(rg['w_um'])}u l={netlist.um(rg['l_um'])}u$",
+    assert re.search(rf"^XRG VCAS GDEC VSS rppd w={netlist.um(rg['w_um'])}u l={netlist.um(rg['l_um'])}u$",
                      text, re.M)
-    assert re.search(rf"^XCG GDEC GND cap_cmim w={netlist.um(cg['w_um'])}u l={netlist.um(cg['l_um'])}u$",
+    assert re.search(rf"^XCG GDEC VSS cap_cmim w={netlist.um(cg['w_um'])}u l={netlist.um(cg['l_um'])}u$",
                      text, re.M)
-    assert re.search(rf"^XRGM GDEC GATE GND rppd w={netlist.um(rgm['w_um'])}u "
+    assert re.search(rf"^XRGM GDEC GATE VSS rppd w={netlist.um(rgm['w_um'])}u "
                      rf"l={netlist.um(rgm['l_um'])}u$", text, re.M)
-    assert ".subckt lna_core BASE EMIT DRAIN VCAS GND" in text
+    assert ".subckt lna_core BASE EMIT DRAIN VCAS VSS" in text
 
 
 def nets_of(text):
@@ -62,9 +62,9 @@ def nets_of(text):
 def test_xrgm_sits_between_cg_plate_and_m2_gate(root, tmp_path):
     data = sizing.load(root / "blocks" / "lna" / "sizing.yaml")
     nets = nets_of(render_core(root, tmp_path, data))
-    assert nets["XCG"] == ["GDEC", "GND"]
-    assert nets["XRGM"] == ["GDEC", "GATE", "GND"]
-    assert nets["XRG"] == ["VCAS", "GDEC", "GND"]
+    assert nets["XCG"] == ["GDEC", "VSS"]
+    assert nets["XRGM"] == ["GDEC", "GATE", "VSS"]
+    assert nets["XRG"] == ["VCAS", "GDEC", "VSS"]
     assert nets["XM2"][1] == "GATE"
     on_gate = sorted(name for name, nodes in nets.items() if "GATE" in nodes)
     assert on_gate == ["XM2", "XRGM"]
@@ -74,7 +74,7 @@ def test_changed_rgm_sizing_changes_its_line(root, tmp_path):
     data = sizing.load(root / "blocks" / "lna" / "sizing.yaml")
     data["devices"]["rgm"].update(w_um=40.0, l_um=0.5)
     text = render_core(root, tmp_path, data)
-    assert re.search(r"^XRGM GDEC GATE GND rppd w=40u l=0.5u$", text, re.M)
+    assert re.search(r"^XRGM GDEC GATE VSS rppd w=40u l=0.5u$", text, re.M)
 
 
 def test_changed_sizing_changes_the_lines(root, tmp_path):
@@ -117,8 +117,8 @@ def test_lna_inductors_carry_the_sizing(root, tmp_path):
         assert [float(item) for item in line.groups()[:3]] == \
             [inductor["w_um"], inductor["s_um"], inductor["d_um"]]
         assert int(line.group(4)) == inductor["nr_r"]
-    assert re.search(r"^XBIAS VDD GND BASE VCAS lna_bias$", text, re.M)
-    assert ".subckt lna RFIN RFOUT VDD GND" in text
+    assert re.search(r"^XBIAS VDD VSS BASE VCAS lna_bias$", text, re.M)
+    assert ".subckt lna RFIN RFOUT VDD VSS" in text
 
 
 def test_render_block_writes_the_spiral_model_beside_the_cells(root, tmp_path):

@@ -44,7 +44,7 @@ def cell_lines(text):
 
 def test_places_file_reads_every_lead_and_node(folder):
     places = parasitics.load_places(folder / "places.yaml")
-    assert places.ground == "GND"
+    assert places.ground == "VSS"
     assert places.leads["LR"] == parasitics.Lead("LR", "top", "XR", 1)
     assert places.nodes["N1"] == parasitics.Node("N1", "leaf", "N1")
     assert places.names("lead_ph") == ("LA", "LC", "LR")
@@ -91,12 +91,12 @@ def test_leads_go_in_series_at_their_pins_and_nodes_to_ground(folder):
     text = parasitics.splice((folder / "cells.spice").read_text(), values, places)
     lines = cell_lines(text)
     assert lines["top"] == sorted([
-        "XA IN MID_LA GND leaf", "LP_LA MID_LA MID 20p",
-        "XR MID_LR OUT GND rppd w=1u l=2u", "LP_LR MID_LR MID 7p",
-        "C1 OUT GND 1f", "CP_MID MID GND 3f"])
+        "XA IN MID_LA VSS leaf", "LP_LA MID_LA MID 20p",
+        "XR MID_LR OUT VSS rppd w=1u l=2u", "LP_LR MID_LR MID 7p",
+        "C1 OUT VSS 1f", "CP_MID MID VSS 3f"])
     assert lines["leaf"] == sorted([
         "XC A_LC N1 cap_cmim w=1u l=1u", "LP_LC A_LC A 5.5p", "R1 N1 B 10",
-        "CP_N1 N1 GND 1.5f"])
+        "CP_N1 N1 VSS 1.5f"])
 
 
 def test_zero_adds_nothing(folder):

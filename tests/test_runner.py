@@ -286,11 +286,11 @@ def test_leads_sit_in_series_with_their_spirals(root, cases, tmp_path, sized):
     cells, _ = call.render(sized, tmp_path)
     text = (tmp_path / "lna.spice").read_text()
     assert cells[-1] == tmp_path / "lna.spice"
-    assert re.search(r"^XLS EMIT GND_LS GND lna_ls$", text, re.M)
-    assert re.search(r"^LP_LS GND_LS GND 20p$", text, re.M)
-    assert re.search(r"^XLD VDL DRAIN_LD GND lna_ld$", text, re.M)
+    assert re.search(r"^XLS EMIT VSS_LS VSS lna_ls$", text, re.M)
+    assert re.search(r"^LP_LS VSS_LS VSS 20p$", text, re.M)
+    assert re.search(r"^XLD VDL DRAIN_LD VSS lna_ld$", text, re.M)
     assert re.search(r"^LP_LD DRAIN_LD DRAIN 35.5p$", text, re.M)
-    assert re.search(r"^XLG IN BASE GND lna_lg$", text, re.M)
+    assert re.search(r"^XLG IN BASE VSS lna_lg$", text, re.M)
     assert "CP_" not in text
 
 
@@ -313,7 +313,7 @@ def test_drain_capacitance_is_in_the_netlist_and_moves_the_drain(root, cases, tm
     loaded = runner.evaluate(root, "lna", [{}], [POINT], ["op", "sp"], run_root=tmp_path / "loaded",
                              parasitics=cases / "runner" / "parasitics_drain.yaml")
     text = (tmp_path / "loaded" / "netlists" / "group0" / "lna.spice").read_text()
-    assert re.search(r"^CP_DRAIN DRAIN GND 10f$", text, re.M)
+    assert re.search(r"^CP_DRAIN DRAIN VSS 10f$", text, re.M)
     assert not re.search(r"^CP_(RFOUT|BASE|EMIT) ", text, re.M)
     bare, loaded = figures_of(bare)[0][POINT], figures_of(loaded)[0][POINT]
     assert loaded["op.vdrain_v"] == bare["op.vdrain_v"]      # open at DC

@@ -188,7 +188,7 @@ def test_bench_on_a_missing_cell_fails(rendered, tmp_path):
 
 def test_bench_on_a_garbled_cell_fails(rendered, tmp_path):
     cell = write_two_port(tmp_path / "two_port.spice", RISING)
-    cell.write_text(cell.read_text().replace("GM RFOUT GND RFIN GND", "GM RFOUT GND RFIN nokit"))
+    cell.write_text(cell.read_text().replace("GM RFOUT VSS RFIN VSS", "GM RFOUT VSS RFIN nokit"))
     with pytest.raises(ngspice.NgspiceError):
         run_bench(rendered / "benches" / "sp.sp", cell, tmp_path / "sp")
 

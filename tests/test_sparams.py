@@ -245,7 +245,7 @@ def test_touchstone_writes_every_corner_at_its_own_temperature_and_rail(tmp_path
 
 def test_touchstone_fails_on_a_failed_run_and_leaves_no_old_file(tmp_path):
     cell = tmp_path / "garbled.spice"
-    cell.write_text(STAND_IN.read_text().replace("GQ col GND base GND", "GQ col GND base nokit"))
+    cell.write_text(STAND_IN.read_text().replace("GQ col VSS base VSS", "GQ col VSS base nokit"))
     out = tmp_path / "touchstone"
     out.mkdir()
     (out / "lna_typ.s2p").write_text("old\n")

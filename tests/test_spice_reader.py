@@ -9,9 +9,9 @@ def path(cases):
 
 def test_good_subckt_with_continuation(cases):
     ports, instances = read_subckt(path(cases), "good")
-    assert ports == ["A", "B", "GND"]
+    assert ports == ["A", "B", "VSS"]
     m1, r1 = instances
-    assert m1.nets == {"D": "A", "G": "B", "S": "GND", "B": "GND"}
+    assert m1.nets == {"D": "A", "G": "B", "S": "VSS", "B": "VSS"}
     assert m1.param_um("w") == pytest.approx(48.0)
     assert m1.param_int("ng") == 24
     assert r1.model == "rppd" and r1.nets["1"] == "A"
@@ -48,7 +48,7 @@ def test_garbled_number_fails(text):
 
 def test_fractional_count_fails(cases, tmp_path):
     deck = tmp_path / "frac.spice"
-    deck.write_text(".subckt f A GND\nXM1 A A GND GND sg13_lv_nmos w=1u l=1u ng=2.5\n.ends f\n")
+    deck.write_text(".subckt f A VSS\nXM1 A A VSS VSS sg13_lv_nmos w=1u l=1u ng=2.5\n.ends f\n")
     _, (m1,) = read_subckt(deck, "f")
     with pytest.raises(SpiceError, match="not a whole number"):
         m1.param_int("ng")

@@ -255,7 +255,7 @@ def test_own_netlist_carries_the_model_and_its_oxide_c(tmp_path):
     assert 3.0 < half < 4.0
 
 
-@pytest.mark.parametrize("nodes", [["LA", "LB", "GND"], ["LB", "LA", "SUB"], ["LA", "LB", "$3"]])
+@pytest.mark.parametrize("nodes", [["LA", "LB", "VSS"], ["LB", "LA", "SUB"], ["LA", "LB", "$3"]])
 def test_inductor_on_other_nets_than_the_ports_fails(tmp_path, nodes):
     schematic = tmp_path / "lna_ls.spice"
     schematic.write_text(SCHEMATIC)

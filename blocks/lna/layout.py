@@ -183,7 +183,7 @@ def draw_core(ly, sized):
     route.label(top, "Metal2", "EMIT", emit.center().x, low + 0.30)
     route.label(top, "Metal2", "DRAIN", drain.center().x, high - 0.30)
     route.label(top, "Metal2", "VCAS", vcas.center().x, high - 0.30)
-    route.label(top, "Metal1", "GND", ring.left + 0.25, ring.center().y)
+    route.label(top, "Metal1", "VSS", ring.left + 0.25, ring.center().y)
     return top
 
 
@@ -194,15 +194,15 @@ BIAS_ROW = ["XMN1", "XMN2", "XMN2C", "XMNC", "XMN5", "XMN6", "XMS1", "XMS3",
 BIAS_GAP_UM = 2.5          # between neighbours in the row
 BIAS_WELL_GAP_UM = 3.0     # more before the first PMOS, whose NWell must clear the NMOS row
 BIAS_CHANNEL_GAP_UM = 1.5  # devices' tops to the first track
-SUBSTRATE_NET = "GND"
+SUBSTRATE_NET = "VSS"
 
 
 def bias_currents(sized):
     """DC currents (mA) of lna_bias's nets that carry more than the reference's branches:
-    the output into QR (1/N of Q1's current) on X, VDD and GND."""
+    the output into QR (1/N of Q1's current) on X, VDD and VSS."""
     n = sized["devices"]["q1"]["nx"] / sized["devices"]["qr"]["nx"]
     i_out = sized["design"]["ic_q1_ma"] / n
-    nets = {"X": i_out, "VDD": 1.5 * i_out, "GND": 1.5 * i_out}
+    nets = {"X": i_out, "VDD": 1.5 * i_out, "VSS": 1.5 * i_out}
     # pins that pass the output current: MPO's source and drain, QR's collector and emitter
     pins = {("XMPO", "S"): i_out, ("XMPO", "D"): i_out, ("XQR", "C"): i_out, ("XQR", "E"): i_out}
     return nets, pins, {"XMPO": max(0.6, i_out)}
@@ -264,7 +264,7 @@ def draw_bias(ly, sized, netlist):
                 continue
             metal, box = pin
             router.add(net, metal, box.transformed(shift), pin_currents.get((inst.name, terminal)))
-    # the guard ring's Metal1 is on GND too: reserve the net now, add its pin after the ring
+    # the guard ring's Metal1 is on VSS too: reserve the net now, add its pin after the ring
     channel_top = router.y_bottom + router.height([SUBSTRATE_NET])
     inner = db.DBox(devices_box.left - RING_MARGIN_UM, devices_box.bottom - RING_MARGIN_UM,
                     devices_box.right + RING_MARGIN_UM, channel_top + RING_MARGIN_UM)

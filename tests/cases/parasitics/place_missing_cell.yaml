@@ -1,4 +1,4 @@
-ground: GND
+ground: VSS
 lead_ph:
   LA: {cell: middle, instance: XA, pin: 2}
 node_c_ff:

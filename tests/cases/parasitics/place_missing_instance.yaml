@@ -1,4 +1,4 @@
-ground: GND
+ground: VSS
 lead_ph:
   LA: {cell: top, instance: XNONE, pin: 2}
 node_c_ff:

@@ -1,4 +1,4 @@
-ground: GND
+ground: VSS
 lead_ph:
   LA: {cell: top, instance: XA, pin: 2}
   LB: {cell: top, instance: XA, pin: 2}

@@ -1,4 +1,4 @@
-ground: GND
+ground: VSS
 lead_ph:
   LA: {cell: top, instance: XA, pin: 2}
   LC: {cell: leaf, instance: XC, pin: 1}

@@ -1,5 +1,5 @@
 * one instance name twice
-.subckt top IN OUT GND
-XA IN MID GND leaf
-XA MID OUT GND leaf
+.subckt top IN OUT VSS
+XA IN MID VSS leaf
+XA MID OUT VSS leaf
 .ends top

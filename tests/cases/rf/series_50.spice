@@ -1,5 +1,5 @@
 * resistor-only stand-in: 50 ohm in series between the ports (DR-4)
-.subckt lna RFIN RFOUT VDD GND
+.subckt lna RFIN RFOUT VDD VSS
 RSERIES RFIN RFOUT 50
-RVDD VDD GND 1k
+RVDD VDD VSS 1k
 .ends lna

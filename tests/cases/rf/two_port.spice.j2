@@ -1,19 +1,19 @@
 * two-port stand-in: shunt input and output, a transconductance and a series RLC feedback
-.subckt lna RFIN RFOUT VDD GND
-RIN RFIN GND {{ r_in }}
+.subckt lna RFIN RFOUT VDD VSS
+RIN RFIN VSS {{ r_in }}
 {%- if c_in %}
-CIN RFIN GND {{ c_in }}
+CIN RFIN VSS {{ c_in }}
 {%- endif %}
 {%- if l_in %}
-LIN RFIN GND {{ l_in }}
+LIN RFIN VSS {{ l_in }}
 {%- endif %}
-GM RFOUT GND RFIN GND {{ gm }}
-ROUT RFOUT GND {{ r_out }}
+GM RFOUT VSS RFIN VSS {{ gm }}
+ROUT RFOUT VSS {{ r_out }}
 {%- if c_out %}
-COUT RFOUT GND {{ c_out }}
+COUT RFOUT VSS {{ c_out }}
 {%- endif %}
 {%- if l_out %}
-LOUT RFOUT GND {{ l_out }}
+LOUT RFOUT VSS {{ l_out }}
 {%- endif %}
 {%- if r_fb %}
 RFB RFIN fb1 {{ r_fb }}
@@ -28,5 +28,5 @@ CFB fb2 RFOUT {{ c_fb }}
 VFBC fb2 RFOUT 0
 {%- endif %}
 {%- endif %}
-RVDD VDD GND 1k
+RVDD VDD VSS 1k
 .ends lna

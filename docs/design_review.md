@@ -38,7 +38,7 @@ The first lna_bias read 0.69 to 0.84 dB over the corners on its extracted netlis
 the case held. The rail reached node X (QR's collector) through MPO's capacitances: 0.2 V per volt
 of ripple at 0.5 GHz in an exploratory AC run of the schematic at typ, which was not kept.
 
-The fix is in the circuit. A 5 pF cap_cmim from X to GND (CX) was added, the base low-pass RF CF
+The fix is in the circuit. A 5 pF cap_cmim from X to VSS (CX) was added, the base low-pass RF CF
 went from 0.5 ns to 1 ns (still settling in 5 ns, row bias_settle), and the VCAS decoupling cap
 was enlarged. The row is binding and reads 0.38 dB at the worst point on extraction (signoff-bias).
 The AC figure is checked against a transient in ripple-check.

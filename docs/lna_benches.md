@@ -1,6 +1,6 @@
 # LNA sp and noise benches
 
-The sp and noise benches measure the cell lna (ports RFIN RFOUT VDD GND) between 50 ohm ports at
+The sp and noise benches measure the cell lna (ports RFIN RFOUT VDD VSS) between 50 ohm ports at
 f0 = 20.6 GHz. Every frequency, band and port impedance comes from the rows of
 signoff/lna.limits.toml through `spec`. The measurement lines are macros in
 haven_sizer/templates/rf.jinja, so the benches, the check deck blocks/lna/hand/k_grid_check.sp.j2,

@@ -42,7 +42,7 @@ first suspect.
 | cascodes in the reference | MP3/MP4 (low-voltage PMOS cascodes, gate PC from MPB and MN5); MN2C on MN2, gate NC from the diode MNC fed by MP5 | keep MN2's and the mirror's VDS from following VDD |
 | start-up | MS2 (weak PMOS, always on) pulls SU up while the reference is off; MS1 then feeds NG from PG; MS3 turns MS1 off once NG rises | the zero-current state is left within 2 us (row bias_startup, signoff-bias) |
 | output | MPO (one long PMOS, 15 times MP2) into QR, a diode npn13G2 of Nx = 1 (Q1 has 4: N = 4) | Q1 carries N times QR's current |
-| base feed | RF (rppd) and CF (cap_cmim) low-pass, RB (rhigh) into Q1's base; CX (cap_cmim) from X to GND | RB isolates the RF input; CX shorts the rail's coupling through MPO (second review, case 2) |
+| base feed | RF (rppd) and CF (cap_cmim) low-pass, RB (rhigh) into Q1's base; CX (cap_cmim) from X to VSS | RB isolates the RF input; CX shorts the rail's coupling through MPO (second review, case 2) |
 | base-current match | RQBF (rppd) and RQBB (rhigh), N times RF and RB in squares, in QR's base path | QR's base drop equals Q1's, in each material, so Q1's base current does not shift the mirror (DR-6) |
 | VCAS | MN6 (a mirror of MN1) draws its current through RVC from VDD; CVC (cap_cmim) decouples | VCAS sits 19 mV below VDD at typ (sweep-bias), so Q1's VCE is near the most the 1.2 V stack allows |
 

@@ -25,10 +25,10 @@ the loop, and draw CG so that its top plate's connection stands on XRGM and XRGM
 
 | instance | nodes | size |
 |---|---|---|
-| XM2 | DRAIN GATE COL GND | sg13_lv_nmos, 48 um in 24 fingers, 0.13 um |
-| XRGM | GDEC GATE GND | rppd, w 20 um, l 0.5 um: 10.00 ohm at typ, 27 C (rgm-res) |
-| XCG | GDEC GND | cap_cmim, 26 x 26 um, 1 pF |
-| XRG | VCAS GDEC GND | rppd, w 2 um, l 1 um |
+| XM2 | DRAIN GATE COL VSS | sg13_lv_nmos, 48 um in 24 fingers, 0.13 um |
+| XRGM | GDEC GATE VSS | rppd, w 20 um, l 0.5 um: 10.00 ohm at typ, 27 C (rgm-res) |
+| XCG | GDEC VSS | cap_cmim, 26 x 26 um, 1 pF |
+| XRG | VCAS GDEC VSS | rppd, w 2 um, l 1 um |
 
 GDEC is CG's top plate. GATE keeps its name, because the benches' nodesets and the device
 voltage checks probe xcore.gate. RG now feeds GDEC, so it still damps the lead from the bias
@@ -117,7 +117,7 @@ CG's ground path:
 |---|---|---|
 | bottom plate's edge over the ring | Metal5 | the plate's right edge is the ring's inner edge (x = -7.885) |
 | stacks down to the ring | Metal5 to Metal1 | 23 stacks of 0.4 um at 1.0 um pitch, at x = -8.10, 0.215 um inside the plate's edge, over y = -4.34 to 17.66 |
-| ring's left side, labelled GND | Metal1 | 0.43 um wide, 22.0 um between the ring's bottom and top sides |
+| ring's left side, labelled VSS | Metal1 | 0.43 um wide, 22.0 um between the ring's bottom and top sides |
 
 The lateral length from CG's bottom plate to the ring is the 0.215 um inside the plate's edge.
 The rest of the ground path is the ring and whatever the level above ties to it.
@@ -134,12 +134,12 @@ loop-signoff):
 
 | coupling | parent | loop-build |
 |---|---|---|
-| DRAIN to GND | 1.770 fF | 2.526 fF |
+| DRAIN to ground | 1.770 fF | 2.526 fF |
 | DRAIN to M2's gate | 2.050 fF | 2.074 fF |
 | DRAIN to GDEC | | 0.169 fF |
 | DRAIN to VCAS | 0.037 fF | 0.032 fF |
 | COL to M2's gate | 1.172 fF | 1.421 fF |
-| BASE to GND | 0.771 fF | 0.743 fF |
+| BASE to ground | 0.771 fF | 0.743 fF |
 
 The drain node carries 0.94 fF more to AC ground. In rg-low, RG's Metal2 link to GDEC ran
 0.30 um above the drain bus and gave 0.43 fF from DRAIN to GDEC, so RG was moved up to XRGM's

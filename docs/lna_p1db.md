@@ -1,6 +1,6 @@
 # LNA compression point and RF settling (bench p1db)
 
-The p1db bench drives the cell lna (ports RFIN RFOUT VDD GND) from a 50 ohm source at
+The p1db bench drives the cell lna (ports RFIN RFOUT VDD VSS) from a 50 ohm source at
 f0 = 20.6 GHz whose level steps upward in a transient, and reads the 1 dB compression point from
 the fundamental at the output. In a second transient it steps the level once, at the compression
 point, and reads how long the output takes to settle (DR-15). The frequency and the port

@@ -137,8 +137,8 @@ number of the plain netlists is the parameter's value rounded as printed.
 
 | section | name | element in the lna cell |
 |---|---|---|
-| node_c_ff | DRAIN, RFOUT, BASE, EMIT | CP_NET, the capacitance in fF from the net to GND |
-| lead_ph | LG, LS, LD | LP_NAME, the inductance in pH in series with the spiral, at BASE, GND and DRAIN |
+| node_c_ff | DRAIN, RFOUT, BASE, EMIT | CP_NET, the capacitance in fF from the net to VSS |
+| lead_ph | LG, LS, LD | LP_NAME, the inductance in pH in series with the spiral, at BASE, VSS and DRAIN |
 
 A missing name is 0, and an element of 0 is left out. An unknown section or name, a value that is
 no number, or one below 0 fails the call, naming the file and key. lna_network.jinja places the
@@ -417,7 +417,7 @@ optuna's random sampler from nothing. Neither polishes.
 ## DR-16 check (optimise-tests)
 
 test_recentred_tank_returns_to_f0 runs the committed sizing with the stand-in parasitic file
-tests/cases/optimise/drain_10ff.yaml (10 fF from DRAIN to GND). The figures below are from a run of
+tests/cases/optimise/drain_10ff.yaml (10 fF from DRAIN to VSS). The figures below are from a run of
 the same calls on 2026-12-24.
 
 | case | S21 peak at typ, 27 C | Ld |

@@ -42,7 +42,7 @@ The ports are labelled on their metal in the top cell.
 | SUB | Metal1 | the ring's top side |
 
 SUB is the schematic's name for the third port (`.subckt lna_lg LA LB SUB`, one inductor2
-instance), and the level above ties it to GND. Signoff compares port names. With the ring first
+instance), and the level above ties it to VSS. Signoff compares port names. With the ring first
 labelled GND, its lvs said "the port SUB has no label on a shape of the layout's top cell" (an
 exploratory run, not kept).
 
