@@ -142,6 +142,51 @@ def fail(message):
     raise RenderError(message)
 
 
+# ---- GROUND NET ----
+# ngspice reads a net named gnd, in any case, as node 0 inside every subcircuit, so whatever
+# stands between a cell's ground and the level above is shorted (DR-26).
+_INLINE_COMMENT = re.compile(r"(?:^|\s)[$;]")
+
+
+def refuse_gnd(text, source):
+    """Raise RenderError at the first element or .subckt line of text (from source, a file's
+    name) that names a net gnd, naming the subcircuit and the line."""
+    lines = text.splitlines()
+    logical = []
+    for index, line in enumerate(lines):
+        line = _INLINE_COMMENT.split(line)[0]
+        if line.startswith("+") and logical:
+            logical[-1] = (logical[-1][0], logical[-1][1] + " " + line[1:])
+        else:
+            logical.append((index, line))
+
+    cell = None
+    in_control = False
+    for index, line in logical:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".control":
+            in_control = True
+        elif head == ".endc":
+            in_control = False
+        elif head == ".subckt" and len(words) > 1:
+            cell = words[1]
+        elif head == ".ends":
+            cell = None
+        if in_control or (head.startswith(".") and head != ".subckt"):
+            continue
+        nets = words[2:] if head == ".subckt" else words[1:]
+        for word in nets:
+            if "=" in word:
+                break
+            if word.lower() == "gnd":
+                where = f"{source}, line {index + 1}" + (f", cell {cell}" if cell else "")
+                raise RenderError(f"{where}: net {word} is ngspice's node 0 inside every "
+                                  f"subcircuit, so the ground is named VSS: {lines[index]}")
+
+
 def environment(folder, parasitics=None):
     """A Jinja2 environment on folder; the block's templates/ folder is searched too, so a bench
     imports the lists a cell template keeps there (files not ending in .j2 are not rendered).
@@ -198,6 +243,7 @@ def render_folder(folder, context, out_dir, parasitics=None):
     for template in templates:
         text = env.get_template(template.name).render(**context)
         target = out_dir / template.name[: -len(".j2")]
+        refuse_gnd(text, target.name)
         target.write_text(text)
         written.append(target)
     return written

@@ -75,6 +75,9 @@ def load_places(path):
     if unknown:
         raise ParasiticError(path, unknown[0], "unknown key (only ground, node_c_ff, lead_ph)")
     ground = _word(path, "ground", data.get("ground"))
+    if ground.lower() == "gnd":
+        raise ParasiticError(path, "ground", f"{ground} is ngspice's node 0 inside every "
+                                             f"subcircuit, so the ground is named VSS (DR-26)")
     found = {}
     for section, fields in (("lead_ph", ("cell", "instance", "pin")), ("node_c_ff", ("cell", "net"))):
         given = data.get(section)

@@ -242,7 +242,10 @@ def render_cells(block, table, data, folder, template, cell_filter=None):
     for cell in block.cells:
         path = folder / f"{cell}.spice"
         text = template("templates", f"{cell}.spice.j2").render(**context)
-        path.write_text(cell_filter(text) if cell_filter else text)
+        if cell_filter:
+            text = cell_filter(text)
+        netlist.refuse_gnd(text, path.name)
+        path.write_text(text)
         cells.append(path)
     return cells
 

@@ -53,6 +53,7 @@ def test_places_file_reads_every_lead_and_node(folder):
 @pytest.mark.parametrize("name, key", [
     ("place_pin_zero.yaml", "lead_ph.LA.pin"),
     ("place_no_ground.yaml", "ground"),
+    ("place_ground_gnd.yaml", "ground"),
     ("place_extra_field.yaml", "lead_ph.LA"),
     ("no_such_places.yaml", "not found"),
 ])
