@@ -14,6 +14,7 @@ the proofs in haven_sizer/sparams.py and `make touchstone` all run the same line
 | rf-figures | the decks of rf-pytest run once more on 2026-12-24 with every figure printed, at typ and 27 C |
 | signoff-sim-rf | `signoff sim signoff/lna.toml sp noise --schematic -j 1 --samples 0` on a copy of the working tree on 2026-12-24: every locked corner at 0, 27 and 85 C |
 | touchstone-1224 | `make touchstone` on the same copy |
+| vss-ground-tests | `python -m pytest -q tests/test_ground.py` on 2026-12-25, commit cfd03fe, held to two cores, with every figure printed once more from the same calls: the cells and benches rendered from the committed sizing, no layout budget |
 
 The LNA in these runs is the schematic of blocks/lna/templates/lna.spice.j2 as it stood in the
 working tree on 2026-12-24, with ideal inductors. Its figures will move as the design does.
@@ -84,6 +85,34 @@ rf-figures).
 
 With the dtemp step taken out, the bench reads 3.0103 dB at both 0 and 85 C, 0.13 dB and 0.48 dB
 from the hand values, and the test catches it.
+
+## Ground net (DR-26)
+
+Every cell names its ground VSS, and each bench ties the cell's VSS pin to its own node 0
+(`XDUT rfin rfout vdd 0 lna`). ngspice reads a net named gnd, in any case, as node 0 inside every
+subcircuit. A cell whose ground was called GND would therefore short whatever the level above puts
+between that pin and its own ground, and no figure would show it. The name is guarded twice:
+
+- The renderer stops at any element or .subckt line that names a net gnd, in `make netlists` and
+  in the batch runner alike. The error names the file, the cell and the line. A name that merely
+  holds the letters (GNDA, VSS_GND) passes.
+- A places file whose ground is gnd fails to load, so the splice of the layout budget cannot put
+  its node capacitances on node 0 unseen.
+
+The effect on the LNA, each case run a second time on a copy of the cells with VSS renamed GND
+(run vss-ground-tests):
+
+| case | corner | figure | without the element | with it | on the GND copy, with it |
+|---|---|---|---|---|---|
+| 100 ohm from VSS to the bench ground (1 mohm without) | typ, 27 C | Idd | 2.063 mA | 1.937 mA | 2.063 mA |
+| | | Q1's VCE | 0.493 V | 0.324 V | 0.493 V |
+| | | current in the resistor | | 1.937 mA | 0 |
+| 40 pH from VSS to the bench ground | slow_lowr, 0 C | k_min | 5.856 | 1.192 | 5.856 |
+| | | S11 over the band | -12.81 dB | -6.93 dB | -12.81 dB |
+| | | S21 at f0 | 16.44 dB | 13.90 dB | 16.44 dB |
+
+On the GND copy every printed digit is the same with and without the element. The 40 pH case
+stands for a common ground lead, which the layout budget does not hold yet.
 
 ## Proofs
 
