@@ -11,6 +11,10 @@ from .errors import InputError
 
 SECTIONS = ("node_c_ff", "lead_ph")
 UNITS = {"node_c_ff": "f", "lead_ph": "p"}
+COUPLING = "coupling_k"
+# the series inductor of the engine's spiral model (haven_sizer/templates/spiral_model.jinja)
+SPIRAL_MODEL = "inductor2"
+SPIRAL_SERIES_L = "L1"
 
 
 class ParasiticError(InputError):
@@ -36,13 +40,30 @@ class Node:
 
 
 @dataclass(frozen=True)
+class Top:
+    cell: str
+    instance: str       # the benches' instance of the cell
+
+
+@dataclass(frozen=True)
+class Coupling:
+    name: str
+    first: str          # spiral instances of the top cell
+    second: str
+
+
+@dataclass(frozen=True)
 class Places:
     path: str
     ground: str
     leads: dict         # {name: Lead}
     nodes: dict         # {name: Node}
+    top: Top = None
+    couplings: dict = None      # {name: Coupling}
 
     def names(self, section):
+        if section == COUPLING:
+            return tuple(self.couplings or ())
         return tuple(self.nodes if section == "node_c_ff" else self.leads)
 
 
@@ -69,11 +90,13 @@ def _word(path, key, value):
 
 def load_places(path):
     """A block's places file: for each lead, the cell, instance and pin it sits in series at; for
-    each node, the cell and net that its capacitance goes from to the ground net."""
+    each node, the cell and net that its capacitance goes from to the ground net; for each
+    coupling, the two spiral instances of the top cell whose series inductors it couples."""
     data = _read_yaml(path, "places file")
-    unknown = sorted(set(data) - {"ground", *SECTIONS})
+    unknown = sorted(set(data) - {"ground", "top", *SECTIONS, COUPLING})
     if unknown:
-        raise ParasiticError(path, unknown[0], "unknown key (only ground, node_c_ff, lead_ph)")
+        raise ParasiticError(path, unknown[0], f"unknown key (only ground, top, node_c_ff, "
+                                               f"lead_ph, {COUPLING})")
     ground = _word(path, "ground", data.get("ground"))
     found = {}
     for section, fields in (("lead_ph", ("cell", "instance", "pin")), ("node_c_ff", ("cell", "net"))):
@@ -97,18 +120,48 @@ def load_places(path):
             else:
                 found[section][name] = Node(name, _word(path, f"{key}.cell", place["cell"]),
                                             _word(path, f"{key}.net", place["net"]))
-    return Places(str(path), ground, found["lead_ph"], found["node_c_ff"])
+    top, couplings = _load_couplings(path, data)
+    return Places(str(path), ground, found["lead_ph"], found["node_c_ff"], top, couplings)
+
+
+def _load_couplings(path, data):
+    if COUPLING not in data:
+        if "top" in data:
+            raise ParasiticError(path, "top", f"given without a {COUPLING} section")
+        return None, {}
+    top = data.get("top")
+    if not isinstance(top, dict) or sorted(top) != ["cell", "instance"]:
+        raise ParasiticError(path, "top", "expected exactly cell, instance (the benches' "
+                                          "instance of the cell that holds the spirals)")
+    top = Top(_word(path, "top.cell", top["cell"]), _word(path, "top.instance", top["instance"]))
+    given = data[COUPLING]
+    if not isinstance(given, dict) or not given:
+        raise ParasiticError(path, COUPLING, "not a mapping of names to pairs of spirals")
+    couplings = {}
+    for name, pair in given.items():
+        key = f"{COUPLING}.{name}"
+        _word(path, key, name)
+        if not isinstance(pair, list) or len(pair) != 2:
+            raise ParasiticError(path, key, "expected a list of two spiral instances")
+        first, second = (_word(path, key, instance) for instance in pair)
+        if first.lower() == second.lower():
+            raise ParasiticError(path, key, f"couples {first} with itself")
+        couplings[name] = Coupling(name, first, second)
+    return top, couplings
 
 
 # ---- PARASITIC FILE ----
 
 def load(path, places):
     """A parasitic file as {section: {name: value}}: both sections, every name one of the places
-    file's (a name left out is 0), every value a finite number of at least 0."""
+    file's (a name left out is 0), every value a finite number of at least 0. The coupling
+    factors are a third section when the places file names couplings: every value a finite
+    number above -1 and below 1."""
     data = _read_yaml(path, "parasitic file")
+    known = SECTIONS + ((COUPLING,) if places.couplings else ())
     for section in data:
-        if section not in SECTIONS:
-            raise ParasiticError(path, section, f"unknown section (only {', '.join(SECTIONS)})")
+        if section not in known:
+            raise ParasiticError(path, section, f"unknown section (only {', '.join(known)})")
     found = {}
     for section in SECTIONS:
         if section not in data:
@@ -132,6 +185,35 @@ def load(path, places):
             if not math.isfinite(value) or value < 0:
                 raise ParasiticError(path, key, f"{value!r} must be a finite number, at least 0")
             found[section][name] = float(value)
+    found[COUPLING] = _load_factors(path, data, places)
+    return found
+
+
+def _load_factors(path, data, places):
+    if not places.couplings:
+        return {}
+    if COUPLING not in data:
+        raise ParasiticError(path, COUPLING, "missing section")
+    given = data[COUPLING]
+    if given is None:
+        given = {}
+    if not isinstance(given, dict):
+        raise ParasiticError(path, COUPLING, "expected a mapping of names to coupling factors")
+    names = places.names(COUPLING)
+    for name in given:
+        if name not in names:
+            raise ParasiticError(path, f"{COUPLING}.{name}",
+                                 f"unknown name (only {', '.join(names)})")
+    found = {}
+    for name in names:
+        value = given.get(name, 0.0)
+        key = f"{COUPLING}.{name}"
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise ParasiticError(path, key, f"{value!r} is not a number")
+        if not (math.isfinite(value) and -1 < value < 1):
+            raise ParasiticError(path, key, f"{value!r} must be a finite number above -1 and "
+                                            f"below 1")
+        found[name] = float(value)
     return found
 
 
@@ -189,8 +271,14 @@ def _nodes_of(words):
 
 
 def splice(text, values, places, source="netlist"):
-    """The netlist with each lead of values in series at its place and each node's capacitance
-    to ground; a value of 0 adds nothing. Every place must be found exactly once."""
+    """The netlist with each lead of values in series at its place, each node's capacitance to
+    ground and each coupling as a K between its spirals' series inductors; a value of 0 adds
+    nothing. Every place must be found exactly once.
+
+    ngspice 45 prefixes a K line inside a subcircuit with the instance's path, so it can't name
+    an inductor of a deeper instance. The K lines therefore go at the netlist's top level and
+    name the inductors by their flattened names through the benches' instance of the top cell
+    (l.xdut.xlg.x1.l1)."""
     lines, logical = _logical(text)
     cells = _subckts(logical, source)
     added = {}
@@ -242,6 +330,16 @@ def splice(text, values, places, source="netlist"):
         added.setdefault(node.cell.lower(), []).append(
             f"CP_{name} {node.net} {places.ground} {value:g}f")
 
+    coupled = []
+    for name, pair in (places.couplings or {}).items():
+        value = values[COUPLING][name]
+        if not value:
+            continue
+        key = f"{COUPLING}.{name}"
+        inductors = [_series_inductor(logical, cells, places.top, instance, source, key)
+                     for instance in (pair.first, pair.second)]
+        coupled.append(f"K_{name} {inductors[0]} {inductors[1]} {value:g}")
+
     skip = set()
     for index in renamed:
         skip.update(range(index + 1, index + 1 + _continuations(lines, index)))
@@ -259,7 +357,41 @@ def splice(text, values, places, source="netlist"):
             out.append("* ---- PARASITICS ----")
             out += added[ends[index]]
         out.append(line)
+    if coupled:
+        out += ["", "* ---- COUPLING ----"] + coupled
     return "\n".join(out) + "\n"
+
+
+def _series_inductor(logical, cells, top, instance, source, key):
+    """The flattened name of a spiral instance's series inductor, as a K line at the deck's top
+    level names it: the spiral cell's one inductor, or else the series inductor of its one
+    instance of the spiral model."""
+    start, stop, _ = _cell(cells, top.cell, source, key)
+    hits = [line.split() for index, line in logical
+            if start < index < stop and line.split()
+            and line.split()[0].lower() == instance.lower()]
+    if len(hits) != 1:
+        raise ParasiticError(source, key, f"spiral {instance} found {len(hits)} times in "
+                                          f"subcircuit {top.cell}")
+    words = hits[0]
+    if not words[0].lower().startswith("x"):
+        raise ParasiticError(source, key, f"{instance} is not a subcircuit instance")
+    cell = [word for word in words[1:] if "=" not in word][-1]
+    start, stop, _ = _cell(cells, cell, source, key)
+    body = [line.split() for index, line in logical
+            if start < index < stop and line.split() and not line.startswith(("*", "."))]
+    own = [element[0] for element in body if element[0].lower().startswith("l")]
+    models = [element[0] for element in body if element[0].lower().startswith("x")
+              and [word for word in element[1:] if "=" not in word][-1].lower() == SPIRAL_MODEL]
+    if len(own) == 1 and not models:
+        path = [top.instance, instance, own[0]]
+    elif len(models) == 1 and not own:
+        path = [top.instance, instance, models[0], SPIRAL_SERIES_L]
+    else:
+        raise ParasiticError(source, key, f"{instance}'s cell {cell} holds {len(own)} inductors "
+                                          f"and {len(models)} {SPIRAL_MODEL} instances, not "
+                                          f"exactly one of either")
+    return "l." + ".".join(path).lower()
 
 
 def _position(words, pin):
@@ -303,6 +435,17 @@ def bench_deck(deck_text, header, netlist):
     return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:]) + "\n"
 
 
+def _holds_top(deck_text, top, deck):
+    # the K lines name the spirals through this instance
+    for _, line in _logical(deck_text)[1]:
+        words = [word for word in line.split() if "=" not in word]
+        if words and words[0].lower() == top.instance.lower() \
+                and words[-1].lower() == top.cell.lower():
+            return
+    raise ValueError(f"{deck}: no instance {top.instance} of {top.cell}, which the coupling's K "
+                     f"lines name")
+
+
 def run_bench(deck, parasitic_file, places_file, environ):
     from . import ngspice, runner
 
@@ -322,6 +465,8 @@ def run_bench(deck, parasitic_file, places_file, environ):
     deck = Path(deck)
     if not deck.is_file():
         raise ValueError(f"{deck}: bench deck not found")
+    if any(values[COUPLING].values()):
+        _holds_top(deck.read_text(), places.top, deck)
     text = bench_deck(deck.read_text(), Path(environ["SIGNOFF_HEADER"]).resolve(),
                       spliced.resolve())
     target = folder / deck.name
@@ -335,9 +480,11 @@ def run_bench(deck, parasitic_file, places_file, environ):
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python -m haven_sizer.parasitics",
-        description="run a bench deck on signoff's cells with a parasitic file's leads and node C")
+        description="run a bench deck on signoff's cells with a parasitic file's leads, node C "
+                    "and coupling")
     parser.add_argument("deck", help="rendered bench deck (build/benches/NAME.sp)")
-    parser.add_argument("--parasitics", required=True, help="parasitic file (node_c_ff, lead_ph)")
+    parser.add_argument("--parasitics", required=True,
+                        help="parasitic file (node_c_ff, lead_ph, coupling_k)")
     parser.add_argument("--places", required=True, help="the block's places file")
     args = parser.parse_args(argv)
     try:

@@ -409,18 +409,30 @@ def filament_mutual_h(first, second):
     return MU0 / (4 * math.pi) * cosine * float(np.sum(weights * jacobian * potential))
 
 
-def partial_inductance_h(points_um, width_um, thick_um):
-    """Greenhouse sum over a polyline in um: the bar self term of every straight piece and the
-    mutual term of every pair, signed by the current's direction."""
+def _pieces_m(points_um):
     points = [(x * 1e-6, y * 1e-6) for x, y in points_um]
     pieces = [(p, q) for p, q in zip(points, points[1:]) if math.dist(p, q) > 1e-12]
     if not pieces:
         raise SpiralError("the path has no straight piece")
+    return pieces
+
+
+def partial_inductance_h(points_um, width_um, thick_um):
+    """Greenhouse sum over a polyline in um: the bar self term of every straight piece and the
+    mutual term of every pair, signed by the current's direction."""
+    pieces = _pieces_m(points_um)
     total = sum(bar_self_h(math.dist(p, q), width_um * 1e-6, thick_um * 1e-6) for p, q in pieces)
     for i, piece in enumerate(pieces):
         for other in pieces[i + 1:]:
             total += 2 * filament_mutual_h(piece, other)
     return total
+
+
+def lines_mutual_h(first_um, second_um):
+    """Mutual inductance of two coplanar polylines in um, each signed by the current's direction
+    along it: the filament term of every pair of their straight pieces."""
+    return sum(filament_mutual_h(piece, other)
+               for piece in _pieces_m(first_um) for other in _pieces_m(second_um))
 
 
 def summed_inductance_h(geometry, thick_um=TM2_THICK_UM):

@@ -12,7 +12,7 @@ from haven_sizer.layout import route
 from haven_sizer.layout.layers import LAYERS
 from haven_sizer.layout.spice_reader import read_subckt
 
-from conftest import engine_env
+from conftest import block_script, engine_env
 
 PORTS = {"BASE": "Metal2", "EMIT": "Metal2", "DRAIN": "Metal2", "VCAS": "Metal2", "GND": "Metal1"}
 POLY_RES = (128, 0)   # the kit's PolyRes: a poly resistor's body
@@ -117,6 +117,23 @@ def test_every_port_is_labelled_on_its_metal_in_the_top_cell(core_gds):
     for port, metal in PORTS.items():
         assert found.get(port) == (metal, True), f"{port}: {found.get(port)}"
     assert sorted(found) == sorted(PORTS)
+
+
+def test_the_floorplan_holds_the_core_as_drawn_mirrored(core_gds):
+    # the layout budget's floorplan places lna_core mirrored in x about its origin
+    plan = block_script("blocks/lna/layout_budget.py")
+    ly, _ = core_gds
+    top = ly.top_cell()
+    box = top.dbbox()
+    assert plan.CORE_BOX == pytest.approx((-box.right, box.bottom, -box.left, box.top), abs=1e-6)
+    labels = {}
+    for metal in ("Metal1", "Metal2"):
+        for shape in top.shapes(li(ly, f"{metal}.text")).each():
+            if shape.is_text():
+                point = shape.text.trans.disp
+                labels[shape.text.string] = (-point.x * ly.dbu, point.y * ly.dbu)
+    for pin, place in plan.CORE_PINS.items():
+        assert place == pytest.approx(labels[pin], abs=1e-6), pin
 
 
 def test_bias_ports_are_labelled_on_metal4_tracks(bias_gds):

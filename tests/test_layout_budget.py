@@ -22,9 +22,11 @@ def rules():
 
 def test_every_budget_figure_is_its_wiring_within_5_percent(drawings):
     rows = drawings.compare()
-    assert len(rows) == 10
+    assert len(rows) == 13
     for section, name, value, figure, _ in rows:
         assert figure == pytest.approx(value, rel=drawings.AGREE), (section, name)
+    assert {name for section, name, *_ in rows if section == "coupling_k"} == {
+        "LG_LD", "LG_LS", "LS_LD"}
 
 
 def test_a_budget_figure_apart_from_its_wiring_fails_the_script(drawings, tmp_path, root):
@@ -37,10 +39,124 @@ def test_a_budget_figure_apart_from_its_wiring_fails_the_script(drawings, tmp_pa
     assert drawings.main(["--budget", str(kept)]) == 0
 
 
+@pytest.mark.parametrize("figure, met", [("-0.00319", 0), ("-0.00291", 0), ("-0.00322", 1),
+                                         ("-0.00288", 1), ("0.0030", 1), ("0", 1)])
+def test_a_coupling_factor_apart_from_the_floorplan_fails_the_script(drawings, tmp_path, root,
+                                                                     figure, met):
+    # the floorplan gives -0.003044; a budget figure within 5 % of it lies from -0.002899 to
+    # -0.003204
+    text = (root / "blocks" / "lna" / "layout_budget.yaml").read_text()
+    moved = tmp_path / "budget.yaml"
+    moved.write_text(text.replace("LG_LD: -0.0030 ", f"LG_LD: {figure} "))
+    assert drawings.main(["--budget", str(moved)]) == met
+
+
 def test_a_budget_name_without_a_drawing_fails(drawings, tmp_path, root, monkeypatch):
     monkeypatch.delitem(drawings.LEADS, "LD")
     with pytest.raises(ValueError, match="lead_ph and the drawings differ in LD"):
         drawings.compare(root / "blocks" / "lna" / "layout_budget.yaml")
+
+
+# ---- FLOORPLAN ----
+
+def shifted(drawings, monkeypatch, instance, dx, dy):
+    key, (x, y), *rest = drawings.SPIRALS[instance]
+    monkeypatch.setitem(drawings.SPIRALS, instance, (key, (x + dx, y + dy), *rest))
+
+
+def test_the_floorplan_keeps_every_ring_5_um_clear_and_every_lead_in_its_length(drawings):
+    cells = drawings.plan()
+    drawings.check_plan(cells)
+    # Ld straight above the drain on its 23 um lead: the pin is 1.8 um inside the core's edge
+    # and the lead's end 2 um beyond Ld's ring, so the ring is 23.2 um above the core
+    assert drawings.box_gap_um(cells["XLD"][2], drawings.CORE_BOX) == pytest.approx(23.2)
+    assert cells["XLD"][3]["LB"] == pytest.approx((-2.91, 41.46))
+
+
+@pytest.mark.parametrize("dy, message", [(-18.1, None), (-18.3, "XLD is 4.90")])
+def test_a_spiral_too_near_the_core_fails(drawings, monkeypatch, dy, message):
+    shifted(drawings, monkeypatch, "XLD", 0, dy)
+    cells = {"XLD": drawings.plan()["XLD"]}
+    if message is None:
+        drawings.check_plan(cells)
+        return
+    with pytest.raises(ValueError, match=f"{message}.* um from lna_core, less than 5 um"):
+        drawings.check_plan(cells)
+
+
+def test_two_spirals_too_near_each_other_fail_in_either_order(drawings, monkeypatch):
+    # Ls moved 2.5 um right and down: its ring 4.5 um from Lg's
+    shifted(drawings, monkeypatch, "XLS", 2.5, -2.5)
+    with pytest.raises(ValueError, match="XLG is .* um from XLS, less than 5 um"):
+        drawings.check_plan(drawings.plan())
+    order = {name: drawings.SPIRALS[name] for name in ("XLS", "XLD", "XLG")}
+    monkeypatch.setattr(drawings, "SPIRALS", order)
+    with pytest.raises(ValueError, match="XLS is .* um from XLG, less than 5 um"):
+        drawings.check_plan(drawings.plan())
+
+
+@pytest.mark.parametrize("dy, fails", [(0.0, False), (-0.1, True)])
+def test_a_port_beyond_its_leads_length_fails(drawings, monkeypatch, dy, fails):
+    # Lg's base lead runs 5 um down and 18 um across: 23 um, its whole budget
+    shifted(drawings, monkeypatch, "XLG", 0, dy)
+    cells = {"XLG": drawings.plan()["XLG"]}
+    if not fails:
+        drawings.check_plan(cells)
+        return
+    with pytest.raises(ValueError, match="XLG: LB is 23.10 um from BASE.*lead LG's 23 um"):
+        drawings.check_plan(cells)
+
+
+def test_a_turn_off_the_quarters_fails(drawings, monkeypatch):
+    key, centre, _, *rest = drawings.SPIRALS["XLS"]
+    monkeypatch.setitem(drawings.SPIRALS, "XLS", (key, centre, 45, *rest))
+    with pytest.raises(ValueError, match="XLS: a turn of 45 degrees"):
+        drawings.plan()
+
+
+def test_a_pair_with_a_spiral_off_the_plan_fails(drawings, monkeypatch):
+    monkeypatch.delitem(drawings.SPIRALS, "XLS")
+    with pytest.raises(ValueError, match="LG_LS: XLS has no place in the plan"):
+        drawings.compare()
+
+
+def test_the_coupling_is_the_engines_mutual_over_each_spirals_sum(drawings):
+    cells = drawings.plan()
+    k, edge = drawings.coupling(cells, "XLG", "XLD")
+    lg, ld = cells["XLG"][0], cells["XLD"][0]
+    mutual = spiral.lines_mutual_h(cells["XLG"][1], cells["XLD"][1])
+    assert k == pytest.approx(mutual / math.sqrt(spiral.summed_inductance_h(lg)
+                                                 * spiral.summed_inductance_h(ld)))
+    assert drawings.coupling(cells, "XLD", "XLG")[0] == pytest.approx(k, rel=1e-6)
+    # Lg's outer turn tops out 39.25 um above its centre, Ld's bottoms out 42.07 um below its own
+    assert edge == pytest.approx((92.525 - 42.065) - (-58.39 + 39.25), abs=0.01)
+
+
+# ---- MUTUAL INDUCTANCE AGAINST THE DIPOLE FORMULA ----
+
+def square(x_um, side_um, clockwise=True):
+    half = side_um / 2
+    points = [(x_um - half, half), (x_um + half, half), (x_um + half, -half),
+              (x_um - half, -half), (x_um - half, half)]
+    return points if clockwise else points[::-1]
+
+
+@pytest.mark.parametrize("sizes, tolerance", [(10, 0.02), (20, 0.005)])
+def test_two_far_loops_in_one_plane_couple_as_two_dipoles(sizes, tolerance):
+    # coplanar dipoles: M = -mu0 A1 A2 / (4 pi r^3), negative for currents turning the same way
+    side = 10.0
+    area = (side * 1e-6) ** 2
+    dipole = -MU0 * area * area / (4 * math.pi * (sizes * side * 1e-6) ** 3)
+    same = spiral.lines_mutual_h(square(0, side), square(sizes * side, side))
+    assert same == pytest.approx(dipole, rel=tolerance)
+    opposite = spiral.lines_mutual_h(square(0, side), square(sizes * side, side, False))
+    assert opposite == pytest.approx(-dipole, rel=tolerance)
+    assert same < 0 < opposite
+
+
+def test_a_path_with_no_piece_has_no_mutual():
+    with pytest.raises(spiral.SpiralError, match="no straight piece"):
+        spiral.lines_mutual_h([(0, 0), (0, 0)], square(100, 10))
 
 
 # ---- PARTIAL INDUCTANCE ----
@@ -167,7 +283,7 @@ def test_s11_at_best_0c_worsens_as_the_emitter_lead_grows(root, tmp_path):
     found = []
     for lead_ph in (0, 15, 30, 45):
         budget = tmp_path / f"ls_{lead_ph}.yaml"
-        budget.write_text(f"lead_ph: {{LS: {lead_ph}}}\nnode_c_ff: {{}}\n")
+        budget.write_text(f"lead_ph: {{LS: {lead_ph}}}\nnode_c_ff: {{}}\ncoupling_k: {{}}\n")
         result = runner.evaluate(root, "lna", [{}], [("best", 0.0)], ["sp"],
                                  run_root=tmp_path / f"run_{lead_ph}", parasitics=budget)[0]
         assert isinstance(result, dict), result

@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import shutil
@@ -5,9 +6,12 @@ import subprocess
 import sys
 
 import pytest
+import yaml
 
-from haven_sizer import corners, netlist, parasitics, runner, sizing
+from haven_sizer import corners, netlist, ngspice, parasitics, runner, sizing, spiral
 from haven_sizer import spec as spec_mod
+
+from conftest import engine_env
 
 CASES = "parasitics"
 
@@ -22,10 +26,14 @@ def sized(root):
     return sizing.load(root / "blocks" / "lna" / "sizing.yaml")
 
 
+TOP_LEVEL = ""
+
+
 def cell_lines(text):
-    """{subcircuit: sorted element lines} of a netlist, comments and blank lines left out."""
-    found = {}
-    name = None
+    """{subcircuit: sorted element lines} of a netlist, comments and blank lines left out; the
+    lines outside every subcircuit under TOP_LEVEL."""
+    found = {TOP_LEVEL: []}
+    name = TOP_LEVEL
     for line in text.splitlines():
         words = line.split()
         if not words or line.startswith("*"):
@@ -34,8 +42,8 @@ def cell_lines(text):
             name = words[1]
             found[name] = []
         elif words[0].lower() == ".ends":
-            name = None
-        elif name:
+            name = TOP_LEVEL
+        else:
             found[name].append(" ".join(words))
     return {cell: sorted(lines) for cell, lines in found.items()}
 
@@ -62,6 +70,30 @@ def test_garbled_places_file_fails_naming_file_and_key(folder, name, key):
     assert name in str(caught.value) and key in str(caught.value)
 
 
+def test_places_file_reads_each_coupling_and_the_top_instance(folder, root):
+    places = parasitics.load_places(folder / "coupled_places.yaml")
+    assert places.top == parasitics.Top("top", "XT")
+    assert places.couplings == {"AB": parasitics.Coupling("AB", "XA", "XB")}
+    assert places.names("coupling_k") == ("AB",)
+    lna = parasitics.load_places(root / "blocks" / "lna" / "parasitic_places.yaml")
+    assert lna.top == parasitics.Top("lna", "XDUT")
+    assert {name: (pair.first, pair.second) for name, pair in lna.couplings.items()} == {
+        "LG_LD": ("XLG", "XLD"), "LG_LS": ("XLG", "XLS"), "LS_LD": ("XLS", "XLD")}
+    assert parasitics.load_places(folder / "places.yaml").couplings == {}
+
+
+@pytest.mark.parametrize("name, key, message", [
+    ("place_coupling_no_top.yaml", "top", "cell, instance"),
+    ("place_coupling_itself.yaml", "coupling_k.AA", "with itself"),
+    ("place_coupling_one_spiral.yaml", "coupling_k.AB", "two spiral instances"),
+])
+def test_garbled_coupling_place_fails_naming_file_and_key(folder, name, key, message):
+    with pytest.raises(parasitics.ParasiticError) as caught:
+        parasitics.load_places(folder / name)
+    assert name in str(caught.value) and key in str(caught.value)
+    assert message in str(caught.value)
+
+
 # ---- THE LAYOUT BUDGET'S FORMAT ----
 
 def test_layout_budget_names_every_place_of_the_lna(root):
@@ -69,6 +101,8 @@ def test_layout_budget_names_every_place_of_the_lna(root):
     budget = parasitics.load(root / "blocks" / "lna" / "layout_budget.yaml", places)
     assert budget["lead_ph"] == {"LS": 30, "LG": 10, "LD": 10, "GATE": 30, "CGGND": 15}
     assert budget["node_c_ff"] == {"DRAIN": 10, "RFOUT": 5, "BASE": 5, "EMIT": 5, "RFIN": 5}
+    assert set(budget["coupling_k"]) == {"LG_LD", "LG_LS", "LS_LD"}
+    assert all(-1 < k < 0 for k in budget["coupling_k"].values())
 
 
 @pytest.mark.parametrize("name, key", [
@@ -81,6 +115,36 @@ def test_garbled_budget_fails_naming_file_and_key(root, folder, name, key):
     with pytest.raises(parasitics.ParasiticError) as caught:
         parasitics.load(folder / name, places)
     assert name in str(caught.value) and key in str(caught.value)
+
+
+@pytest.mark.parametrize("name, key, message", [
+    ("coupling_one.yaml", "coupling_k.LG_LD", "1.0 must be a finite number above -1"),
+    ("coupling_minus_one.yaml", "coupling_k.LG_LD", "-1.0 must be a finite number above -1"),
+    ("coupling_nan.yaml", "coupling_k.LG_LD", "nan must be"),
+    ("coupling_text.yaml", "coupling_k.LG_LD", "'weak' is not a number"),
+    ("coupling_flag.yaml", "coupling_k.LG_LD", "True is not a number"),
+    ("coupling_unknown_pair.yaml", "coupling_k.LG_LQ", "unknown name"),
+    ("coupling_list.yaml", "coupling_k", "expected a mapping"),
+    ("coupling_missing.yaml", "coupling_k", "missing section"),
+])
+def test_garbled_coupling_factor_fails_naming_file_and_key(root, folder, name, key, message):
+    places = parasitics.load_places(root / "blocks" / "lna" / "parasitic_places.yaml")
+    with pytest.raises(parasitics.ParasiticError) as caught:
+        parasitics.load(folder / name, places)
+    assert name in str(caught.value) and f"{key}:" in str(caught.value)
+    assert message in str(caught.value)
+
+
+def test_a_coupling_factor_just_inside_one_is_read(root, folder):
+    places = parasitics.load_places(root / "blocks" / "lna" / "parasitic_places.yaml")
+    found = parasitics.load(folder / "coupling_near_one.yaml", places)
+    assert found["coupling_k"] == {"LG_LD": 0.99, "LG_LS": 0.0, "LS_LD": -0.99}
+
+
+def test_a_coupling_section_without_coupling_places_fails(folder):
+    places = parasitics.load_places(folder / "places.yaml")
+    with pytest.raises(parasitics.ParasiticError, match="coupling_k: unknown section"):
+        parasitics.load(folder / "coupled.yaml", places)
 
 
 # ---- SPLICE ----
@@ -129,6 +193,80 @@ def test_a_place_not_found_once_fails_naming_it(folder, places_file, netlist_fil
     assert netlist_file in str(caught.value)
 
 
+def test_coupling_is_a_k_at_the_top_level_between_the_spirals_series_inductors(folder):
+    places = parasitics.load_places(folder / "coupled_places.yaml")
+    values = parasitics.load(folder / "coupled.yaml", places)
+    text = parasitics.splice((folder / "coupled_cells.spice").read_text(), values, places)
+    lines = cell_lines(text)
+    assert lines[TOP_LEVEL] == ["K_AB l.xt.xa.x1.l1 l.xt.xb.l1 -0.02"]
+    assert lines["spiral_a"] == ["X1 LA LB SUB inductor2 w=5u s=2u d=40.5u nr_r=3 oxide=0"]
+    assert text.rstrip().endswith("K_AB l.xt.xa.x1.l1 l.xt.xb.l1 -0.02")
+
+
+def test_zero_coupling_adds_no_k(folder):
+    places = parasitics.load_places(folder / "coupled_places.yaml")
+    values = parasitics.load(folder / "coupled_zero.yaml", places)
+    text = parasitics.splice((folder / "coupled_cells.spice").read_text(), values, places)
+    assert cell_lines(text)[TOP_LEVEL] == [] and "K_" not in text
+
+
+@pytest.mark.parametrize("places_file, message", [
+    ("place_coupling_absent.yaml", "coupling_k.AQ: spiral XQ found 0 times in subcircuit top"),
+    ("place_coupling_no_inductor.yaml", "coupling_k.AC: XC's cell cap holds 0 inductors and 0 "
+                                        "inductor2 instances"),
+])
+def test_a_coupling_without_its_spiral_fails_naming_it(folder, places_file, message):
+    places = parasitics.load_places(folder / places_file)
+    values = values_for(places)
+    values["coupling_k"] = {name: 0.01 for name in places.couplings}
+    with pytest.raises(parasitics.ParasiticError) as caught:
+        parasitics.splice((folder / "coupled_cells.spice").read_text(), values, places,
+                          "coupled_cells.spice")
+    assert message in str(caught.value) and "coupled_cells.spice" in str(caught.value)
+
+
+def test_a_k_inside_a_subcircuit_reaches_no_deeper_inductor_but_one_at_the_top_does(tmp_path):
+    # ngspice 45 prefixes every name on a K line inside a subcircuit with the instance's path
+    deck = ("* coupling reach\n.subckt coil A B\nL1 A B 1n\n.ends coil\n"
+            ".subckt pair A B C D\nXP A B coil\nXQ C D coil\n{inside}.ends pair\n"
+            "I1 0 a dc 0 ac 1\nV2 b 0 0\nXT a b c 0 pair\n{outside}"
+            ".control\nac lin 1 1e9 1e9\nlet vc = imag(v(c))\necho \"vc = $&vc\"\n.endc\n.end\n")
+    inside = tmp_path / "inside"
+    inside.mkdir()
+    (inside / "deck.sp").write_text(deck.format(inside="K1 XP.L1 XQ.L1 0.5\n", outside=""))
+    with pytest.raises(ngspice.NgspiceError, match="non-existent inductor"):
+        ngspice.run_deck(inside / "deck.sp", inside, ["vc"])
+    outside = tmp_path / "outside"
+    outside.mkdir()
+    (outside / "deck.sp").write_text(deck.format(inside="",
+                                                 outside="K1 l.xt.xp.l1 l.xt.xq.l1 0.5\n"))
+    found = ngspice.run_deck(outside / "deck.sp", outside, ["vc"])
+    assert found["vc"] == pytest.approx(2 * math.pi * 1e9 * 0.5e-9, rel=1e-6)
+
+
+@pytest.mark.parametrize("k", [0.3, -0.3])
+def test_the_spliced_k_couples_the_spiral_models_inductor_by_hand(folder, tmp_path, k):
+    # 1 A into XA's LA, LB grounded; XB's LA open, so its port holds jw M with M = k sqrt(La Lb)
+    places = parasitics.load_places(folder / "coupled_places.yaml")
+    values = parasitics.load(folder / "coupled_zero.yaml", places)
+    values["coupling_k"]["AB"] = k
+    values["lead_ph"]["LA"] = 0.0
+    values["node_c_ff"]["MID"] = 0.0
+    cells = (folder / "coupled_cells.spice").read_text().replace(
+        "XA IN MID VSS", "XA IN VSS VSS").replace("XB MID OUT VSS", "XB OPEN VSS VSS")
+    model = netlist.render_spiral_model(tmp_path / "model.spice", 20e9)
+    (tmp_path / "deck.sp").write_text(
+        "* coupling by hand\n"
+        f".include {model}\n" + parasitics.splice(cells, values, places)
+        + "I1 0 in dc 0 ac 1\nXT in out 0 top\nROUT out 0 50\n"
+        ".control\nac lin 1 10e9 10e9\nlet vm = imag(v(xt.open))\nlet vr = real(v(xt.open))\n"
+        'echo "vm = $&vm"\necho "vr = $&vr"\n.endc\n.end\n')
+    found = ngspice.run_deck(tmp_path / "deck.sp", tmp_path, ["vm", "vr"])
+    la = spiral.sheet_inductance_h(spiral.Geometry(5, 2, 40.5, 3))
+    assert found["vm"] == pytest.approx(2 * math.pi * 10e9 * k * math.sqrt(la * 1e-9), rel=1e-4)
+    assert abs(found["vr"]) < 1e-9
+
+
 def test_the_lna_spliced_equals_the_lna_rendered_with_the_budget(root, tmp_path, sized):
     budget = root / "blocks" / "lna" / "layout_budget.yaml"
     templated = runner._Call(root, "lna", [("typ", 27.0)], ["sp"], 1, budget)
@@ -142,6 +280,10 @@ def test_the_lna_spliced_equals_the_lna_rendered_with_the_budget(root, tmp_path,
     assert cell_lines(spliced) == rendered
     assert any(line.startswith("LP_GATE ") for line in rendered["lna_core"])
     assert any(line.startswith("CP_RFIN ") for line in rendered["lna"])
+    assert [line.split()[:3] for line in rendered[TOP_LEVEL]] == [
+        ["K_LG_LD", "l.xdut.xlg.x1.l1", "l.xdut.xld.x1.l1"],
+        ["K_LG_LS", "l.xdut.xlg.x1.l1", "l.xdut.xls.x1.l1"],
+        ["K_LS_LD", "l.xdut.xls.x1.l1", "l.xdut.xld.x1.l1"]]
 
 
 # ---- COMMAND BENCH ----
@@ -211,6 +353,100 @@ def test_command_bench_with_a_failing_deck_fails(root, tmp_path, cases):
     found = command(root, deck, cases / CASES / "budget_zero.yaml", env)
     assert found.returncode == 1
     assert "error" in found.stderr.lower() and " = " not in found.stdout
+
+
+def budget_with(root, tmp_path, name, coupling):
+    """The layout budget with its coupling factors replaced."""
+    data = yaml.safe_load((root / "blocks" / "lna" / "layout_budget.yaml").read_text())
+    data["coupling_k"] = coupling
+    path = tmp_path / name
+    path.write_text(yaml.safe_dump(data))
+    return path
+
+
+# The review's case (DR-27): k(Lg, Ld) = +0.01 took S11 over the band at best 0 C from -12.26 to
+# -8.35 dB and -0.01 to -9.26 dB, with the budget's leads and node capacitances in place.
+def test_lg_ld_coupling_of_either_sign_moves_s11_over_the_band(root, tmp_path):
+    build, env = signoff_like(root, tmp_path, "best", 0)
+    found = {}
+    for k in (0.0, 0.01, -0.01):
+        name = f"k{k:+g}"
+        budget = budget_with(root, tmp_path, f"{name}.yaml",
+                             {"LG_LD": k, "LG_LS": 0.0, "LS_LD": 0.0})
+        env["SIGNOFF_DIR"] = str(tmp_path / name)
+        done = command(root, build / "benches" / "sp.sp", budget, env)
+        assert done.returncode == 0, done.stderr
+        found[k] = figures(done.stdout)["s11_band_db"]
+        spliced = (tmp_path / name / "cells_with_parasitics.spice").read_text()
+        assert ("K_LG_LD " in spliced) == bool(k)
+    assert found[0.01] - found[0.0] > 2.0
+    assert found[-0.01] - found[0.0] > 1.0
+    assert found[0.01] > found[-0.01]
+
+
+@pytest.mark.parametrize("name", ["coupling_one.yaml", "coupling_minus_one.yaml",
+                                  "coupling_text.yaml", "coupling_missing.yaml"])
+def test_command_bench_with_a_garbled_coupling_fails(root, tmp_path, cases, name):
+    build, env = signoff_like(root, tmp_path, "typ", 27)
+    found = command(root, build / "benches" / "kwide.sp", cases / CASES / name, env)
+    assert found.returncode == 1
+    assert name in found.stderr and "coupling_k" in found.stderr
+    assert " = " not in found.stdout
+
+
+def test_budget_command_with_a_coupling_of_one_fails_before_any_run(root, tmp_path, cases):
+    budget = cases / CASES / "coupling_one.yaml"
+    done = subprocess.run([sys.executable, "-m", "haven_sizer.cli", "lna", "budget",
+                           "--parasitics", str(budget), "--build", str(tmp_path)],
+                          cwd=root, env=engine_env(), capture_output=True, text=True, timeout=600)
+    assert done.returncode == 1
+    assert "coupling_one.yaml" in done.stderr and "coupling_k.LG_LD" in done.stderr
+    assert not (tmp_path / "budget").exists()
+
+
+def test_command_bench_coupling_a_spiral_not_in_the_netlist_fails(root, tmp_path):
+    project = tmp_path / "project"
+    shutil.copytree(root / "blocks", project / "blocks")
+    shutil.copytree(root / "signoff", project / "signoff")
+    places = project / "blocks" / "lna" / "parasitic_places.yaml"
+    places.write_text(places.read_text().replace("LS_LD: [XLS, XLD]", "LS_LD: [XLS, XLQ]"))
+    build, env = signoff_like(root, tmp_path, "typ", 27, project=project)
+    budget = budget_with(root, tmp_path, "budget.yaml",
+                         {"LG_LD": 0.0, "LG_LS": 0.0, "LS_LD": 0.01})
+    found = command(root, build / "benches" / "kwide.sp", budget, env, project)
+    assert found.returncode == 1
+    assert "coupling_k.LS_LD: spiral XLQ found 0 times in subcircuit lna" in found.stderr
+    assert " = " not in found.stdout
+
+
+def test_command_bench_whose_deck_lacks_the_top_instance_fails(root, tmp_path, cases):
+    build, env = signoff_like(root, tmp_path, "typ", 27)
+    deck = tmp_path / "renamed.sp"
+    deck.write_text((build / "benches" / "kwide.sp").read_text().replace("XDUT ", "XLNA "))
+    budget = root / "blocks" / "lna" / "layout_budget.yaml"
+    found = command(root, deck, budget, env)
+    assert found.returncode == 1
+    assert "no instance XDUT of lna" in found.stderr and " = " not in found.stdout
+
+
+def test_templates_refuse_a_coupling_of_no_pair_they_know(root, sized):
+    places = parasitics.load_places(root / "blocks" / "lna" / "parasitic_places.yaml")
+    values = values_for(places, 0.0)
+    values["coupling_k"] = {"LG_LQ": 0.01}
+    env = netlist.environment(root / "blocks" / "lna" / "templates", values)
+    table = spec_mod.load(root / "signoff" / "lna.limits.toml")
+    with pytest.raises(netlist.RenderError, match="coupling LG_LQ names no pair of spirals"):
+        env.get_template("lna.spice.j2").render(**sized, spec=table)
+
+
+def test_the_ripple_replica_carries_the_coupling_of_its_own_spirals(root, tmp_path, sized):
+    budget = root / "blocks" / "lna" / "layout_budget.yaml"
+    call = runner._Call(root, "lna", [("typ", 27.0)], ["ripple"], 1, budget)
+    _, texts = call.render(sized, tmp_path / "cells")
+    lines = [line.split()[:3] for line in texts["ripple"].splitlines() if line.startswith("K_")]
+    assert lines == [["K_LG_LD", "l.xrep.xlg.x1.l1", "l.xrep.xld.x1.l1"],
+                     ["K_LG_LS", "l.xrep.xlg.x1.l1", "l.xrep.xls.x1.l1"],
+                     ["K_LS_LD", "l.xrep.xls.x1.l1", "l.xrep.xld.x1.l1"]]
 
 
 def test_bench_deck_keeps_the_title_line_first():

@@ -1,14 +1,18 @@
 import argparse
+import math
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from haven_sizer import parasitics, wiring  # noqa: E402
+from haven_sizer import parasitics, sizing, spiral, wiring  # noqa: E402
+from haven_sizer.layout import pcells  # noqa: E402
+from haven_sizer.layout import spiral as spiral_cell  # noqa: E402
 
 BUDGET = ROOT / "blocks" / "lna" / "layout_budget.yaml"
 PLACES = ROOT / "blocks" / "lna" / "parasitic_places.yaml"
+SIZING = ROOT / "blocks" / "lna" / "sizing.yaml"
 # A budget figure stands for the wiring below when the two agree this closely.
 AGREE = 0.05
 
@@ -36,9 +40,160 @@ NODES = {
 }
 
 
-def drawn():
-    """Each budget name's figure from its wiring: {section: {name: (value, words)}}, leads in pH
-    and nodes in fF."""
+# ---- FLOORPLAN ----
+# The top cell's plan, from which the spirals' coupling is drawn. lna_core is placed mirrored in
+# x about its own origin, which is the plan's origin; its box and the pins of the leads are
+# those of blocks/lna/layout.py's drawing, mirrored (tests/test_layout.py holds them to it).
+CORE_BOX = (-10.375, -6.94, 35.085, 20.26)       # left, bottom, right, top (um)
+CORE_PINS = {"BASE": (1.175, -5.14), "EMIT": (-1.525, -5.14), "DRAIN": (-2.91, 18.46)}
+
+# Each spiral cell: its sizing key, the centre of its turns (um), its turn counter-clockwise
+# from the cell as drawn (leads below the centre, LA left of LB), and the lead of LEADS that
+# joins its port to the core's pin. A lead may bend, but it is no longer than its first piece.
+SPIRALS = {
+    "XLG": ("lg", (22.675, -58.39), 180, "LG", "LB", "BASE"),
+    "XLS": ("ls", (-71.635, -5.14), 90, "LS", "LA", "EMIT"),
+    "XLD": ("ld", (-6.41, 92.525), 0, "LD", "LB", "DRAIN"),
+}
+SPACE_UM = 5.0      # least gap between two spirals' rings, or a ring and the core
+
+
+def turned(point, degrees):
+    quarters = round(degrees / 90) % 4
+    x, y = point
+    for _ in range(quarters):
+        x, y = -y, x
+    return x, y
+
+
+def placed(points, centre, degrees):
+    return [(centre[0] + x, centre[1] + y) for x, y in (turned(p, degrees) for p in points)]
+
+
+def box_gap_um(first, second):
+    """Gap between two boxes (left, bottom, right, top); less than 0 where they overlap."""
+    across = max(first[0] - second[2], second[0] - first[2])
+    along = max(first[1] - second[3], second[1] - first[3])
+    if across < 0 and along < 0:
+        return max(across, along)
+    return math.hypot(max(across, 0), max(along, 0))
+
+
+def segment_distance_um(first, second):
+    (ax, ay), (bx, by) = first
+    (cx, cy), (dx, dy) = second
+
+    def cross(ox, oy, px, py, qx, qy):
+        return (px - ox) * (qy - oy) - (py - oy) * (qx - ox)
+
+    if (cross(ax, ay, bx, by, cx, cy) * cross(ax, ay, bx, by, dx, dy) < 0
+            and cross(cx, cy, dx, dy, ax, ay) * cross(cx, cy, dx, dy, bx, by) < 0):
+        return 0.0
+
+    def to_segment(point, start, end):
+        length = math.dist(start, end) ** 2
+        if length == 0:
+            return math.dist(point, start)
+        along = ((point[0] - start[0]) * (end[0] - start[0])
+                 + (point[1] - start[1]) * (end[1] - start[1])) / length
+        along = min(max(along, 0.0), 1.0)
+        return math.dist(point, (start[0] + along * (end[0] - start[0]),
+                                 start[1] + along * (end[1] - start[1])))
+
+    return min(to_segment((ax, ay), (cx, cy), (dx, dy)),
+               to_segment((bx, by), (cx, cy), (dx, dy)),
+               to_segment((cx, cy), (ax, ay), (bx, by)),
+               to_segment((dx, dy), (ax, ay), (bx, by)))
+
+
+def plan():
+    """Each spiral of SPIRALS as placed: {instance: (geometry, centre line, ring box, ports)},
+    the centre line, the box of the ptap ring's outer edge and the ends of LA and LB in the
+    plan's um. The ring and the ports are those of the spiral cell as haven_sizer.layout.spiral
+    draws it; only the two leads reach beyond the ring."""
+    inductors = sizing.load(SIZING)["inductors"]
+    found = {}
+    for instance, (key, centre, degrees, _, _, _) in SPIRALS.items():
+        if degrees % 90:
+            raise ValueError(f"{instance}: a turn of {degrees} degrees is not a multiple of 90")
+        if key not in inductors:
+            raise ValueError(f"{instance}: the sizing has no inductor {key}")
+        geometry = spiral.of_sizing(inductors[key])
+        layout = pcells.new_layout()
+        cell, drawing = spiral_cell.draw_cell(layout, f"lna_{key}", geometry.w_um, geometry.s_um,
+                                              geometry.d_um, geometry.nr_r)
+        ring = drawing.ring
+        corners = placed([(ring.left, ring.bottom), (ring.right, ring.top)], centre, degrees)
+        xs, ys = [x for x, _ in corners], [y for _, y in corners]
+        ports = {}
+        for name in ("LA", "LB"):
+            _, port = drawing.ports[name]
+            ports[name] = placed([(port.center().x / 1000, port.bottom / 1000)], centre,
+                                 degrees)[0]
+        found[instance] = (geometry, placed(spiral.centre_line(geometry), centre, degrees),
+                           (min(xs), min(ys), max(xs), max(ys)), ports)
+    return found
+
+
+def check_plan(cells):
+    """Every spiral's ring clear of the others and of the core by SPACE_UM, and each lead's port
+    within its lead's length of the core's pin; a ValueError otherwise."""
+    names = list(cells)
+    for index, instance in enumerate(names):
+        box = cells[instance][2]
+        if box_gap_um(box, CORE_BOX) < SPACE_UM:
+            raise ValueError(f"{instance} is {box_gap_um(box, CORE_BOX):.2f} um from lna_core, "
+                             f"less than {SPACE_UM:g} um")
+        for other in names[index + 1:]:
+            apart = box_gap_um(box, cells[other][2])
+            if apart < SPACE_UM:
+                raise ValueError(f"{instance} is {apart:.2f} um from {other}, less than "
+                                 f"{SPACE_UM:g} um")
+        _, _, _, lead, port, pin = SPIRALS[instance]
+        end = cells[instance][3][port]
+        reach = abs(end[0] - CORE_PINS[pin][0]) + abs(end[1] - CORE_PINS[pin][1])
+        length = math.dist(*LEADS[lead][2][0])
+        if reach > length + 1e-6:
+            raise ValueError(f"{instance}: {port} is {reach:.2f} um from {pin} along x and y, "
+                             f"longer than lead {lead}'s {length:g} um")
+
+
+def coupling(cells, first, second):
+    """k of two placed spirals: the mutual inductance of their centre lines over the root of
+    the product of each one's partial inductance (the Greenhouse sum), and the gap in um
+    between their outer turns' edges."""
+    geometry, line, _, _ = cells[first]
+    other, other_line, _, _ = cells[second]
+    mutual = spiral.lines_mutual_h(line, other_line)
+    k = mutual / math.sqrt(spiral.summed_inductance_h(geometry)
+                           * spiral.summed_inductance_h(other))
+    centres = min(segment_distance_um(piece, across)
+                  for piece in zip(line, line[1:]) for across in zip(other_line, other_line[1:]))
+    return k, centres - (geometry.w_um + other.w_um) / 2
+
+
+def couplings(places):
+    """{name: (k, words)} of each spiral pair of the places file, on the plan."""
+    cells = plan()
+    check_plan(cells)
+    found = {}
+    for name, pair in places.couplings.items():
+        for instance in (pair.first, pair.second):
+            if instance not in cells:
+                raise ValueError(f"{name}: {instance} has no place in the plan")
+        k, edge = coupling(cells, pair.first, pair.second)
+        words = (f"{pair.first} turned {SPIRALS[pair.first][2]}, {pair.second} turned "
+                 f"{SPIRALS[pair.second][2]}: {edge:.1f} um between the outer turns, "
+                 f"{box_gap_um(cells[pair.first][2], cells[pair.second][2]):.1f} um between "
+                 f"the rings")
+        found[name] = (k, words)
+    return found
+
+
+def drawn(places=None):
+    """Each budget name's figure from its wiring: {section: {name: (value, words)}}, leads in pH,
+    nodes in fF and coupling factors on the floorplan. The coupling is drawn only when places
+    is given."""
     rules = wiring.substrate_rules()
     leads = {name: (wiring.pieces_inductance_h(pieces, layer, width) * 1e12,
                     f"{layer}, {width:g} um wide: {words}")
@@ -49,16 +204,23 @@ def drawn():
                     for layer, length, width in rectangles)
         shapes = ", ".join(f"{layer} {length:g} x {width:g} um" for layer, length, width in rectangles)
         nodes[name] = (total * 1e15, f"{shapes}: {words}")
-    return {"lead_ph": leads, "node_c_ff": nodes}
+    found = {"lead_ph": leads, "node_c_ff": nodes}
+    if places is not None:
+        found[parasitics.COUPLING] = couplings(places)
+    return found
 
 
 def compare(budget_path=BUDGET):
     """Rows (section, name, budget, drawn, words); a name of the budget with no drawing, or a
-    drawing with no budget figure, is an error."""
-    values = parasitics.load(budget_path, parasitics.load_places(PLACES))
+    drawing with no budget figure, is an error. The coupling is drawn once the leads agree in
+    their names, because the floorplan measures each lead's length."""
+    places = parasitics.load_places(PLACES)
+    values = parasitics.load(budget_path, places)
     found = drawn()
     rows = []
-    for section in parasitics.SECTIONS:
+    for section in parasitics.SECTIONS + (parasitics.COUPLING,):
+        if section == parasitics.COUPLING:
+            found[section] = couplings(places)
         if set(values[section]) != set(found[section]):
             missing = sorted(set(values[section]) ^ set(found[section]))
             raise ValueError(f"{budget_path}: {section} and the drawings differ in "
@@ -69,12 +231,19 @@ def compare(budget_path=BUDGET):
     return rows
 
 
+def agrees(value, figure):
+    if value == 0:
+        return figure == 0
+    return abs(figure / value - 1) <= AGREE
+
+
 def table(rows):
-    units = {"lead_ph": "pH", "node_c_ff": "fF"}
+    units = {"lead_ph": " pH", "node_c_ff": " fF", parasitics.COUPLING: ""}
     lines = ["| name | budget | drawn | wiring |", "|---|---|---|---|"]
     for section, name, value, figure, words in rows:
         unit = units[section]
-        lines.append(f"| {name} | {value:g} {unit} | {figure:.2f} {unit} | {words} |")
+        shown = f"{figure:.3g}" if section == parasitics.COUPLING else f"{figure:.2f}"
+        lines.append(f"| {name} | {value:g}{unit} | {shown}{unit} | {words} |")
     return "\n".join(lines)
 
 
@@ -89,9 +258,9 @@ def main(argv=None):
         raise SystemExit(f"layout budget: {exc}")
     print(table(rows))
     apart = [(name, value, figure) for _, name, value, figure, _ in rows
-             if abs(figure / value - 1) > AGREE]
+             if not agrees(value, figure)]
     for name, value, figure in apart:
-        print(f"layout budget: {name} is {value:g} but its wiring gives {figure:.2f}")
+        print(f"layout budget: {name} is {value:g} but its wiring gives {figure:.3g}")
     return 1 if apart else 0
 
 

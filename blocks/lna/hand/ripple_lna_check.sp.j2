@@ -24,7 +24,7 @@ ROUT rfout 0 {{ "%g" % z0 }}
 {{- lna_nodeset() }}
 
 * ---- REPLICA ON IDEAL BIAS ----
-{{- replica(devices, z0) }}
+{{- replica(devices, inductors, z0) }}
 .control
 * ---- THE BENCH'S FIGURE AT ONE FREQUENCY ----
 {{- ripple_figures(spec, "lin 1 %g %g" % (f_ripple, f_ripple), lowest=False) }}

@@ -1,0 +1,3 @@
+lead_ph: {}
+node_c_ff: {}
+coupling_k: [LG_LD, 0.01]

@@ -1,0 +1,2 @@
+lead_ph: {}
+node_c_ff: {}

@@ -1,0 +1,8 @@
+ground: VSS
+lead_ph:
+  LA: {cell: top, instance: XA, pin: 2}
+node_c_ff:
+  MID: {cell: top, net: MID}
+top: {cell: top, instance: XT}
+coupling_k:
+  AC: [XA, XC]
