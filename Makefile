@@ -6,7 +6,7 @@ SIGNOFF_JOBS ?= 2
 # One deck, one run folder, one thread, the kit's .spiceinit beside it (haven_sizer.ngspice).
 RUN_DECK := $(BIN)/python -m haven_sizer.ngspice
 
-.PHONY: all venv netlists gds extracted rules signoff test test-equations hand hand-core studies rgm-resistance spiral-probe operating-point touchstone size bench-search bench-size budget ls-candidates clean
+.PHONY: all venv netlists gds extracted rules signoff test test-equations hand hand-core studies rgm-resistance spiral-probe operating-point touchstone size bench-search bench-size budget ground-lead ls-candidates clean
 
 # the spiral rule runs on the built layouts before signoff
 all: touchstone gds
@@ -139,6 +139,11 @@ budget: venv
 	$(BIN)/python blocks/lna/layout_budget.py --budget $(BUDGET_FILE)
 	$(BIN)/haven-sizer lna budget --parasitics $(BUDGET_FILE) --jobs $(BUDGET_JOBS)
 	$(BIN)/haven-sizer lna budget --parasitics $(BUDGET_FILE) --jobs $(BUDGET_JOBS) --spiral-l sum
+
+# k_wide, S11 and S21 with the common ground lead at 0, 10 and 20 pH and at its budget, the rest
+# of the budget in place, into build/ground_lead/ground_lead.md (docs/lna_budget.md).
+ground-lead: venv
+	$(BIN)/python blocks/lna/studies/ground_lead.py --out build/ground_lead --jobs $(BUDGET_JOBS)
 
 # Ls candidates at one current-sheet L, each in a copy of the tree, with the layout budget, the
 # sp, noise and loss-margin benches at every corner and temperature, the spirals at their sheet

@@ -28,8 +28,9 @@ class ParasiticError(InputError):
 class Lead:
     name: str
     cell: str
-    instance: str
+    instance: str       # None for a lead at a port of the cell
     pin: int            # 1 is the instance's first node
+    port: str = None    # the cell's port, between which and the cell's own net the lead sits
 
 
 @dataclass(frozen=True)
@@ -110,8 +111,15 @@ def load_places(path):
         for name, place in given.items():
             key = f"{section}.{name}"
             _word(path, key, name)
+            if section == "lead_ph" and isinstance(place, dict) and sorted(place) == ["cell", "port"]:
+                found[section][name] = Lead(name, _word(path, f"{key}.cell", place["cell"]), None,
+                                            None, _word(path, f"{key}.port", place["port"]))
+                continue
             if not isinstance(place, dict) or sorted(place) != sorted(fields):
-                raise ParasiticError(path, key, f"expected exactly {', '.join(fields)}")
+                expected = ", ".join(fields)
+                if section == "lead_ph":
+                    expected += " (or exactly cell, port)"
+                raise ParasiticError(path, key, f"expected exactly {expected}")
             if section == "lead_ph":
                 pin = place["pin"]
                 if isinstance(pin, bool) or not isinstance(pin, int) or pin < 1:
@@ -293,7 +301,25 @@ def splice(text, values, places, source="netlist"):
         if not value:
             continue
         key = f"lead_ph.{name}"
-        start, stop, _ = _cell(cells, lead.cell, source, key)
+        start, stop, ports = _cell(cells, lead.cell, source, key)
+        if lead.port is not None:
+            matching = [port for port in ports if port.lower() == lead.port.lower()]
+            if len(matching) != 1:
+                raise ParasiticError(source, key, f"port {lead.port} found {len(matching)} times "
+                                                  f"on subcircuit {lead.cell}")
+            port = matching[0]
+            if (start, port) in taken:
+                raise ParasiticError(source, key, f"port {port} of {lead.cell} already holds a "
+                                                  f"lead")
+            taken.add((start, port))
+            # the port gets the outer name; the cell's own net keeps its name
+            words = renamed.setdefault(start, dict(logical)[start].split())
+            plain = [position for position, word in enumerate(words[2:], 2) if "=" not in word]
+            position = next(position for position in plain if words[position] == port)
+            words[position] = f"{port}_{name}"
+            added.setdefault(lead.cell.lower(), []).append(
+                f"LP_{name} {port}_{name} {port} {value:g}p")
+            continue
         hits = [(index, line) for index, line in logical
                 if start < index < stop and line.split()
                 and line.split()[0].lower() == lead.instance.lower()]

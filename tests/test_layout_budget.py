@@ -22,7 +22,7 @@ def rules():
 
 def test_every_budget_figure_is_its_wiring_within_5_percent(drawings):
     rows = drawings.compare()
-    assert len(rows) == 13
+    assert len(rows) == 14
     for section, name, value, figure, _ in rows:
         assert figure == pytest.approx(value, rel=drawings.AGREE), (section, name)
     assert {name for section, name, *_ in rows if section == "coupling_k"} == {
@@ -116,8 +116,33 @@ def test_a_turn_off_the_quarters_fails(drawings, monkeypatch):
 
 def test_a_pair_with_a_spiral_off_the_plan_fails(drawings, monkeypatch):
     monkeypatch.delitem(drawings.SPIRALS, "XLS")
-    with pytest.raises(ValueError, match="LG_LS: XLS has no place in the plan"):
+    with pytest.raises(ValueError, match="LS: XLS has no place in the plan"):
         drawings.compare()
+    places = drawings.parasitics.load_places(drawings.PLACES)
+    with pytest.raises(ValueError, match="LG_LS: XLS has no place in the plan"):
+        drawings.couplings(places)
+
+
+def test_the_ls_lead_runs_from_the_emitter_to_ls_and_back_to_the_ring(drawings):
+    cells = drawings.plan()
+    layer, width, pieces, _ = drawings.planned_leads(cells)["LS"]
+    emitter, ports = drawings.CORE_PINS["EMIT"], cells["XLS"][3]
+    assert (layer, width) == ("TopMetal2", cells["XLS"][0].w_um)
+    assert pieces[0][0] == emitter and pieces[-2][1] == ports["LA"]
+    assert pieces[-1][0] == ports["LB"] and pieces[-1][1][0] == drawings.CORE_BOX[0]
+    # 3 + 27 + 18.15 um at 4 um wide, the return beside the way in: 12.68 pH by the sum
+    figure = drawings.drawn()["lead_ph"]["LS"][0]
+    assert figure == pytest.approx(12.68, abs=0.01)
+    # the return runs back along the way in, so its mutual takes off: less than the three alone
+    alone = sum(drawings.wiring.pieces_inductance_h([piece], layer, width) for piece in pieces)
+    assert figure < alone * 1e12
+
+
+def test_ls_placed_further_out_draws_a_longer_ls_lead(drawings, monkeypatch):
+    near = drawings.drawn()["lead_ph"]["LS"][0]
+    key, (x, y), *rest = drawings.SPIRALS["XLS"]
+    monkeypatch.setitem(drawings.SPIRALS, "XLS", (key, (x - 10, y), *rest))
+    assert drawings.drawn()["lead_ph"]["LS"][0] > near + 2
 
 
 def test_the_coupling_is_the_engines_mutual_over_each_spirals_sum(drawings):

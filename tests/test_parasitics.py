@@ -63,6 +63,7 @@ def test_places_file_reads_every_lead_and_node(folder):
     ("place_no_ground.yaml", "ground"),
     ("place_ground_gnd.yaml", "ground"),
     ("place_extra_field.yaml", "lead_ph.LA"),
+    ("place_port_and_pin.yaml", "lead_ph.COMMON"),
     ("no_such_places.yaml", "not found"),
 ])
 def test_garbled_places_file_fails_naming_file_and_key(folder, name, key):
@@ -100,7 +101,8 @@ def test_garbled_coupling_place_fails_naming_file_and_key(folder, name, key, mes
 def test_layout_budget_names_every_place_of_the_lna(root):
     places = parasitics.load_places(root / "blocks" / "lna" / "parasitic_places.yaml")
     budget = parasitics.load(root / "blocks" / "lna" / "layout_budget.yaml", places)
-    assert budget["lead_ph"] == {"LS": 30, "LG": 10, "LD": 10, "GATE": 30, "CGGND": 15}
+    assert budget["lead_ph"] == {"LS": 13, "LG": 10, "LD": 10, "GATE": 30, "CGGND": 15,
+                                 "GROUND": 12}
     assert budget["node_c_ff"] == {"DRAIN": 10, "RFOUT": 5, "BASE": 5, "EMIT": 5, "RFIN": 5}
     assert set(budget["coupling_k"]) == {"LG_LD", "LG_LS", "LS_LD"}
     assert all(-1 < k < 0 for k in budget["coupling_k"].values())
@@ -162,6 +164,32 @@ def test_leads_go_in_series_at_their_pins_and_nodes_to_ground(folder):
     assert lines["leaf"] == sorted([
         "XC A_LC N1 cap_cmim w=1u l=1u", "LP_LC A_LC A 5.5p", "R1 N1 B 10",
         "CP_N1 N1 VSS 1.5f"])
+
+
+def test_a_port_lead_sits_between_the_port_and_the_cells_own_net(folder):
+    places = parasitics.load_places(folder / "port_places.yaml")
+    assert places.leads["COMMON"] == parasitics.Lead("COMMON", "top", None, None, "VSS")
+    values = parasitics.load(folder / "port_lead.yaml", places)
+    text = parasitics.splice((folder / "cells.spice").read_text(), values, places)
+    assert ".subckt top IN OUT VSS_COMMON" in text.splitlines()
+    lines = cell_lines(text)
+    # every element of the cell stays on VSS; only the port is moved out past the lead
+    assert lines["top"] == sorted([
+        "XA IN MID_LA VSS leaf", "LP_LA MID_LA MID 20p", "LP_COMMON VSS_COMMON VSS 12p",
+        "XR MID OUT VSS rppd w=1u", "+ l=2u", "C1 OUT VSS 1f", "CP_MID MID VSS 3f"])
+    assert lines["leaf"] == cell_lines((folder / "cells.spice").read_text())["leaf"]
+
+
+@pytest.mark.parametrize("places_file, message", [
+    ("place_port_missing.yaml", "lead_ph.COMMON: port VSUB found 0 times on subcircuit top"),
+    ("place_port_twice.yaml", "lead_ph.AGAIN: port VSS of top already holds a lead"),
+])
+def test_a_port_lead_not_placed_once_fails_naming_it(folder, places_file, message):
+    places = parasitics.load_places(folder / places_file)
+    with pytest.raises(parasitics.ParasiticError) as caught:
+        parasitics.splice((folder / "cells.spice").read_text(), values_for(places), places,
+                          "cells.spice")
+    assert message in str(caught.value)
 
 
 def test_zero_adds_nothing(folder):
@@ -277,8 +305,14 @@ def test_the_lna_spliced_equals_the_lna_rendered_with_the_budget(root, tmp_path,
     places = parasitics.load_places(root / "blocks" / "lna" / "parasitic_places.yaml")
     values = parasitics.load(budget, places)
     spliced = parasitics.splice("".join(path.read_text() for path in bare[1:]), values, places)
-    rendered = cell_lines("".join(path.read_text() for path in cells[1:]))
+    text = "".join(path.read_text() for path in cells[1:])
+    rendered = cell_lines(text)
     assert cell_lines(spliced) == rendered
+    heads = [[line for line in lines.splitlines() if line.startswith(".subckt")]
+             for lines in (spliced, text)]
+    assert heads[0] == heads[1]
+    assert ".subckt lna RFIN RFOUT VDD VSS_GROUND" in heads[1]
+    assert "LP_GROUND VSS_GROUND VSS 12p" in rendered["lna"]
     assert any(line.startswith("LP_GATE ") for line in rendered["lna_core"])
     assert any(line.startswith("CP_RFIN ") for line in rendered["lna"])
     assert [line.split()[:3] for line in rendered[TOP_LEVEL]] == [
@@ -365,8 +399,8 @@ def budget_with(root, tmp_path, name, coupling):
     return path
 
 
-# The review's case (DR-27): k(Lg, Ld) = +0.01 took S11 over the band at best 0 C from -12.26 to
-# -8.35 dB and -0.01 to -9.26 dB, with the budget's leads and node capacitances in place.
+# The review's case (DR-27): k(Lg, Ld) = +-0.01 moves S11 over the band at best 0 C, with the
+# budget's leads and node capacitances in place and the other pairs at 0.
 def test_lg_ld_coupling_of_either_sign_moves_s11_over_the_band(root, tmp_path):
     build, env = signoff_like(root, tmp_path, "best", 0)
     found = {}
@@ -380,9 +414,11 @@ def test_lg_ld_coupling_of_either_sign_moves_s11_over_the_band(root, tmp_path):
         found[k] = figures(done.stdout)["s11_band_db"]
         spliced = (tmp_path / name / "cells_with_parasitics.spice").read_text()
         assert ("K_LG_LD " in spliced) == bool(k)
-    assert found[0.01] - found[0.0] > 2.0
-    assert found[-0.01] - found[0.0] > 1.0
-    assert found[0.01] > found[-0.01]
+    # with the budget of LS 13 pH and GROUND 12 pH: -11.86, -10.86 and -8.80 dB
+    assert found[0.01] - found[0.0] > 0.5
+    assert found[-0.01] - found[0.0] > 2.0
+    # the sign reaches the netlist
+    assert found[-0.01] - found[0.01] > 1.0
 
 
 @pytest.mark.parametrize("name", ["coupling_one.yaml", "coupling_minus_one.yaml",
@@ -482,6 +518,7 @@ def test_without_the_gate_damping_k_falls_below_1(root, tmp_path):
     undamped = k_wide_at(root, tmp_path, "slow_lowr", 0, "undamped", copy)
     damped = k_wide_at(root, tmp_path, "slow_lowr", 0, "damped")
     assert undamped["k_wide_min"] < 1 < damped["k_wide_min"]
-    assert 80 < undamped["k_wide_min_ghz"] < 100
+    # far above the band: 115.8 GHz with the budget of LS 13 pH and GROUND 12 pH
+    assert 80 < undamped["k_wide_min_ghz"] < 130
     # the specification's window does not see it
     assert undamped["k_window_min"] > 1

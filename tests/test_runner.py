@@ -251,7 +251,8 @@ def test_parasitic_file_fills_every_missing_name_with_zero(root, cases):
                                    LNA)
     assert found == {"node_c_ff": {"DRAIN": 0.0, "RFOUT": 0.0, "BASE": 0.0, "EMIT": 0.0,
                                    "RFIN": 0.0},
-                     "lead_ph": {"LS": 20.0, "LG": 0.0, "LD": 35.5, "GATE": 0.0, "CGGND": 0.0},
+                     "lead_ph": {"LS": 20.0, "LG": 0.0, "LD": 35.5, "GATE": 0.0, "CGGND": 0.0,
+                                 "GROUND": 0.0},
                      "coupling_k": {"LG_LD": 0.0, "LG_LS": 0.0, "LS_LD": 0.0}}
 
 

@@ -206,7 +206,8 @@ def device_match(block, sized, table, ic_ma, nx, run_dir, parasitics=None, r_mat
     inductors = sized["inductors"]
     l_s = inductors["ls"]["l_nh"] * 1e-9
     if parasitics:
-        l_s += parasitics["lead_ph"].get("LS", 0.0) * 1e-12
+        l_s += (parasitics["lead_ph"].get("LS", 0.0)
+                + parasitics["lead_ph"].get("GROUND", 0.0)) * 1e-12
     q_lg, q_ls = inductors["lg"]["q"], inductors["ls"]["q"]
     cin = sized["devices"]["cin"]
     c_in = kit.cmim_capacitance(cin["w_um"], cin["l_um"])

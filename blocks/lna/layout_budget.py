@@ -17,15 +17,17 @@ SIZING = ROOT / "blocks" / "lna" / "sizing.yaml"
 AGREE = 0.05
 
 # ---- LEADS ----
-# (layer, width in um, straight pieces in um in the current's direction, what they are)
+# (layer, width in um, straight pieces in um in the current's direction, what they are); LS is
+# drawn on the floorplan (planned_leads)
 LEADS = {
-    "LS": ("TopMetal2", 6.0, [((0, 0), (0, 30)), ((0, 30), (30, 30))],
-           "Q1's emitter to Ls, 30 um, and Ls back to the ground mesh, 30 um at right angles"),
     "GATE": ("Metal5", 1.0, [((0, 0), (0, 35))],
              "M2's gate strap from CG's plate to RGM, 35 um"),
     "CGGND": ("Metal1", 2.0, [((0, 0), (0, 22))], "CG's bottom plate to the ptap ring, 22 um"),
     "LG": ("TopMetal2", 6.0, [((0, 0), (0, 23))], "Lg's port to Q1's base stack, 23 um"),
     "LD": ("TopMetal2", 6.0, [((0, 0), (0, 23))], "Ld's port to M2's drain stack, 23 um"),
+    "GROUND": ("TopMetal1", 40.0, [((0, 0), (0, 40))],
+               "the ground mesh from lna_core's ptap ring to the edge where the input and output "
+               "ports take their ground (the probe pads' ground), a plane 40 um long"),
 }
 
 # ---- NODES ----
@@ -150,6 +152,8 @@ def check_plan(cells):
                 raise ValueError(f"{instance} is {apart:.2f} um from {other}, less than "
                                  f"{SPACE_UM:g} um")
         _, _, _, lead, port, pin = SPIRALS[instance]
+        if lead not in LEADS:
+            continue        # drawn on the plan from the port itself
         end = cells[instance][3][port]
         reach = abs(end[0] - CORE_PINS[pin][0]) + abs(end[1] - CORE_PINS[pin][1])
         length = math.dist(*LEADS[lead][2][0])
@@ -190,14 +194,34 @@ def couplings(places):
     return found
 
 
+def planned_leads(cells):
+    """The leads drawn from the placed spirals' ports. LS: from Q1's emitter pin along y to the
+    level of Ls's LA and along x to LA, then from LB along x back to lna_core's ptap ring (the
+    ground mesh), on Ls's own width so the two pieces beside each other keep their gap."""
+    if "XLS" not in cells:
+        raise ValueError("LS: XLS has no place in the plan")
+    geometry, _, _, ports = cells["XLS"]
+    emitter, into, out = CORE_PINS["EMIT"], ports["LA"], ports["LB"]
+    ring = CORE_BOX[0] if out[0] < CORE_BOX[0] else CORE_BOX[2]
+    pieces = [(emitter, (emitter[0], into[1])), ((emitter[0], into[1]), into),
+              (out, (ring, out[1]))]
+    pieces = [piece for piece in pieces if math.dist(*piece) > 1e-9]
+    lengths = " + ".join(f"{math.dist(*piece):.1f}" for piece in pieces)
+    return {"LS": ("TopMetal2", geometry.w_um, pieces,
+                   f"Q1's emitter to Ls's LA and Ls's LB back to lna_core's ptap ring on the "
+                   f"floorplan, {lengths} um")}
+
+
 def drawn(places=None):
     """Each budget name's figure from its wiring: {section: {name: (value, words)}}, leads in pH,
     nodes in fF and coupling factors on the floorplan. The coupling is drawn only when places
     is given."""
     rules = wiring.substrate_rules()
+    cells = plan()
+    check_plan(cells)
     leads = {name: (wiring.pieces_inductance_h(pieces, layer, width) * 1e12,
                     f"{layer}, {width:g} um wide: {words}")
-             for name, (layer, width, pieces, words) in LEADS.items()}
+             for name, (layer, width, pieces, words) in {**LEADS, **planned_leads(cells)}.items()}
     nodes = {}
     for name, (rectangles, words) in NODES.items():
         total = sum(wiring.wire_capacitance_f(layer, length, width, rules)

@@ -1,0 +1,6 @@
+ground: VSS
+lead_ph:
+  LA: {cell: top, instance: XA, pin: 2}
+  COMMON: {cell: top, port: VSS}
+node_c_ff:
+  MID: {cell: top, net: MID}
