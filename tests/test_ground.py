@@ -136,3 +136,20 @@ def test_40_ph_between_vss_and_the_bench_ground_moves_k_and_s11(cells, tmp_path)
 def test_on_a_ground_named_gnd_the_40_ph_moves_nothing(cells, tmp_path):
     bare, lead = ground_lead(cells, "GND", tmp_path)
     assert lead == bare
+
+
+def test_the_batch_runners_cells_are_refused_on_gnd(tmp_path):
+    # the batch runner renders its own cells; a cell whose ground was renamed gnd stops there
+    from haven_sizer import block as block_mod
+    from haven_sizer import runner
+
+    lna = block_mod.load(ROOT, "lna")
+    table = spec.load(lna.limits)
+    data = runner.candidate_sizing(lna, lna.sizing(), {}, "candidate")
+    env = netlist.environment(lna.folder / "templates", None)
+    template = lambda _, name: env.get_template(name)  # noqa: E731
+    cells = runner.render_cells(lna, table, data, tmp_path / "plain", template)
+    assert [path.name for path in cells][-1] == "lna.spice"
+    with pytest.raises(netlist.RenderError, match=r"lna_core\.spice, line \d+, cell lna_core: net gnd"):
+        runner.render_cells(lna, table, data, tmp_path / "renamed", template,
+                            lambda text: re.sub(r"\bVSS\b", "gnd", text))

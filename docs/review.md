@@ -62,7 +62,7 @@ build folder always exists there; the same mutant in netlist.py's render_folder 
 and killed. No new mutant draw was made at this review.
 
 
-## Review of the LNA on its schematic (DR-19 to DR-25)
+## Review of the LNA on its schematic (DR-19 to DR-27)
 
 | id | finding | test or run | state |
 |---|---|---|---|
@@ -73,6 +73,8 @@ and killed. No new mutant draw was made at this review.
 | DR-23 | Ls at Q 5.7 spends its loss in vias | Ls candidates side by side with the budget and the margin (make ls-candidates, docs/lna_spirals.md); the chosen Ls drawn, DRC, LVS and pex clean; [[fault]] ls_turns_cut (spec:s11_band/schematic) and ls_turns_cut_layout (lvs:lna_ls); each spiral's closed forms against the Greenhouse sum (run spiral-forms) and the rows at the sum's L (budget-rows, `--spiral-l sum`) | done: Ls is one turn, w 4, s 2, d 60.22 um (run ls-candidates): worst NF with the budget 3.66 against 3.90 dB and with the margin 3.97 against 4.34 dB; both faults measured before they were declared (run ls-faults); the current sheet lies 9 to 22 % above the sum for every spiral, and at the sum's L every binding row of cell lna is met with the budget (budget-rows) |
 | DR-24 | the optimiser does not reach a design from the hand sizes | issue 16 | open |
 | DR-25 | the engine holds the LNA | issue 16; the parasitic file's names now come from the block's places file (blocks/lna/parasitic_places.yaml), not from runner.py | open |
+| DR-26 | the block's ground is ngspice's global node | the ground is VSS in every template, cell, layout label, port list of signoff/lna.toml, places file and test case; the renderer and the places file refuse a net gnd in any case (tests/test_ground.py: GND, gnd and Gnd fail, GNDA and VSS_GND pass, in `make netlists` and in the batch runner); tests/test_ground.py: 100 ohm between VSS and the bench ground moves Idd and Q1's VCE, 40 pH moves k_min and S11, and on a twin with VSS renamed GND neither moves (run vss-ground-tests, docs/lna_benches.md); the common ground lead GROUND at lna's port VSS in the budget, 12 pH from a TopMetal1 plane (budget-wiring-2), with k_wide, S11 and S21 at 0, 10, 12 and 20 pH (ground-lead, docs/lna_budget.md); LS drawn again for the one-turn Ls on the floorplan, 12.68 pH (test_the_ls_lead_runs_from_the_emitter_to_ls_and_back_to_the_ring) | the ground renamed and guarded; every cell drawn again with the VSS label (DRC, LVS and pex in CI); with the ground lead at its budget k_wide holds (1.33) and s11_rmargin's bench misses by 0.02 dB at slow_lowr 0 C (ground-lead): pending, the design point of issue 17 is chosen with it |
+| DR-27 | coupling between spirals is in no budget, bench or extraction | coupling_k in the budget and the places file; k of each pair from the floorplan by the filament sum (blocks/lna/layout_budget.py, budget-wiring-2); K lines at the deck's top level in the splice and the templates, held equal (test_the_lna_spliced_equals_the_lna_rendered_with_the_budget); k(Lg, Ld) = +-0.01 moves s11_band (-11.86 to -10.86 and -8.80 dB, best 0 C); a K of magnitude 1, a garbled factor, an unknown pair, a spiral not in the netlist and a deck without the top instance each fail the command (tests/test_parasitics.py); two far coplanar loops against the dipole formula, both senses (tests/test_layout_budget.py) | done in the budget and the benches: Lg-Ld -0.0030 at 55.6 um between the rings, Lg-Ls -0.0085, Ls-Ld -0.0079 (docs/lna_budget.md); extraction writing k from the drawn positions is issue 19's |
 
 ### Survivors of the review's mutant draws
 
