@@ -481,9 +481,18 @@ def test_the_ripple_replica_carries_the_coupling_of_its_own_spirals(root, tmp_pa
     call = runner._Call(root, "lna", [("typ", 27.0)], ["ripple"], 1, budget)
     _, texts = call.render(sized, tmp_path / "cells")
     lines = [line.split()[:3] for line in texts["ripple"].splitlines() if line.startswith("K_")]
-    assert lines == [["K_LG_LD", "l.xrep.xlg.x1.l1", "l.xrep.xld.x1.l1"],
-                     ["K_LG_LS", "l.xrep.xlg.x1.l1", "l.xrep.xls.x1.l1"],
-                     ["K_LS_LD", "l.xrep.xls.x1.l1", "l.xrep.xld.x1.l1"]]
+    assert lines == [["K_LG_LD_REP", "l.xrep.xlg.x1.l1", "l.xrep.xld.x1.l1"],
+                     ["K_LG_LS_REP", "l.xrep.xlg.x1.l1", "l.xrep.xls.x1.l1"],
+                     ["K_LS_LD_REP", "l.xrep.xls.x1.l1", "l.xrep.xld.x1.l1"]]
+
+
+def test_the_ripple_bench_runs_with_the_lnas_k_lines_and_the_replicas(root, tmp_path):
+    # the deck includes lna.spice, whose K lines name XDUT's spirals; the replica's own K lines
+    # must not take the same names, or ngspice stops at "device already exists"
+    budget = root / "blocks" / "lna" / "layout_budget.yaml"
+    found = runner.evaluate(root, "lna", [{}], [("typ", 27.0)], ["ripple"], 1, tmp_path, budget)
+    assert not isinstance(found[0], runner.CandidateFailed), found[0]
+    assert 0 < found[0][("typ", 27.0)]["ripple.ripple_db"] < 0.5
 
 
 def test_bench_deck_keeps_the_title_line_first():
