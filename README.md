@@ -23,7 +23,9 @@ at the kit's resistor sections: docs/lna_core_layout.md), `make studies` (the se
 degeneration spiral through the kit's DRC and LVS: docs/lna_spiral_probe.md), `make
 operating-point` (the LNA's candidate operating points: docs/lna_operating_point.md), `make
 budget` (every binding row of the LNA with its layout budget, at the spirals' current-sheet and
-Greenhouse-sum L, about 17 minutes: docs/lna_budget.md), `make ls-candidates` (the degeneration
+Greenhouse-sum L, about 17 minutes: docs/lna_budget.md), `make ground-lead` (k_wide, S11 and S21
+with the common ground lead at 0, 10 and 20 pH and at its budget, about 3 minutes:
+docs/lna_budget.md), `make ls-candidates` (the degeneration
 spirals compared with the budget and the loss margin: docs/lna_spirals.md) and `make
 touchstone`. CI is `.ci/run`, which also runs `make rules` and `make hand-core studies`, whose figures the docs
 quote.

@@ -15,8 +15,9 @@ of spirals on the planned floorplan.
 | run | what it is |
 |---|---|
 | budget-wiring-2 | `python blocks/lna/layout_budget.py` on 2026-12-25 (the first step of `make budget`), commit 2bd68c9: each figure of the budget against the wiring it stands for, the coupling on the floorplan |
-| budget-rows-2 | `make budget` on 2026-12-25, commit 2bd68c9 (the ground VSS, the common ground lead, LS on the floorplan, the coupling): `haven-sizer lna budget --parasitics blocks/lna/layout_budget.yaml --jobs 2`, then the same with `--spiral-l sum`; every binding row of cell lna through the batch runner at the five locked corners and 0, 27 and 85 C, on two cores |
+| budget-rows-2 | `make budget` on 2026-12-25, commit 3f8d284 (the ground VSS, the common ground lead, LS on the floorplan, the coupling): `haven-sizer lna budget --parasitics blocks/lna/layout_budget.yaml --jobs 2`, then the same with `--spiral-l sum`; every binding row of cell lna through the batch runner at the five locked corners and 0, 27 and 85 C, on two cores |
 | ground-lead | `make ground-lead` on 2026-12-25, commit 2bd68c9: blocks/lna/studies/ground_lead.py, the rows k_wide, s11_band and s21_f0 through the batch runner at the five locked corners and 0, 27 and 85 C, with the budget in place and the common ground lead at 0, 10, 12 (its budget) and 20 pH; about 3 minutes on two cores |
+| ci-fresh-16 | `bash .ci/run` on a fresh clone of commit 51f62a6 (issue 22 merged) on 2026-12-25: signoff's own runs of the command benches kwide, sp_margin and noise_margin (docs/review.md, DR-9) |
 | coupling-tests | `pytest tests/test_layout_budget.py tests/test_parasitics.py` on 2026-12-25, commit 2bd68c9 |
 | budget-wiring | `python blocks/lna/layout_budget.py` on 2026-12-24: the former budget (LS 30 pH, no ground lead, no coupling) against its wiring |
 | budget-rows | `make budget` on 2026-12-24, commit 2bb796e, with the former budget; about 17 minutes on two cores for both |
@@ -204,40 +205,46 @@ The layout issue's allowance of a coupling factor up to 0.01 left out of the net
 withdrawn: every coupling factor of the budget is in the benches, whatever its size, and
 extraction is to write k from the drawn positions.
 
-## Rows with the budget (budget-rows)
+## Rows with the budget (budget-rows-2)
 
 | row | figure | limit | current-sheet L: worst, at | margin | Greenhouse-sum L: worst, at | margin |
 |---|---|---|---|---|---|---|
-| s21_f0 | sp.s21_f0_db | at least 8 | 7.959, fast_highr 85 C | -0.005 | 11.08, fast_highr 85 C | +0.385 |
-| s11_band | sp.s11_band_db | at most -10 | -10.69, worst 85 C | +0.069 | -10.64, best 0 C | +0.064 |
-| nf_f0 | noise.nf_f0_db | at most 4.5 | 3.695, worst 85 C | +0.179 | 3.644, worst 85 C | +0.190 |
+| s21_f0 | sp.s21_f0_db | at least 8 | 7.613, fast_highr 85 C | -0.048 | 10.46, fast_highr 85 C | +0.308 |
+| s11_band | sp.s11_band_db | at most -10 | -9.976, slow_lowr 0 C | -0.002 | -11.77, slow_lowr 0 C | +0.177 |
+| nf_f0 | noise.nf_f0_db | at most 4.5 | 3.670, worst 85 C | +0.184 | 3.626, worst 85 C | +0.194 |
 | idd | op.idd_ma | at most 10 | 2.727, slow_lowr 85 C | +0.727 | 2.727, slow_lowr 85 C | +0.727 |
-| rollet_k | sp.k_min | at least 1 | 6.495, slow_lowr 0 C | +5.495 | 6.9, slow_lowr 0 C | +5.900 |
-| rollet_delta | sp.delta_max | at most 1 | 0.9868, worst 0 C | +0.013 | 0.987, worst 0 C | +0.013 |
-| supply_s21 | supply.s21_delta_db | at most 0.5 | 0.3028, slow_lowr 85 C | +0.394 | 0.2855, worst 85 C | +0.429 |
+| rollet_k | sp.k_min | at least 1 | 1.781, best 0 C | +0.781 | 1.679, best 0 C | +0.679 |
+| rollet_delta | sp.delta_max | at most 1 | 0.9869, worst 0 C | +0.013 | 0.9871, worst 0 C | +0.013 |
+| supply_s21 | supply.s21_delta_db | at most 0.5 | 0.2831, slow_lowr 85 C | +0.434 | 0.2913, slow_lowr 85 C | +0.417 |
 | vce_q1 | op.vce_q1_low_v | at least 0.3 | 0.3594, slow_lowr 0 C | +0.198 | 0.3594, slow_lowr 0 C | +0.198 |
-| ripple | ripple.ripple_db | at most 0.5 | 0.2974, best 85 C | +0.405 | 0.2741, worst 85 C | +0.452 |
-| p1db_settle | p1db.settle_ns | at most 5 | 2.821, worst 85 C | +0.436 | 1.528, worst 85 C | +0.694 |
+| ripple | ripple.ripple_db | at most 0.5 | 0.2530, best 85 C | +0.494 | 0.2553, worst 85 C | +0.489 |
+| p1db_settle | p1db.settle_ns | at most 5 | 2.777, worst 27 C | +0.445 | 1.241, worst 27 C | +0.752 |
 | device_voltages | op.dev_margin_mv | at least 0 | 247.1, best 85 C | +2.471 | 247.1, best 85 C | +2.471 |
-| k_wide | kwide.k_wide_min | at least 1 | 2.93, slow_lowr 0 C | +1.930 | 3.193, slow_lowr 0 C | +2.193 |
-| s21_rmargin | sp_margin.s21_f0_db | at least 8 | 7.24, fast_highr 85 C | -0.095 | 9.831, fast_highr 85 C | +0.229 |
-| s11_rmargin | sp_margin.s11_band_db | at most -10 | -11.08, worst 85 C | +0.108 | -10.41, best 0 C | +0.041 |
-| nf_rmargin | noise_margin.nf_f0_db | at most 4.5 | 4.003, worst 85 C | +0.110 | 3.964, worst 85 C | +0.119 |
+| k_wide | kwide.k_wide_min | at least 1 | 1.330, slow_lowr 0 C | +0.330 | 1.432, slow_lowr 0 C | +0.432 |
+| s21_rmargin | sp_margin.s21_f0_db | at least 8 | 6.933, fast_highr 85 C | -0.133 | 9.350, fast_highr 85 C | +0.169 |
+| s11_rmargin | sp_margin.s11_band_db | at most -10 | -10.47, best 0 C | +0.047 | -12.43, slow_lowr 0 C | +0.243 |
+| nf_rmargin | noise_margin.nf_f0_db | at most 4.5 | 3.974, worst 85 C | +0.117 | 3.938, worst 85 C | +0.125 |
 
 The margin is the optimiser's, (value - limit) / |limit| for a lower bound and the other way round
-for an upper one. With every spiral at its current-sheet L two rows miss: s21_f0 by 0.04 dB and
-s21_rmargin by 0.76 dB, both at fast_highr 85 C. The drain's 10 fF detunes the tank below f0
-(DR-16), and the one place the design point can take it back is Ld, which is re-centred with the
-rest of the design point in a later issue; until then s21_rmargin stands in signoff/pending with
-its figure, and s21_f0's extracted item waits for the layout. With every spiral at its Greenhouse
-sum, 9 to 22 % less L (docs/lna_spirals.md), the tank moves up and every row is met, s11_rmargin
-by 0.41 dB at best 0 C. The rows' truth lies between the two L, and only an EM run or a measurement
-of the drawn spirals can place it.
+for an upper one. With the common ground lead, LS at 13 pH and the coupling in place, and every
+spiral at its current-sheet L, three rows miss: s21_f0 by 0.39 dB and s21_rmargin by 1.07 dB at
+fast_highr 85 C, and s11_band by 0.02 dB at slow_lowr 0 C. s21_f0 and s21_rmargin missed before
+the new elements too (7.96 and 7.24 dB in budget-rows, the drain tank detuned by the budget's
+10 fF, DR-16); s11_band's miss is the ground lead's (docs above). rollet_k falls from 6.50 to
+1.78 and k_wide from 2.93 to 1.33 with them, both still met. With every spiral at its
+Greenhouse sum every row is met. The rows' truth lies between the two L, and only an EM run or a
+measurement of the drawn spirals can place it. The design point of build step 3, completed, is
+chosen with these elements in its objective; until then s21_rmargin stands in signoff/pending
+with its figure, and the schematic rows s21_f0 and s11_band, which signoff runs without the
+budget, are met there while their extracted items wait for the layout.
 
-The batch runner's k_wide, s21_rmargin, s11_rmargin and nf_rmargin at the current sheet equal
-signoff's own runs of the command benches on the same commit (2.930, 7.240, -11.085 and 4.003),
-so the template route and the command route agree on the design. In rows-final s21_rmargin
-misses at two of the 15 points, 7.24 dB at fast_highr 85 C and 7.38 dB at worst 85 C.
+signoff's own runs of the command benches on the same commit (run ci-fresh-16) give the batch
+runner's figures at the current sheet: k_wide 1.32978, s21_rmargin 6.93325 (4 of 15 points
+outside), s11_rmargin -10.4725 and nf_rmargin 3.97358, so the template route and the command route
+agree on the design with the port lead and the K lines in place.
+
+The former budget (budget-rows, LS 30 pH, no ground lead, no coupling) missed s21_f0 by 0.04 dB
+and s21_rmargin by 0.76 dB and met every other row.
 
 ## The emitter lead (emitter-lead)
 

@@ -166,6 +166,18 @@ at typ, 27 C. KLU and the default solver gave the same gains to every printed di
 10.6850 dB at -40 and -18.5 dBm, p1db-check; 14.7395 and 13.0870 dB at -40 and -20 dBm on the
 spiral model, p1db-check-spiral). The test holds them within 0.01 dB.
 
+## The settling run's operating point
+
+The bench runs two transients: the stepped sweep, then the one step that settle_ns reads. Since
+commit 3f8d284 a `reset` comes before the second, so its operating point is found from the
+nodesets, as the sweep's is, rather than from the sweep's last state. With the layout budget's
+common ground lead and coupling in place (docs/lna_budget.md) the second transient found no
+operating point at typ 0 C from that state ("Transient op failed, timestep too small"), and the
+batch runner counted the point as failed. On the same budget with the ground lead at 0, settle_ns
+at typ 0 C read 3.44 ns without the reset and 0.39 ns with it, so the starting state reached the
+figure; the cause was not traced further. The tables above were made before the change; the
+rows of the schematic are run again on every CI run.
+
 ## DR-15: settling with Cin and Lg in place
 
 The p1db bench holds the whole LNA, Cin and Lg included, so its settling figure sees RB with Cin.

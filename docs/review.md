@@ -73,7 +73,7 @@ and killed. No new mutant draw was made at this review.
 | DR-23 | Ls at Q 5.7 spends its loss in vias | Ls candidates side by side with the budget and the margin (make ls-candidates, docs/lna_spirals.md); the chosen Ls drawn, DRC, LVS and pex clean; [[fault]] ls_turns_cut (spec:s11_band/schematic) and ls_turns_cut_layout (lvs:lna_ls); each spiral's closed forms against the Greenhouse sum (run spiral-forms) and the rows at the sum's L (budget-rows, `--spiral-l sum`) | done: Ls is one turn, w 4, s 2, d 60.22 um (run ls-candidates): worst NF with the budget 3.66 against 3.90 dB and with the margin 3.97 against 4.34 dB; both faults measured before they were declared (run ls-faults); the current sheet lies 9 to 22 % above the sum for every spiral, and at the sum's L every binding row of cell lna is met with the budget (budget-rows) |
 | DR-24 | the optimiser does not reach a design from the hand sizes | TPE in the designer's coordinates (Nx, current, Cin, C2, the match's resistance) with Lg and Cex from the device's AC run and Ld re-centred on the S21 peak (blocks/lna/search.py); the screen, the two tiers, batches on --jobs, failed trials told at -10 (tests/test_optimise.py: the screen just within and just past its reach, two jobs against one, the tiers in both orders, the late benches, a short study from the hand sizes); `make bench-search` (bench-search-1, docs/lna_sizing.md, "Trials to the first design"); a higher match resistance takes less Cex on the kit's device (tests/test_design.py) | every designer seed reached a design that meets every binding row with the budget, at trials 23, 12 and 10 of 60 (bench-search-1); TPE on the raw tunables at trial 39 with seed 3 and none in 60 with seeds 1 and 2, the random sampler none in 60 with any seed (bench-search-2); the same study's trials on 2 and 4 cores equal, 47.7 and 32.1 s per trial (timing-2-cores, timing-4-cores, docs/lna_sizing.md) |
 | DR-25 | the engine holds the LNA | blocks/lna/search.yaml and search.py hold the tunables, ranges, grids, cells, designer's coordinates and rules (haven_sizer/block.py); optimise.py and runner.py take a block and name no cell, tunable or path of the LNA; tests/test_block.py: an unknown key, a range with low above high, a step of 0 or below, a tunable reaching no cell, each failing with file and key; tests/cases/rc_block sized by the command with no engine edit (test_a_small_block_is_sized_with_no_engine_edit) | done |
-| DR-26 | the block's ground is ngspice's global node | the ground is VSS in every template, cell, layout label, port list of signoff/lna.toml, places file and test case; the renderer and the places file refuse a net gnd in any case (tests/test_ground.py: GND, gnd and Gnd fail, GNDA and VSS_GND pass, in `make netlists` and in the batch runner); tests/test_ground.py: 100 ohm between VSS and the bench ground moves Idd and Q1's VCE, 40 pH moves k_min and S11, and on a twin with VSS renamed GND neither moves (run vss-ground-tests, docs/lna_benches.md); the common ground lead GROUND at lna's port VSS in the budget, 12 pH from a TopMetal1 plane (budget-wiring-2), with k_wide, S11 and S21 at 0, 10, 12 and 20 pH (ground-lead, docs/lna_budget.md); LS drawn again for the one-turn Ls on the floorplan, 12.68 pH (test_the_ls_lead_runs_from_the_emitter_to_ls_and_back_to_the_ring) | the ground renamed and guarded; every cell drawn again with the VSS label (DRC, LVS and pex in CI); with the ground lead at its budget k_wide holds (1.33) and s11_rmargin's bench misses by 0.02 dB at slow_lowr 0 C (ground-lead): pending, the design point of issue 17 is chosen with it |
+| DR-26 | the block's ground is ngspice's global node | the ground is VSS in every template, cell, layout label, port list of signoff/lna.toml, places file and test case; the renderer and the places file refuse a net gnd in any case (tests/test_ground.py: GND, gnd and Gnd fail, GNDA and VSS_GND pass, in `make netlists` and in the batch runner); tests/test_ground.py: 100 ohm between VSS and the bench ground moves Idd and Q1's VCE, 40 pH moves k_min and S11, and on a twin with VSS renamed GND neither moves (run vss-ground-tests, docs/lna_benches.md); the common ground lead GROUND at lna's port VSS in the budget, 12 pH from a TopMetal1 plane (budget-wiring-2), with k_wide, S11 and S21 at 0, 10, 12 and 20 pH (ground-lead, docs/lna_budget.md); LS drawn again for the one-turn Ls on the floorplan, 12.68 pH (test_the_ls_lead_runs_from_the_emitter_to_ls_and_back_to_the_ring) | the ground renamed and guarded; every cell drawn again with the VSS label (DRC, LVS and pex in CI); with the ground lead at its budget k_wide holds (1.33) and s11_rmargin (-10.47 dB), and the sp bench's S11 over the band with the budget misses by 0.02 dB at slow_lowr 0 C (ground-lead, budget-rows-2): written in pending under s11_band, the design point of issue 17 is chosen with it |
 | DR-27 | coupling between spirals is in no budget, bench or extraction | coupling_k in the budget and the places file; k of each pair from the floorplan by the filament sum (blocks/lna/layout_budget.py, budget-wiring-2); K lines at the deck's top level in the splice and the templates, held equal (test_the_lna_spliced_equals_the_lna_rendered_with_the_budget); k(Lg, Ld) = +-0.01 moves s11_band (-11.86 to -10.86 and -8.80 dB, best 0 C); a K of magnitude 1, a garbled factor, an unknown pair, a spiral not in the netlist and a deck without the top instance each fail the command (tests/test_parasitics.py); two far coplanar loops against the dipole formula, both senses (tests/test_layout_budget.py) | done in the budget and the benches: Lg-Ld -0.0030 at 55.6 um between the rings, Lg-Ls -0.0085, Ls-Ld -0.0079 (docs/lna_budget.md); extraction writing k from the drawn positions is issue 19's |
 
 ### Survivors of the review's mutant draws
@@ -127,3 +127,4 @@ at another tree.
 | ci-fresh-11 (2026-12-24) | `bash .ci/run` on a fresh clone of commit 3ba0630 (the layer numbers in one table, one evaluation loop in the runner), HOME an empty folder, held to two cores (`taskset -c 0,1`): the same tests, build and signoff run as ci-fresh-10, every row figure equal to it. Nothing else ran beside it | 1246 s |
 | ci-fresh-13 (2026-12-24) | `bash .ci/run` on a fresh clone of commit a7f8efa (XRGM at M2's gate, the layout budget and its rows k_wide, s21_rmargin, s11_rmargin and nf_rmargin as command benches, the one-turn Ls, the mutant tests), HOME an empty folder, held to two cores (`taskset -c 0,1`): 958 tests and 3 expected failures, the netlists, five layouts, `make rules`, `make hand-core studies touchstone`, and the whole signoff run with drc, lvs and pex of five cells, spec 23 of 41 items passed with every failing item on signoff/pending, and six faults. Last line SIGNOFF OPEN. A run before it (ci-fresh-12, commit 9803d96) ended SIGNOFF FAIL, because the pending row of s21_rmargin did not cover its schematic item | 1083 s |
 | ci-fresh-14 (2026-12-24) | `bash .ci/run` on a fresh clone of commit ada9ebd (the tests' block scripts loaded by one helper), HOME an empty folder, held to two cores (`taskset -c 0,1`): the same tests, build and signoff run as ci-fresh-13, 958 passed and 3 expected failures, spec 23 of 41 items, faults 6 of 6, SIGNOFF OPEN | 1018 s |
+| ci-fresh-16 (2026-12-25) | `bash .ci/run` on a fresh clone of commit 51f62a6 (issues 16 and 22: the sizing search on the block's search file, the ground VSS, the common ground lead and the coupling in the budget), HOME an empty folder, held to two cores (`taskset -c 4,5`) with other runs on the other cores: 1095 tests and 3 expected failures, the netlists, five layouts drawn again with the VSS label, `make rules`, `make hand-core studies touchstone`, and the whole signoff run: drc 5 of 5, lvs 10 of 10, pex 5 of 5, spec 23 of 41 items, faults 6 of 6, SIGNOFF OPEN | 1098 s |
