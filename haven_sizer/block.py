@@ -12,7 +12,7 @@ from .errors import InputError
 SEARCH_FILE = "search.yaml"
 RULES_FILE = "search.py"
 TOP_KEYS = {"cells", "spiral_f0_row", "places", "parasitics", "tunables", "follows",
-            "own_layout_benches", "scales", "designer", "screen", "stretch", "late"}
+            "own_layout_benches", "scales", "designer", "screen", "stretch", "late", "both_l"}
 TUNABLE_KEYS = {"low", "high", "step", "whole", "continuous", "cells", "start"}
 SCREEN_KEYS = {"points", "reach"}
 LATE_KEYS = {"benches", "points"}
@@ -73,6 +73,7 @@ class Block:
     late_benches: tuple
     late_points: tuple
     rules: object               # the block's rules module (search.py) or None
+    both_l: tuple = ()          # benches run at the spirals' sheet L and Greenhouse sum
 
     @property
     def folder(self):
@@ -292,7 +293,8 @@ def load(root, name):
         scales={str(k): float(v) for k, v in scales.items()}, designer=designer,
         screen_points=int(screen_points), screen_reach=float(reach),
         stretch=_names(path, "stretch", data.get("stretch", []), empty=True),
-        late_benches=late_benches, late_points=tuple(late_points), rules=rules)
+        late_benches=late_benches, late_points=tuple(late_points), rules=rules,
+        both_l=_names(path, "both_l", data.get("both_l", []), empty=True))
     if designer:
         found.rule("choose")
     if found.spiral_f0_row is not None and not isinstance(found.spiral_f0_row, str):

@@ -1,49 +1,15 @@
 from pathlib import Path
 
 from . import block as block_mod
-from . import optimise, runner, sizing, spiral
+from . import optimise, runner, sizing
 from . import spec as spec_mod
+from .spiral_scale import scale_spirals, sum_ratios
 
 GENERATOR = "haven-sizer BLOCK budget (haven_sizer.budget)"
 
 
 class BudgetError(ValueError):
     """A budget run that can't give its table: a failed point, or a row with no figure."""
-
-
-# ---- SPIRALS AT THE PARTIAL-INDUCTANCE SUM ----
-
-def sum_ratios(sized, block):
-    """lscale of each spiral's cell (BLOCK_KEY) that puts its L at the Greenhouse sum."""
-    return {f"{block}_{key}": spiral.sum_lscale(inductor)
-            for key, inductor in sized.get("inductors", {}).items()}
-
-
-def scale_spirals(text, ratios):
-    """The cell text with lscale on every inductor2 instance inside the subcircuits named in
-    ratios; a named subcircuit with no inductor2 is an error."""
-    out = []
-    inside = None
-    scaled = set()
-    for line in text.splitlines():
-        words = line.split()
-        head = words[0].lower() if words else ""
-        if head == ".subckt" and len(words) > 1:
-            inside = words[1] if words[1] in ratios else None
-        elif head == ".ends":
-            inside = None
-        elif inside and "inductor2" in [word.lower() for word in words]:
-            if any(word.startswith("lscale=") for word in words):
-                raise BudgetError(f"{inside}: its inductor2 already has an lscale")
-            line = f"{line} lscale={ratios[inside]:.6g}"
-            scaled.add(inside)
-        out.append(line)
-    present = {line.split()[1] for line in text.splitlines()
-               if line.lower().startswith(".subckt ") and len(line.split()) > 1}
-    missing = sorted((set(ratios) & present) - scaled)
-    if missing:
-        raise BudgetError(f"no inductor2 in {', '.join(missing)}")
-    return "\n".join(out) + ("\n" if text.endswith("\n") else "")
 
 
 # ---- ROWS ----

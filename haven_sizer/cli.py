@@ -98,7 +98,7 @@ def cmd_size(block, args):
 
 
 def cmd_budget(block, args):
-    from . import budget, optimise, runner
+    from . import budget, optimise, runner, spiral_scale
     block_dir(block)
     if args.parasitics is None:
         raise SystemExit("haven-sizer: budget needs --parasitics (the layout budget's file)")
@@ -106,7 +106,8 @@ def cmd_budget(block, args):
         budget.main(ROOT, block, args.parasitics, args.jobs,
                                    (args.out or args.build / "budget").resolve(), args.spiral_l,
                                    progress=lambda line: print(line, flush=True))
-    except (budget.BudgetError, optimise.SearchError, runner.RunnerError) as exc:
+    except (budget.BudgetError, spiral_scale.ScaleError, optimise.SearchError,
+            runner.RunnerError) as exc:
         raise SystemExit(f"haven-sizer: {exc}")
     return 0
 

@@ -15,7 +15,7 @@ import optuna
 from scipy import optimize as scipy_optimize
 
 from . import block as block_mod
-from . import report
+from . import report, runner, spiral_scale
 from . import spec as spec_mod
 from .errors import InputError
 
@@ -377,6 +377,37 @@ class Result:
     seconds: float = 0.0
 
 
+def worse_sides(rows, benches):
+    """{figure key: "low" or "high"} of every row measured by benches: the side on which its
+    figure is worse. A figure that two rows read on opposite sides, or a row bounded on both
+    sides, has no one worse value."""
+    found = {}
+    for row in rows:
+        if row.bench not in benches:
+            continue
+        sides = {side for side, _, _ in row.limits}
+        if len(sides) != 1:
+            raise SearchError(f"row {row.name}: bounded on both sides, so the worse of two spiral "
+                              f"L is not one value")
+        side = "low" if sides == {"min"} else "high"
+        if found.setdefault(row.key, side) != side:
+            raise SearchError(f"{row.key} is read on both sides by the rows of {row.bench}")
+    return found
+
+
+def worse_figures(sheet, total, worse):
+    """The figures at the spirals' sheet L with each key of worse at the worse of the two; a key
+    missing from either set is left as the other set gives it, for margins() to refuse."""
+    found = dict(sheet)
+    for key, side in worse.items():
+        if key in sheet and key in total:
+            pick = min if side == "low" else max
+            found[key] = pick(sheet[key], total[key])
+        elif key in sheet:
+            del found[key]
+    return found
+
+
 class Search:
     """What a trial needs: the block and its rows, points and benches, the evaluator and its
     caches."""
@@ -417,6 +448,9 @@ class Search:
         self.outcomes = {}      # {tunables memo: Outcome}, trials fully measured
         self.runs = 0
         self.cached = {}
+        self.both_l = [bench for bench in block.both_l if bench in self.benches + late_benches]
+        self.worse = worse_sides(self.rows + self.late_rows + self.stretch + self.late_stretch,
+                                 self.both_l)
         for bench in self.benches + late_benches:
             cell = cells.get(bench, "")
             reading = block.reaching(cell) if cell in block.cells else block.keys
@@ -473,13 +507,14 @@ class Search:
 
     # ---- the evaluator
 
-    def _call(self, values, benches, points, folder, parasitics, tally):
+    def _call(self, values, benches, points, folder, parasitics, tally, cell_filter=None):
         if self.evaluator is None:
             self.evaluator = default_evaluator()
         with self.lock:
             self.runs += 1
+        extra = {"cell_filter": cell_filter} if cell_filter else {}
         results = self.evaluator(self.root, self.block, [dict(values)], points, benches, jobs=1,
-                                 run_root=folder, parasitics=parasitics)
+                                 run_root=folder, parasitics=parasitics, **extra)
         tally.calls += 1
         tally.simulations += len(points)
         if not isinstance(results, list) or len(results) != 1:
@@ -529,8 +564,20 @@ class Search:
             self._tidy(folder)
             for point in points:
                 figures[point].update(result[point])
+            both = [bench for bench in group if bench in self.both_l]
+            if both:
+                total = self._call(values, both, points, self.run_root / label / "sum",
+                                   self._parasitics_of(both[0]), tally, self._sum_filter(values))
+                self._tidy(self.run_root / label / "sum")
+                for point in points:
+                    figures[point] = worse_figures(figures[point], total[point], self.worse)
         tally.points += len(points)
         return figures
+
+    def _sum_filter(self, values):
+        sized = runner.candidate_sizing(self.block, self.sized, dict(values))
+        ratios = spiral_scale.sum_ratios(sized, self.block.name)
+        return lambda text: spiral_scale.scale_spirals(text, ratios, every=True)
 
     def _parasitics_of(self, bench):
         return None if bench in self.block.own_layout_benches else self.parasitics

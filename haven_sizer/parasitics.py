@@ -475,7 +475,7 @@ def _holds_top(deck_text, top, deck):
                      f"lines name")
 
 
-def run_bench(deck, parasitic_file, places_file, environ):
+def run_bench(deck, parasitic_file, places_file, environ, cell_filter=None):
     from . import ngspice, runner
 
     missing = [name for name in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR")
@@ -490,7 +490,10 @@ def run_bench(deck, parasitic_file, places_file, environ):
     folder = Path(environ["SIGNOFF_DIR"])
     folder.mkdir(parents=True, exist_ok=True)
     spliced = folder / "cells_with_parasitics.spice"
-    spliced.write_text(splice(netlist.read_text(), values, places, str(netlist)))
+    text = netlist.read_text()
+    if cell_filter:
+        text = cell_filter(text)
+    spliced.write_text(splice(text, values, places, str(netlist)))
     deck = Path(deck)
     if not deck.is_file():
         raise ValueError(f"{deck}: bench deck not found")
@@ -506,6 +509,61 @@ def run_bench(deck, parasitic_file, places_file, environ):
     return ngspice.run_deck(target, folder, wanted)
 
 
+# ---- BOTH CLOSED-FORM L ----
+# The spirals' L lies between the current sheet (the model) and the Greenhouse sum, 9 to 22 %
+# apart, and only a field solver or a measurement could place it. A row that carries the budget
+# runs at both and takes the worse.
+
+SENSES = ("low", "high")
+
+
+def parse_worse(text):
+    """{figure: sense} from NAME=low,NAME=high: low where the lower value is the worse."""
+    found = {}
+    for item in text.split(","):
+        name, equals, sense = item.strip().partition("=")
+        if not equals or not name or sense not in SENSES:
+            raise ValueError(f"--worse {item.strip()!r}: expected NAME=low or NAME=high")
+        if name in found:
+            raise ValueError(f"--worse names {name} twice")
+        found[name] = sense
+    return found
+
+
+def worse_of(first, second, sense):
+    return min(first, second) if sense == "low" else max(first, second)
+
+
+def run_both(deck, parasitic_file, places_file, sizing_file, worse, environ):
+    """The bench at the spirals' current-sheet L and again at their Greenhouse sum: every
+    figure as NAME_sheet and NAME_sum, and each figure of worse under its own name at the worse
+    of the two."""
+    from . import sizing
+    from .spiral_scale import scale_spirals, sum_ratios
+
+    sizing_file = Path(sizing_file)
+    ratios = sum_ratios(sizing.load(sizing_file), sizing_file.parent.name)
+    if not ratios:
+        raise ValueError(f"{sizing_file}: no inductors to scale")
+    folder = Path(environ.get("SIGNOFF_DIR") or ".")
+    found = {}
+    for label, cell_filter in (("sheet", None),
+                               ("sum", lambda text: scale_spirals(text, ratios, every=True))):
+        found[label] = run_bench(deck, parasitic_file, places_file,
+                                 dict(environ, SIGNOFF_DIR=str(folder / label)), cell_filter)
+    figures = {}
+    for name in found["sheet"]:
+        if name not in found["sum"]:
+            raise ValueError(f"{deck}: {name} printed at the sheet L only")
+        figures[f"{name}_sheet"] = found["sheet"][name]
+        figures[f"{name}_sum"] = found["sum"][name]
+    for name, sense in worse.items():
+        if name not in found["sheet"]:
+            raise ValueError(f"{deck}: --worse names {name}, which the bench does not print")
+        figures[name] = worse_of(found["sheet"][name], found["sum"][name], sense)
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python -m haven_sizer.parasitics",
@@ -515,9 +573,20 @@ def main(argv=None):
     parser.add_argument("--parasitics", required=True,
                         help="parasitic file (node_c_ff, lead_ph, coupling_k)")
     parser.add_argument("--places", required=True, help="the block's places file")
+    parser.add_argument("--both-l", metavar="SIZING",
+                        help="run at the spirals' current-sheet L and at their Greenhouse sum, "
+                             "the sum from this sizing file (blocks/BLOCK/sizing.yaml)")
+    parser.add_argument("--worse", help="with --both-l: NAME=low|high,... the figures printed "
+                                        "at the worse of the two, low where lower is worse")
     args = parser.parse_args(argv)
     try:
-        figures = run_bench(args.deck, args.parasitics, args.places, os.environ)
+        if bool(args.both_l) != bool(args.worse):
+            raise ValueError("--both-l and --worse go together")
+        if args.both_l:
+            figures = run_both(args.deck, args.parasitics, args.places, args.both_l,
+                               parse_worse(args.worse), os.environ)
+        else:
+            figures = run_bench(args.deck, args.parasitics, args.places, os.environ)
     except Exception as exc:
         print(f"parasitics: {exc}", file=sys.stderr)
         return 1

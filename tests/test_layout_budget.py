@@ -3,7 +3,7 @@ import math
 import pytest
 from conftest import block_script
 
-from haven_sizer import budget, spiral, wiring
+from haven_sizer import spiral, spiral_scale, wiring
 
 MU0 = 4e-7 * math.pi
 
@@ -276,23 +276,30 @@ XLG LA VSS VSS lna_lg
 
 
 def test_spirals_get_their_sum_ratio_and_nothing_else_moves():
-    found = budget.scale_spirals(CELLS, {"lna_lg": 0.9098})
+    found = spiral_scale.scale_spirals(CELLS, {"lna_lg": 0.9098})
     assert "X1 LA LB SUB inductor2 w=5u s=2u d=40.5u nr_r=3 lscale=0.9098" in found
     assert "XLG LA VSS VSS lna_lg\n" in found
     assert found.count("lscale") == 1
 
 
 def test_a_named_spiral_cell_without_inductor2_fails():
-    with pytest.raises(budget.BudgetError, match="no inductor2 in lna_lg"):
-        budget.scale_spirals(CELLS.replace("inductor2", "lna_other"), {"lna_lg": 0.9})
-    with pytest.raises(budget.BudgetError, match="already has an lscale"):
-        budget.scale_spirals(CELLS.replace("nr_r=3", "nr_r=3 lscale=1"), {"lna_lg": 0.9})
+    with pytest.raises(spiral_scale.ScaleError, match="no inductor2 in lna_lg"):
+        spiral_scale.scale_spirals(CELLS.replace("inductor2", "lna_other"), {"lna_lg": 0.9})
+    with pytest.raises(spiral_scale.ScaleError, match="already has an lscale"):
+        spiral_scale.scale_spirals(CELLS.replace("nr_r=3", "nr_r=3 lscale=1"), {"lna_lg": 0.9})
+
+
+def test_a_spiral_cell_missing_from_the_text_fails_only_when_every_one_is_asked():
+    ratios = {"lna_lg": 0.9, "lna_ld": 0.8}
+    assert spiral_scale.scale_spirals(CELLS, ratios).count("lscale") == 1
+    with pytest.raises(spiral_scale.ScaleError, match="no subcircuit lna_ld to scale"):
+        spiral_scale.scale_spirals(CELLS, ratios, every=True)
 
 
 def test_sum_ratios_are_the_sum_over_the_sheet(root):
     from haven_sizer import sizing
     sized = sizing.load(root / "blocks" / "lna" / "sizing.yaml")
-    ratios = budget.sum_ratios(sized, "lna")
+    ratios = spiral_scale.sum_ratios(sized, "lna")
     assert set(ratios) == {f"lna_{key}" for key in sized["inductors"]}
     for key, inductor in sized["inductors"].items():
         geometry = spiral.of_sizing(inductor)

@@ -748,3 +748,71 @@ def test_progress_names_the_trial_best_margin_row_and_point(tmp_path, root, rows
                         rf"best [+-]\d\.\d{{4}} \({point}, trial 1\)", lines[0])
     assert lines[3].startswith("trial 4 (polish): ")
     assert re.fullmatch(r"\d+ trials in \d+ s; \d+ evaluator calls", lines[-1])
+
+
+# ---- BOTH CLOSED-FORM L (DR-29) ----
+
+@pytest.mark.parametrize("sheet, total", [(6.9, 9.4), (9.4, 6.9)])
+def test_the_worse_l_is_taken_on_each_rows_own_side_in_either_order(sheet, total):
+    worse = {"sp_margin.s21_f0_db": "low", "sp_margin.s11_band_db": "high"}
+    found = optimise.worse_figures(
+        {"sp_margin.s21_f0_db": sheet, "sp_margin.s11_band_db": -sheet, "sp_margin.other": 1.0},
+        {"sp_margin.s21_f0_db": total, "sp_margin.s11_band_db": -total, "sp_margin.other": 2.0},
+        worse)
+    assert found == {"sp_margin.s21_f0_db": 6.9, "sp_margin.s11_band_db": -6.9,
+                     "sp_margin.other": 1.0}
+
+
+def test_a_figure_missing_at_the_sum_is_dropped_so_the_row_has_none(rows):
+    worse = {"sp_margin.s21_f0_db": "low"}
+    found = optimise.worse_figures({"sp_margin.s21_f0_db": 7.0}, {}, worse)
+    assert "sp_margin.s21_f0_db" not in found
+    row = next(row for row in rows if row.name == "s21_rmargin")
+    with pytest.raises(SearchError, match="s21_rmargin"):
+        optimise.margins([row], {("typ", 27.0): found}, [("typ", 27.0)])
+
+
+def test_the_sides_come_from_the_rows_and_a_row_bounded_twice_is_refused(rows):
+    sides = optimise.worse_sides(rows, ["kwide", "sp_margin", "noise_margin"])
+    assert sides == {"kwide.k_wide_min": "low", "sp_margin.s21_f0_db": "low",
+                     "sp_margin.s11_band_db": "high", "noise_margin.nf_f0_db": "high"}
+    both = optimise.Row("window", "sp_margin", "s21_f0_db", "lna",
+                        (("min", 8.0, 8.0), ("max", 20.0, 20.0)), (27.0,))
+    with pytest.raises(SearchError, match="row window: bounded on both sides"):
+        optimise.worse_sides([both], ["sp_margin"])
+    low = optimise.Row("a", "sp_margin", "x", "lna", (("min", 1.0, 1.0),), (27.0,))
+    high = optimise.Row("b", "sp_margin", "x", "lna", (("max", 2.0, 2.0),), (27.0,))
+    with pytest.raises(SearchError, match="sp_margin.x is read on both sides"):
+        optimise.worse_sides([low, high], ["sp_margin"])
+
+
+class SumFake(Fake):
+    # the margin benches read 1 dB less S21 at the spirals' Greenhouse sum
+    def __call__(self, root, block, candidates, points, benches, jobs=1, run_root=None,
+                 parasitics=None, cell_filter=None):
+        results = super().__call__(root, block, candidates, points, benches, jobs, run_root,
+                                   parasitics)
+        if cell_filter is not None:
+            self.filtered = cell_filter(".subckt lna_lg LA LB SUB\nX1 LA LB SUB inductor2 w=5u\n"
+                                        ".ends lna_lg\n.subckt lna_ls LA LB SUB\nX1 LA LB SUB "
+                                        "inductor2 w=4u\n.ends lna_ls\n.subckt lna_ld LA LB SUB\n"
+                                        "X1 LA LB SUB inductor2 w=5u\n.ends lna_ld\n")
+            for result in results:
+                for figures in result.values():
+                    figures["sp_margin.s21_f0_db"] -= 1.0
+        return results
+
+
+def test_the_margin_benches_run_again_at_the_sum_and_the_trial_takes_the_worse(root, rows):
+    cells = {"op": "lna", "sp": "lna", "noise": "lna", "bias": "lna_bias", "sp_margin": "lna"}
+    fake = SumFake(rows)
+    search = optimise.Search(root, LNA, rows, [], POINTS, BENCHES + ["sp_margin"], cells, fake)
+    assert search.both_l == ["sp_margin"]
+    figures = search.measure(dict(COMMITTED), POINTS, "both", optimise.Tally())
+    plain = Fake(rows)(root, LNA, [dict(COMMITTED)], POINTS, ["sp_margin"])[0]
+    for point in POINTS:
+        assert figures[point]["sp_margin.s21_f0_db"] == pytest.approx(
+            plain[point]["sp_margin.s21_f0_db"] - 1.0)
+        assert figures[point]["sp_margin.s11_band_db"] == plain[point]["sp_margin.s11_band_db"]
+    assert [call[1] for call in fake.calls].count(("sp_margin",)) == 1
+    assert fake.filtered.count("lscale=") == 3

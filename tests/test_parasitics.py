@@ -531,3 +531,98 @@ def test_without_the_gate_damping_k_falls_below_1(root, tmp_path):
     assert 80 < undamped["k_wide_min_ghz"] < 130
     # the specification's window does not see it
     assert undamped["k_window_min"] > 1
+
+
+# ---- BOTH CLOSED-FORM L ----
+
+@pytest.mark.parametrize("text, message", [
+    ("s21_f0_db", "expected NAME=low or NAME=high"),
+    ("s21_f0_db=mid", "expected NAME=low or NAME=high"),
+    ("=low", "expected NAME=low or NAME=high"),
+    ("s21_f0_db=low,s21_f0_db=high", "names s21_f0_db twice"),
+])
+def test_a_garbled_worse_list_fails(text, message):
+    with pytest.raises(ValueError, match=message):
+        parasitics.parse_worse(text)
+
+
+@pytest.mark.parametrize("first, second", [(7.2, 9.4), (9.4, 7.2)])
+def test_the_worse_of_two_is_taken_on_its_own_side_in_either_order(first, second):
+    assert parasitics.worse_of(first, second, "low") == 7.2
+    assert parasitics.worse_of(first, second, "high") == 9.4
+
+
+def fake_runs(sheet, total):
+    def run_bench(deck, parasitic_file, places_file, environ, cell_filter=None):
+        if cell_filter is None:
+            return dict(sheet)
+        scaled = cell_filter(".subckt lna_lg LA LB SUB\nX1 LA LB SUB inductor2 w=5u\n.ends lna_lg\n"
+                             ".subckt lna_ls LA LB SUB\nX1 LA LB SUB inductor2 w=4u\n.ends lna_ls\n"
+                             ".subckt lna_ld LA LB SUB\nX1 LA LB SUB inductor2 w=5u\n.ends lna_ld\n")
+        assert scaled.count("lscale=") == 3
+        if isinstance(total, Exception):
+            raise total
+        return dict(total)
+    return run_bench
+
+
+@pytest.mark.parametrize("sheet, total", [
+    ({"s21_f0_db": 6.93, "s11_band_db": -10.47}, {"s21_f0_db": 9.35, "s11_band_db": -12.43}),
+    ({"s21_f0_db": 9.35, "s11_band_db": -12.43}, {"s21_f0_db": 6.93, "s11_band_db": -10.47}),
+])
+def test_both_l_prints_each_and_the_worse_whichever_l_is_worse(root, monkeypatch, sheet, total):
+    monkeypatch.setattr(parasitics, "run_bench", fake_runs(sheet, total))
+    found = parasitics.run_both("sp_margin.sp", "b.yaml", "p.yaml",
+                                root / "blocks" / "lna" / "sizing.yaml",
+                                {"s21_f0_db": "low", "s11_band_db": "high"}, {})
+    assert found["s21_f0_db"] == 6.93 and found["s11_band_db"] == -10.47
+    assert found["s21_f0_db_sheet"] == sheet["s21_f0_db"]
+    assert found["s21_f0_db_sum"] == total["s21_f0_db"]
+
+
+def test_both_l_fails_when_one_l_fails_or_the_worse_names_a_figure_not_printed(root,
+                                                                                monkeypatch):
+    sizing_file = root / "blocks" / "lna" / "sizing.yaml"
+    monkeypatch.setattr(parasitics, "run_bench",
+                        fake_runs({"k_wide_min": 1.3}, ngspice.NgspiceError("run failed")))
+    with pytest.raises(ngspice.NgspiceError, match="run failed"):
+        parasitics.run_both("kwide.sp", "b", "p", sizing_file, {"k_wide_min": "low"}, {})
+    monkeypatch.setattr(parasitics, "run_bench", fake_runs({"k_wide_min": 1.3}, {}))
+    with pytest.raises(ValueError, match="k_wide_min printed at the sheet L only"):
+        parasitics.run_both("kwide.sp", "b", "p", sizing_file, {"k_wide_min": "low"}, {})
+    monkeypatch.setattr(parasitics, "run_bench", fake_runs({"k_wide_min": 1.3},
+                                                           {"k_wide_min": 1.4}))
+    with pytest.raises(ValueError, match="--worse names k_min, which the bench does not print"):
+        parasitics.run_both("kwide.sp", "b", "p", sizing_file, {"k_min": "low"}, {})
+
+
+def test_both_l_without_the_worse_list_fails(root, tmp_path):
+    build, env = signoff_like(root, tmp_path, "typ", 27)
+    done = subprocess.run([sys.executable, "-m", "haven_sizer.parasitics",
+                           str(build / "benches" / "sp_margin.sp"),
+                           "--parasitics", str(root / "blocks" / "lna" / "layout_budget.yaml"),
+                           "--places", str(root / "blocks" / "lna" / "parasitic_places.yaml"),
+                           "--both-l", str(root / "blocks" / "lna" / "sizing.yaml")],
+                          cwd=root, env=env, capture_output=True, text=True, timeout=600)
+    assert done.returncode == 1 and "--both-l and --worse go together" in done.stderr
+
+
+def test_the_margin_bench_at_both_l_takes_the_sheets_lower_s21(root, tmp_path):
+    # at fast_highr 85 C the current sheet's tank sits below f0 with the budget: 6.93 dB there
+    # against 9.35 dB at the Greenhouse sum (budget-rows-2)
+    build, env = signoff_like(root, tmp_path, "fast_highr", 85)
+    done = subprocess.run([sys.executable, "-m", "haven_sizer.parasitics",
+                           str(build / "benches" / "sp_margin.sp"),
+                           "--parasitics", str(root / "blocks" / "lna" / "layout_budget.yaml"),
+                           "--places", str(root / "blocks" / "lna" / "parasitic_places.yaml"),
+                           "--both-l", str(root / "blocks" / "lna" / "sizing.yaml"),
+                           "--worse", "s21_f0_db=low,s11_band_db=high"],
+                          cwd=root, env=env, capture_output=True, text=True, timeout=600)
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    assert found["s21_f0_db_sheet"] == pytest.approx(6.933, abs=0.01)
+    assert found["s21_f0_db_sum"] == pytest.approx(9.35, abs=0.01)
+    assert found["s21_f0_db"] == found["s21_f0_db_sheet"]
+    assert found["s11_band_db"] == max(found["s11_band_db_sheet"], found["s11_band_db_sum"])
+    assert "lscale=" in (tmp_path / "run" / "sum" / "cells_with_parasitics.spice").read_text()
+    assert "lscale=" not in (tmp_path / "run" / "sheet" / "cells_with_parasitics.spice").read_text()

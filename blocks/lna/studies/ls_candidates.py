@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[3]
 sys.path.insert(0, str(ROOT))
 
 from haven_sizer import block as block_mod  # noqa: E402
-from haven_sizer import budget, optimise, runner, sizing, spec, spiral  # noqa: E402
+from haven_sizer import optimise, runner, sizing, spec, spiral, spiral_scale  # noqa: E402
 
 BLOCK = "lna"
 JOBS = 2
@@ -174,11 +174,11 @@ def cell_filter(candidate, sized, f0_hz, spiral_l, r_scale):
     """The rewrite of each rendered cell for a candidate, or None for none."""
     if spiral_l not in VIEWS:
         raise StudyError(f"spiral L {spiral_l!r}: {' or '.join(VIEWS)}")
-    ratios = budget.sum_ratios(sized, BLOCK) if spiral_l == "sum" else {}
+    ratios = spiral_scale.sum_ratios(sized, BLOCK) if spiral_l == "sum" else {}
     if candidate.vias is None:
         if not ratios:
             return None
-        return lambda text: budget.scale_spirals(text, ratios)
+        return lambda text: spiral_scale.scale_spirals(text, ratios)
 
     cell = f"{BLOCK}_ls"
     g = spiral.of_sizing(sized["inductors"]["ls"])
@@ -187,7 +187,7 @@ def cell_filter(candidate, sized, f0_hz, spiral_l, r_scale):
     lines = elements(model)
 
     def rewrite(text):
-        text = budget.scale_spirals(text, ratios) if ratios else text
+        text = spiral_scale.scale_spirals(text, ratios) if ratios else text
         return replace_spiral(text, cell, lines)
     return rewrite
 

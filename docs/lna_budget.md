@@ -103,6 +103,11 @@ extraction will measure it.
   a missing section, an unknown name or a negative value stops the command, and the row fails;
   so do a coupling factor of magnitude 1 or more, a garbled one, and a K that names a spiral
   the netlist does not hold.
+- The command benches of k_wide, s21_rmargin, s11_rmargin and nf_rmargin run twice, with the
+  spirals at their current-sheet L and at their Greenhouse sum (`--both-l`, every spiral cell
+  scaled or the command fails), print each figure with _sheet and _sum after its name, and print
+  the row's figure at the worse of the two (`--worse`, low for K and S21, high for S11 and NF).
+  A failed run at either L fails the row (DR-29).
 - The batch runner and the optimiser render the cells with the same file through the templates
   (blocks/lna/templates/leads.jinja). tests/test_parasitics.py holds the two routes to the same
   netlist, element for element, with the budget in place.

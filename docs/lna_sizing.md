@@ -258,6 +258,15 @@ in the objective with the budget in place. The core and bias benches (search.yam
 `own_layout_benches`) run without it, as `make budget` does, because those cells are signed off on
 their own extracted layouts.
 
+The spirals' L is known only between two closed forms, the current sheet of the model and the
+Greenhouse sum, 9 to 22 % apart (DR-29). The benches that carry the budget's own rows (kwide,
+sp_margin, noise_margin; search.yaml, `both_l`) therefore run twice for every trial, the second
+time with every spiral cell's inductor2 at the lscale of its Greenhouse sum for the trial's own
+geometry (haven_sizer/spiral_scale.py), and each of their figures takes the worse of the two on
+its row's side. A row bounded on both sides, or a figure that two rows read on opposite sides,
+can't take one worse value and stops the search. tests/test_optimise.py holds the worse in both
+orders and a figure missing at the sum, which leaves the row without a figure.
+
 The margin of a row at a point is normalised by a scale:
 
 | side | margin |
