@@ -48,6 +48,21 @@ def test_value_past_bound_fails_naming_file_and_key(cases, case, key):
     assert info.value.key == key
 
 
+@pytest.mark.parametrize("case, key, words", [
+    ("design_list", "design", "expected a mapping of named figures"),
+    ("design_text", "design", "expected a mapping of named figures"),
+    ("design_empty", "design", "expected a mapping of named figures"),
+    ("devices_list", "devices", "expected a mapping of named devices"),
+    ("devices_text", "devices", "expected a mapping of named devices"),
+    ("devices_empty", "devices", "expected a mapping of named devices"),
+])
+def test_a_design_or_devices_section_that_is_no_mapping_fails(cases, case, key, words):
+    with pytest.raises(SizingError, match=words) as info:
+        load_case(cases, case)
+    assert f"{case}.yaml" in str(info.value)
+    assert info.value.key == key
+
+
 def test_finger_at_its_least_width_loads(cases):
     data = load_case(cases, "finger_at_min")
     assert data["devices"]["m2"]["w_um"] == 3.6
