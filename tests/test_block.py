@@ -58,6 +58,25 @@ def test_the_rc_block_reads(project):
     assert rc.screen_points == 3 and rc.screen_reach == 0.05
 
 
+# ---- GRIDS ----
+
+def test_a_grid_runs_from_its_low_end_not_from_zero():
+    tunable = block.Tunable("devices.r1.l_um", 2.003, 20.003, 0.01)
+    for value in (2.003, 2.013, 11.503, 20.003):
+        tunable.check(value, "case")
+    # on a 0.01 grid from 0, and half a step off the tunable's own
+    for value in (2.01, 20.0, 2.008):
+        with pytest.raises(ValueError, match="off its 0.01 grid"):
+            tunable.check(value, "case")
+    assert tunable.snap(2.0168) == 2.013
+    assert tunable.snap(2.0182) == 2.023
+    assert tunable.snap(1.0) == 2.003 and tunable.snap(25.0) == 20.003
+    with pytest.raises(ValueError, match="outside 2.003 to 20.003"):
+        tunable.check(2.002, "case")
+    with pytest.raises(ValueError, match="outside 2.003 to 20.003"):
+        tunable.check(20.004, "case")
+
+
 # ---- MALFORMED FILES ----
 
 @pytest.mark.parametrize("old, new, key, words", [
