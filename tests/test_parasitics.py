@@ -72,6 +72,18 @@ def test_garbled_places_file_fails_naming_file_and_key(folder, name, key):
     assert name in str(caught.value) and key in str(caught.value)
 
 
+@pytest.mark.parametrize("name, key", [
+    ("place_net_space.yaml", "node_c_ff.MID.net"),
+    ("place_name_space.yaml", "lead_ph.L A"),
+    ("place_instance_empty.yaml", "lead_ph.LA.instance"),
+    ("place_ground_tab.yaml", "ground"),
+])
+def test_a_name_holding_a_space_or_no_letter_fails(folder, name, key):
+    with pytest.raises(parasitics.ParasiticError, match="is not a name") as caught:
+        parasitics.load_places(folder / name)
+    assert caught.value.key == key and name in str(caught.value)
+
+
 def test_places_file_reads_each_coupling_and_the_top_instance(folder, root):
     places = parasitics.load_places(folder / "coupled_places.yaml")
     assert places.top == parasitics.Top("top", "XT")
@@ -378,6 +390,21 @@ def test_command_bench_without_signoff_files_fails(root, tmp_path):
                     root / "blocks" / "lna" / "layout_budget.yaml", env)
     assert found.returncode == 1
     assert "SIGNOFF_NETLIST" in found.stderr and " = " not in found.stdout
+
+
+def test_command_bench_without_its_places_file_fails(root, tmp_path):
+    # every signoff file in place, so the places file is the only input left out
+    for name in ("cells.spice", "header.spice"):
+        (tmp_path / name).write_text("* empty\n")
+    deck = tmp_path / "one.sp"
+    deck.write_text("* one\nR1 a 0 1k\nV1 a 0 1\n.control\nop\necho \"i = 1\"\n.endc\n.end\n")
+    env = dict(engine_env(), SIGNOFF_NETLIST=str(tmp_path / "cells.spice"),
+               SIGNOFF_HEADER=str(tmp_path / "header.spice"), SIGNOFF_DIR=str(tmp_path / "run"))
+    found = subprocess.run([sys.executable, "-m", "haven_sizer.parasitics", str(deck),
+                            "--parasitics", str(root / "blocks" / "lna" / "layout_budget.yaml")],
+                           cwd=tmp_path, env=env, capture_output=True, text=True, timeout=60)
+    assert found.returncode != 0
+    assert "--places" in found.stderr and " = " not in found.stdout
 
 
 def test_command_bench_with_a_failing_deck_fails(root, tmp_path, cases):

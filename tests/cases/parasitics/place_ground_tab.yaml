@@ -1,0 +1,5 @@
+ground: "VSS\t"
+lead_ph:
+  LA: {cell: top, instance: XA, pin: 2}
+node_c_ff:
+  MID: {cell: top, net: MID}
