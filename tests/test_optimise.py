@@ -356,6 +356,16 @@ def test_shown_url_hides_the_password_and_the_machine_path(root):
         "sqlite:///build/size/lna.db"
 
 
+def test_an_sqlite_url_makes_its_folder_and_a_postgresql_url_makes_none(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    optimise.open_storage(f"sqlite:///{tmp_path / 'made' / 'lna.db'}")
+    assert (tmp_path / "made" / "lna.db").is_file()
+    # no server listens there, so the storage fails; its database name is no file path
+    with pytest.raises(SearchError, match="storage URL 'postgresql://sizer@127.0.0.1:9/size/lna'"):
+        optimise.open_storage("postgresql://sizer@127.0.0.1:9/size/lna")
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["made"]
+
+
 def test_run_resumes_with_no_finished_trial_lost(tmp_path, root, rows):
     _, study, _, first = run(tmp_path, root, rows, 3)
     before = [(t.number, t.params, t.value) for t in study.trials]
@@ -458,6 +468,21 @@ def test_a_candidate_within_reach_goes_on_and_one_just_past_stops(root, rows):
     past = search.run_trial(other, "past", (screened + LNA.screen_reach + 1e-9, limits), {})
     assert past.kind == "pruned" and past.tally.points == 3
     assert past.outcome.score == pytest.approx(screened)
+
+
+def test_a_run_folder_that_cannot_be_removed_leaves_the_trial_its_result(root, rows, tmp_path):
+    # rmtree refuses a link to a folder whoever runs it
+    elsewhere = tmp_path / "elsewhere"
+    elsewhere.mkdir()
+    (elsewhere / "sp.out").write_text("kept\n")
+    runs = tmp_path / "runs"
+    runs.mkdir()
+    (runs / "linked").symlink_to(elsewhere, target_is_directory=True)
+    search = search_of(root, rows, evaluator=Fake(rows), run_root=runs)
+    assert search.run_trial(dict(COMMITTED), "linked", None, {}).kind == "done"
+    assert (elsewhere / "sp.out").read_text() == "kept\n"
+    assert search.run_trial(dict(COMMITTED), "never_made", None, {}).kind == "done"
+    assert sorted(path.name for path in runs.iterdir()) == ["linked"]
 
 
 def test_the_report_counts_the_trials_stopped_early(tmp_path, root, rows):
@@ -644,6 +669,34 @@ def test_history_marks_sit_at_their_trial_numbers(tmp_path):
     line = next(element for element in root.iter() if element.tag.endswith("polyline"))
     # the best so far: -0.2 at trials 1 (and the pruned trial is not a best), then 0.1
     assert len(line.get("points").split()) == 2
+
+
+@pytest.mark.parametrize("worsts", [[-0.4, -0.1, -0.3], [-0.1, -0.3, -0.4]])
+def test_history_of_misses_alone_reads_off_its_marks(tmp_path, worsts):
+    study = scored_study([(w, "complete") for w in worsts])
+    study.add_trial(optuna.trial.create_trial(state=optuna.trial.TrialState.FAIL,
+                                              user_attrs={"failed": True, "stage": "search"}))
+    root = ElementTree.parse(optimise.history_svg(study, tmp_path / "history.svg")).getroot()
+    labels = [element.text for element in root.iter() if element.tag.endswith("text")]
+    # -0.4 to 0 with 5% either side: 0.02 at the top (y 15), -0.42 at the foot (y 280)
+    assert labels[:3] == ["0", "0.02", "-0.42"]
+    assert labels[-3:-1] == ["1", "4"]
+    y = {-0.4: 267.955, -0.3: 207.727, -0.1: 87.273, 0.0: 27.045}
+    zero = next(element for element in root.iter() if element.tag.endswith("}line"))
+    assert float(zero.get("y1")) == pytest.approx(y[0.0], abs=0.06)
+    circles = [element for element in root.iter() if element.tag.endswith("circle")]
+    # trials 1 to 4 at 60 to 625
+    assert [float(c.get("cx")) for c in circles] == pytest.approx([60.0, 248.33, 436.67],
+                                                                   abs=0.06)
+    assert [float(c.get("cy")) for c in circles] == pytest.approx([y[w] for w in worsts],
+                                                                   abs=0.06)
+    cross = next(element for element in root.iter() if element.tag.endswith("path"))
+    assert cross.get("d") == "M622.0,273.0l6,6m0,-6l-6,6"
+    line = next(element for element in root.iter() if element.tag.endswith("polyline"))
+    best = [max(worsts[:count]) for count in (1, 2, 3)]
+    points = [float(number) for pair in line.get("points").split() for number in pair.split(",")]
+    assert points == pytest.approx([60.0, y[best[0]], 248.33, y[best[1]], 436.67, y[best[2]]],
+                                   abs=0.06)
 
 
 def test_outputs_hold_the_best_sizing_and_its_margins(tmp_path, root, rows):
