@@ -3,10 +3,11 @@ import math
 import re
 from pathlib import Path
 
+import jinja2
 import pytest
 
 from haven_sizer import equations as eq
-from haven_sizer import kit
+from haven_sizer import kit, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 F0 = 20.6e9
@@ -128,8 +129,31 @@ def test_hand_start_meets_the_port_by_a_written_out_zin():
     imag = W0 * (l_s + start["l_g"]) - 1 / (W0 * start["c_t"]) - 1 / (W0 * c_in)
     assert real == pytest.approx(50.0, rel=1e-9)
     assert imag == pytest.approx(0.0, abs=1e-6)
-    assert start["zin"].real == pytest.approx(50.0, rel=1e-9)
+    assert start["zin"].real == pytest.approx(real, rel=1e-9)
+    assert start["zin"].imag == pytest.approx(imag, abs=1e-6)
     assert start["c_ex"] == pytest.approx(start["c_t"] - OP["q1_cpi_f"], rel=1e-12)
+
+
+def loop_zin(cases, tmp_path, **values):
+    env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(cases / "ngspice")),
+                             undefined=jinja2.StrictUndefined)
+    deck = tmp_path / "hand_start_zin.sp"
+    deck.write_text(env.get_template("hand_start_zin.sp.j2").render(f0=F0, **values))
+    figures = ngspice.run_deck(deck, tmp_path, ["zin_real_ohm", "zin_imag_ohm"])
+    return complex(figures["zin_real_ohm"], figures["zin_imag_ohm"])
+
+
+def test_hand_start_zin_equals_an_ac_run_of_its_loop(cases, tmp_path):
+    module = load_design()
+    l_s, c_in = 0.15e-9, 250e-15
+    start = module.hand_start(F0, OP, l_s, 15.0, 15.0, c_in, 50.0)
+    loop = {"c_in": c_in, "r_loss": OP["q1_rbx_ohm"] + start["r_lg"] + start["r_ls"],
+            "c_t": start["c_t"], "gm": OP["q1_gm_s"], "l_s": l_s}
+    zin = loop_zin(cases, tmp_path, l_g=start["l_g"], **loop)
+    assert start["zin"].real == pytest.approx(zin.real, abs=1e-3)
+    assert start["zin"].imag == pytest.approx(zin.imag, abs=1e-3)
+    # Lg 5% long reads inductive in the same deck
+    assert loop_zin(cases, tmp_path, l_g=1.05 * start["l_g"], **loop).imag > 1.0
 
 
 def test_hand_start_fails_when_passes_run_out():
