@@ -143,6 +143,18 @@ def test_garbled_filaments_fail(first, second, words):
         spiral.filament_mutual_h(first, second)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_filaments_within_a_billionth_of_the_longer_ones_length_overlap(order):
+    # 0.1 mm over the middle of 1 mm: 0.3 pm off its line is 3e-10 of the longer filament and
+    # 3e-9 of the shorter, 1.5 pm is 1.5e-9 of the longer
+    line = ((0.0, 0.0), (1e-3, 0.0))
+    near = (((0.45e-3, 3e-13), (0.55e-3, 3e-13)), line)[::order]
+    with pytest.raises(spiral.SpiralError, match="overlap"):
+        spiral.filament_mutual_h(*near)
+    apart = (((0.45e-3, 1.5e-12), (0.55e-3, 1.5e-12)), line)[::order]
+    assert 0 < spiral.filament_mutual_h(*apart) < math.inf
+
+
 def test_partial_sum_of_a_square_loop_is_its_hand_assembly():
     side, width, thick = 20.0, 2.0, 3.0
     points = [(0, 0), (side, 0), (side, side), (0, side), (0, 0)]
