@@ -18,3 +18,8 @@ class SpecError(InputError):
     def __init__(self, path, row, message):
         super().__init__(path, row, message, label="row ")
         self.row = row
+
+
+class RunnerError(ValueError):
+    """A call the runner can't carry out: an unknown bench or point, or a bench deck it can't
+    split."""

@@ -7,6 +7,7 @@ from pathlib import Path
 
 import yaml
 
+from .deck_text import echoed_figures, split_control
 from .errors import InputError
 
 SECTIONS = ("node_c_ff", "lead_ph")
@@ -476,7 +477,7 @@ def _holds_top(deck_text, top, deck):
 
 
 def run_bench(deck, parasitic_file, places_file, environ):
-    from . import ngspice, runner
+    from . import ngspice
 
     missing = [name for name in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR")
                if not environ.get(name)]
@@ -500,7 +501,7 @@ def run_bench(deck, parasitic_file, places_file, environ):
                       spliced.resolve())
     target = folder / deck.name
     target.write_text(text)
-    wanted = runner.echoed_figures(runner.split_control(text, deck.stem)[1])
+    wanted = echoed_figures(split_control(text, deck.stem)[1])
     if not wanted:
         raise ValueError(f"{deck}: the bench echoes no figure")
     return ngspice.run_deck(target, folder, wanted)

@@ -20,7 +20,8 @@ from . import bench as bench_mod
 from . import block as block_mod
 from . import corners, netlist, ngspice, parasitics, report, sizing
 from . import spec as spec_mod
-from .errors import InputError, SizingError
+from .deck_text import echoed_figures, split_control
+from .errors import InputError, RunnerError, SizingError
 
 
 # ngspice time allowed: a bench's load, and each candidate's run of one bench
@@ -30,14 +31,8 @@ SEGMENT_TIMEOUT_S = 600
 _MARK = "@@runner"
 _MARK_LINE = re.compile(rf"^{_MARK} (begin|end) (\d+) ([A-Za-z_][A-Za-z0-9_]*)$")
 _DONE = f"{_MARK} done"
-_ECHOED = re.compile(r'^\s*echo\s+"?\s*([A-Za-z_][A-Za-z0-9_]*)\s*=', re.M)
 _SET = re.compile(r"^\s*(?:set|foreach)\s+([A-Za-z_][A-Za-z0-9_]*)", re.M)
 _RELOADED = "Reset re-loads circuit"
-
-
-class RunnerError(ValueError):
-    """A call the runner can't carry out: an unknown bench or point, or a bench deck it can't
-    split."""
 
 
 class CandidateFailed(Exception):
@@ -264,23 +259,6 @@ def candidate_cells(root, block, candidate, folder, parasitic_file=None):
 def point_tag(point):
     corner, temp = point
     return f"{corner}_{temp:g}".replace("-", "m").replace(".", "p")
-
-
-def split_control(deck, name):
-    """A standalone bench deck as (circuit lines with no .end, control lines)."""
-    lines = deck.splitlines()
-    marks = [i for i, line in enumerate(lines) if line.strip().lower() in (".control", ".endc")]
-    if len(marks) != 2 or lines[marks[0]].strip().lower() != ".control":
-        raise RunnerError(f"bench {name}: expected one .control ... .endc section")
-    start, stop = marks
-    circuit = [line for line in lines[:start] + lines[stop + 1:]
-               if line.strip().lower() != ".end"]
-    return circuit, lines[start + 1:stop]
-
-
-def echoed_figures(control):
-    """The figure names a bench's control lines echo ("name = ...")."""
-    return sorted(set(_ECHOED.findall("\n".join(control))))
 
 
 def _shell_variables(control):
