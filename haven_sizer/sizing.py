@@ -3,16 +3,16 @@ from pathlib import Path
 # PyYAML only: the layout scripts import this module inside KLayout's own Python
 import yaml
 
-from . import spiral
 from .errors import SizingError
 from .kit import DEVICE_PARAMETERS, KIT, MOS_FINGER_GRID_UM, MOS_FINGER_MIN_UM
+from .spiral_drawing import D_GRID_NM, D_MAX_UM, MAX_TURNS, S_MIN_UM, W_MIN_UM, least_d_um
 
 # an inductor is a spiral for haven_sizer.spiral's model; w and s at least TM2.a and TM2.b
 INDUCTOR_PARAMETERS = {
-    "w_um": ("float", spiral.W_MIN_UM, None),
-    "s_um": ("float", spiral.S_MIN_UM, None),
-    "d_um": ("float", 0.0, spiral.D_MAX_UM),
-    "nr_r": ("int", 1, spiral.MAX_TURNS),
+    "w_um": ("float", W_MIN_UM, None),
+    "s_um": ("float", S_MIN_UM, None),
+    "d_um": ("float", 0.0, D_MAX_UM),
+    "nr_r": ("int", 1, MAX_TURNS),
 }
 
 
@@ -69,11 +69,11 @@ def _check_inductor(path, name, inductor):
                 strict_low=param == "d_um")
     # the grid, and the least d at which the crossings and landings can be drawn
     for param in ("w_um", "s_um", "d_um"):
-        steps = inductor[param] / (spiral.D_GRID_NM / 1000)
+        steps = inductor[param] / (D_GRID_NM / 1000)
         if abs(steps - round(steps)) > 1e-6:
             raise SizingError(path, f"{key}.{param}",
-                              f"{inductor[param]:g} is off the {spiral.D_GRID_NM / 1000:g} um grid")
-    least = spiral.least_d_um(inductor["w_um"], inductor["s_um"], inductor["nr_r"])
+                              f"{inductor[param]:g} is off the {D_GRID_NM / 1000:g} um grid")
+    least = least_d_um(inductor["w_um"], inductor["s_um"], inductor["nr_r"])
     if inductor["d_um"] < least - 1e-9:
         raise SizingError(path, f"{key}.d_um",
                           f"{inductor['d_um']:g} is past its bound: must be at least {least:g} "
