@@ -27,12 +27,21 @@ DEVICE_PARAMETERS = {
         "w_um": ("float", 1.14, None),
         "l_um": ("float", 1.14, None),
     },
+    # the kit's RF MIM: its model holds w and l from 7 to 75 um, wfeed from 1 to 30 um
+    "cap_rfcmim": {
+        "w_um": ("float", 7.0, 75.0),
+        "l_um": ("float", 7.0, 75.0),
+        "wfeed_um": ("float", 1.0, 30.0),
+    },
     "sg13_lv_pmos": {
         "w_um": ("float", 0.15, None),
         "l_um": ("float", 0.13, None),
         "ng": ("int", 1, None),
     },
 }
+
+# cap_rfcmim's feed is at most its w less this (capacitors_mod.lib)
+RFCMIM_FEED_MARGIN_UM = 1.2
 
 # The kit's PCells draw no contacts on a finger off the 10 nm grid (signoff help drawn).
 MOS_FINGER_MIN_UM = 0.15

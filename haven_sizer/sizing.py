@@ -5,7 +5,8 @@ import yaml
 
 from . import spiral
 from .errors import SizingError
-from .kit import DEVICE_PARAMETERS, KIT, MOS_FINGER_GRID_UM, MOS_FINGER_MIN_UM
+from .kit import (DEVICE_PARAMETERS, KIT, MOS_FINGER_GRID_UM, MOS_FINGER_MIN_UM,
+                  RFCMIM_FEED_MARGIN_UM)
 
 # an inductor is a spiral for haven_sizer.spiral's model; w and s at least TM2.a and TM2.b
 INDUCTOR_PARAMETERS = {
@@ -96,6 +97,12 @@ def _check_device(path, name, device):
         if param not in device:
             raise SizingError(path, f"{key}.{param}", "missing")
         _number(path, f"{key}.{param}", device[param], kind, low, high)
+    if "wfeed_um" in bounds:
+        widest = device["w_um"] - RFCMIM_FEED_MARGIN_UM
+        if device["wfeed_um"] > widest + 1e-9:
+            raise SizingError(path, f"{key}.wfeed_um",
+                              f"{device['wfeed_um']:g} is past its bound: must be at most "
+                              f"{widest:g}, w less {RFCMIM_FEED_MARGIN_UM:g} um")
     if "ng" in bounds:
         finger_um = device["w_um"] / device["ng"]
         if finger_um < MOS_FINGER_MIN_UM:

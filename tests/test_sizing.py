@@ -80,6 +80,36 @@ def test_passive_bounds(cases, model, w_low, l_low):
         assert info.value.key == f"devices.x.{key}"
 
 
+# cap_rfcmim: the model's w and l from 7 to 75 um, its feed from 1 to 30 um and at most w - 1.2 um
+@pytest.mark.parametrize("device, key", [
+    ({"w_um": 6.999, "l_um": 7.0, "wfeed_um": 1.0}, "w_um"),
+    ({"w_um": 7.0, "l_um": 75.001, "wfeed_um": 1.0}, "l_um"),
+    ({"w_um": 20.0, "l_um": 20.0, "wfeed_um": 0.999}, "wfeed_um"),
+    ({"w_um": 40.0, "l_um": 40.0, "wfeed_um": 30.001}, "wfeed_um"),
+    ({"w_um": 10.0, "l_um": 10.0, "wfeed_um": 8.801}, "wfeed_um"),
+])
+def test_rfcmim_bounds_just_past(cases, device, key):
+    with pytest.raises(SizingError, match="past its bound") as info:
+        sizing.check(with_device(cases, "x", {"model": "cap_rfcmim", **device}), "case")
+    assert info.value.key == f"devices.x.{key}"
+
+
+@pytest.mark.parametrize("device", [
+    {"w_um": 7.0, "l_um": 75.0, "wfeed_um": 1.0},
+    {"w_um": 10.0, "l_um": 10.0, "wfeed_um": 8.8},
+    {"w_um": 75.0, "l_um": 7.0, "wfeed_um": 30.0},
+])
+def test_rfcmim_bounds_just_inside(cases, device):
+    sizing.check(with_device(cases, "x", {"model": "cap_rfcmim", **device}), "case")
+
+
+def test_rfcmim_without_its_feed_fails(cases):
+    with pytest.raises(SizingError, match="missing") as info:
+        sizing.check(with_device(cases, "x", {"model": "cap_rfcmim", "w_um": 20.0,
+                                              "l_um": 20.0}), "case")
+    assert info.value.key == "devices.x.wfeed_um"
+
+
 @pytest.mark.parametrize("model", ["sg13_lv_nmos", "sg13_lv_pmos"])
 def test_mos_length_bound(cases, model):
     good = {"model": model, "w_um": 2.0, "l_um": 0.13, "ng": 1}
