@@ -34,8 +34,10 @@ alter VDD acmag = 0
 * the window holds whole ripple periods and so whole RF cycles
 alter @VRF[sin] = [ 0 {{ amplitude }} {{ "%g" % f0 }} ]
 alter @VDD[sin] = [ $vdd_op {{ ripple_v }} {{ "%g" % f_ripple }} ]
+* 160 points a period hold the sidebands to about 0.2 %; 40 read the index 3.5 % high once
+* S21 sloped at f0 (docs/lna_rf_capacitors.md)
 save v(rfout)
-tran {{ "%g" % (1 / f0 / 40) }} {{ "%g" % (settle + periods / f_ripple) }} {{ "%g" % settle }}
+tran {{ "%g" % (1 / f0 / 160) }} {{ "%g" % (settle + periods / f_ripple) }} {{ "%g" % settle }} {{ "%g" % (1 / f0 / 160) }}
 linearize v(rfout)
 {%- for tag, f in (("c", f0), ("u", f0 + f_ripple), ("l", f0 - f_ripple)) %}
 let {{ tag }}r = 2*mean(v(rfout)*cos(2*pi*{{ "%.9g" % f }}*time))
