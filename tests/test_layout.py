@@ -199,6 +199,68 @@ def test_core_holds_cg_as_one_mim_of_its_size(core_gds):
     assert (box.width(), box.height()) == pytest.approx((cg["w_um"], cg["l_um"]), abs=1e-6)
 
 
+# CG is the kit's rfcmim PCell (DR-28): the kit's DRC deck and Magic take it as a cap_rfcmim by
+# its PWell:block and its TEXT "rfcmim", and both of its feeds are as wide as the sizing's wfeed.
+def test_core_holds_cg_as_the_kits_rfcmim(core_gds):
+    ly, sized = core_gds
+    cg = sized["devices"]["cg"]
+    assert cg["model"] == "cap_rfcmim"
+    top = ly.top_cell()
+    frames = [inst for inst in top.each_inst() if inst.cell.name.startswith("rfcmim")]
+    assert len(frames) == 1
+    frame = frames[0].cell
+    texts = {shape.text.string for shape in frame.shapes(ly.find_layer(63, 0)).each()
+             if shape.is_text()}
+    assert "rfcmim" in texts
+    mim = db.Region(frame.begin_shapes_rec(li(ly, "MIM"))).merged()
+    block = db.Region(frame.begin_shapes_rec(li(ly, "PWell.block"))).merged()
+    assert mim.count() == 1 and (mim - block).is_empty()
+    box = mim.bbox().to_dtype(ly.dbu)
+    assert (box.width(), box.height()) == pytest.approx((cg["l_um"], cg["w_um"]), abs=1e-6)
+    for pin in ("TopMetal1.pin", "Metal5.pin"):
+        feeds = [p.bbox().to_dtype(ly.dbu) for p in
+                 db.Region(frame.begin_shapes_rec(li(ly, pin))).merged().each()]
+        assert [feed.height() for feed in feeds] == pytest.approx([cg["wfeed_um"]], abs=1e-6)
+
+
+# PLUS leaves the frame's far end and comes back over CG on TopMetal2 to GDEC's pad column;
+# MINUS leaves toward the core and lands on the ring's left side, so the frame's ring, MINUS's
+# landing and the core's ring lie in that order from left to right.
+def test_cg_feeds_face_away_and_toward_the_core(core_gds):
+    ly, _ = core_gds
+    top = ly.top_cell()
+    frame = [inst for inst in top.each_inst() if inst.cell.name.startswith("rfcmim")][0]
+    plus, minus = ([p.bbox().to_dtype(ly.dbu) for p in db.Region(
+        frame.cell.begin_shapes_rec(li(ly, pin))).each()][0].transformed(frame.dcplx_trans)
+        for pin in ("TopMetal1.pin", "Metal5.pin"))
+    mim = db.Region(top.begin_shapes_rec(li(ly, "MIM"))).bbox().to_dtype(ly.dbu)
+    assert plus.right < mim.left < mim.right < minus.left
+    straps = [p.bbox().to_dtype(ly.dbu) for p in
+              db.Region(top.begin_shapes_rec(li(ly, "TopMetal2"))).merged().each()]
+    assert len(straps) == 1
+    strap = straps[0]
+    assert strap.left <= plus.left and strap.right > frame.dbbox().right
+    assert strap.bottom <= plus.bottom and strap.top >= plus.top
+
+
+def test_cg_as_cap_cmim_is_refused(tmp_path):
+    for folder in ("haven_sizer", "blocks", "signoff"):
+        shutil.copytree(ROOT / folder, tmp_path / folder)
+    yaml = tmp_path / "blocks" / "lna" / "sizing.yaml"
+    text = yaml.read_text()
+    line = "cg: {model: cap_rfcmim, w_um: 26.0, l_um: 26.0, wfeed_um: 20.0}"
+    assert line in text
+    yaml.write_text(text.replace(line, "cg: {model: cap_cmim, w_um: 26.0, l_um: 26.0}"))
+    build = tmp_path / "build"
+    for command in ("netlist", "layout"):
+        result = subprocess.run([sys.executable, "-m", "haven_sizer.cli", "lna", command,
+                                 "--build", str(build)], cwd=tmp_path, capture_output=True,
+                                text=True, timeout=600)
+    assert result.returncode != 0
+    assert "CG is a cap_cmim; lna_core draws it as the kit's rfcmim" in result.stderr
+    assert not (build / "gds" / "lna_core.gds").is_file()
+
+
 def rppd_sizes(ly):
     """(w, l) of the body of every rppd cell in the layout."""
     sizes = []

@@ -67,13 +67,14 @@ def shifted(drawings, monkeypatch, instance, dx, dy):
 def test_the_floorplan_keeps_every_ring_5_um_clear_and_every_lead_in_its_length(drawings):
     cells = drawings.plan()
     drawings.check_plan(cells)
-    # Ld straight above the drain on its 23 um lead: the pin is 1.8 um inside the core's edge
-    # and the lead's end 2 um beyond Ld's ring, so the ring is 23.2 um above the core
-    assert drawings.box_gap_um(cells["XLD"][2], drawings.CORE_BOX) == pytest.approx(23.2)
+    # Ld straight above the drain on its 23 um lead, the lead's end 2 um beyond Ld's ring. CG's
+    # frame reaches 13.36 um above the drain pin, under Ld's lower right, so the ring is 11.64 um
+    # above the core's box.
+    assert drawings.box_gap_um(cells["XLD"][2], drawings.CORE_BOX) == pytest.approx(11.64)
     assert cells["XLD"][3]["LB"] == pytest.approx((-2.91, 41.46))
 
 
-@pytest.mark.parametrize("dy, message", [(-18.1, None), (-18.3, "XLD is 4.90")])
+@pytest.mark.parametrize("dy, message", [(-6.6, None), (-6.8, "XLD is 4.84")])
 def test_a_spiral_too_near_the_core_fails(drawings, monkeypatch, dy, message):
     shifted(drawings, monkeypatch, "XLD", 0, dy)
     cells = {"XLD": drawings.plan()["XLD"]}

@@ -5,6 +5,8 @@ import pytest
 
 from haven_sizer import netlist, sizing
 
+from conftest import ROOT
+
 
 def test_um_prints_without_float_noise():
     assert netlist.um(48.0) == "48"
@@ -40,8 +42,8 @@ def test_core_instances_follow_the_sizing(root, tmp_path):
     rg, cg, rgm = data["devices"]["rg"], data["devices"]["cg"], data["devices"]["rgm"]
     assert re.search(rf"^XRG VCAS GDEC VSS rppd w={netlist.um(rg['w_um'])}u l={netlist.um(rg['l_um'])}u$",
                      text, re.M)
-    assert re.search(rf"^XCG GDEC VSS cap_cmim w={netlist.um(cg['w_um'])}u l={netlist.um(cg['l_um'])}u$",
-                     text, re.M)
+    assert re.search(rf"^XCG GDEC VSS VSS cap_rfcmim w={netlist.um(cg['w_um'])}u "
+                     rf"l={netlist.um(cg['l_um'])}u wfeed={netlist.um(cg['wfeed_um'])}u$", text, re.M)
     assert re.search(rf"^XRGM GDEC GATE VSS rppd w={netlist.um(rgm['w_um'])}u "
                      rf"l={netlist.um(rgm['l_um'])}u$", text, re.M)
     assert ".subckt lna_core BASE EMIT DRAIN VCAS VSS" in text
@@ -62,12 +64,70 @@ def nets_of(text):
 def test_xrgm_sits_between_cg_plate_and_m2_gate(root, tmp_path):
     data = sizing.load(root / "blocks" / "lna" / "sizing.yaml")
     nets = nets_of(render_core(root, tmp_path, data))
-    assert nets["XCG"] == ["GDEC", "VSS"]
+    assert nets["XCG"] == ["GDEC", "VSS", "VSS"]
     assert nets["XRGM"] == ["GDEC", "GATE", "VSS"]
     assert nets["XRG"] == ["VCAS", "GDEC", "VSS"]
     assert nets["XM2"][1] == "GATE"
     on_gate = sorted(name for name, nodes in nets.items() if "GATE" in nodes)
     assert on_gate == ["XM2", "XRGM"]
+
+
+# ---- MIM MODELS ----
+# The MIMs that carry the RF current of the drain tank and of M2's gate are the kit's RF model
+# (DR-28); the RF path's series capacitors and the decoupling that carries little of it are not
+# (docs/lna_rf_capacitors.md).
+RF_MIMS = {"lna": ["XCDL"], "lna_core": ["XCG"], "lna_bias": []}
+PLAIN_MIMS = {"lna": ["XC2", "XCEX", "XCIN", "XCSUP"], "lna_core": [],
+              "lna_bias": ["XCF", "XCVC", "XCX"]}
+
+
+def mim_lines(text):
+    """Instance -> its words, for every MIM of a rendered cell."""
+    return {line.split()[0]: line.split() for line in text.splitlines()
+            if line.startswith("X") and re.search(r" cap_(rf)?cmim ", line)}
+
+
+@pytest.fixture(scope="module")
+def rendered(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("rendered")
+    netlist.render_block(ROOT / "blocks" / "lna", folder)
+    return {cell: (folder / "netlists" / f"{cell}.spice").read_text() for cell in RF_MIMS}
+
+
+@pytest.mark.parametrize("cell", sorted(RF_MIMS))
+def test_mims_render_with_the_model_meant(root, rendered, cell):
+    data = sizing.load(root / "blocks" / "lna" / "sizing.yaml")
+    found = mim_lines(rendered[cell])
+    assert sorted(found) == sorted(RF_MIMS[cell] + PLAIN_MIMS[cell])
+    for name in RF_MIMS[cell]:
+        device = data["devices"][name[1:].lower()]
+        words = found[name]
+        assert words[3:] == ["VSS", "cap_rfcmim", f"w={netlist.um(device['w_um'])}u",
+                             f"l={netlist.um(device['l_um'])}u",
+                             f"wfeed={netlist.um(device['wfeed_um'])}u"], words
+    for name in PLAIN_MIMS[cell]:
+        assert found[name][3] == "cap_cmim" and len(found[name]) == 6, found[name]
+
+
+def test_xcdl_as_cap_cmim_renders_its_former_line(root):
+    data = sizing.load(root / "blocks" / "lna" / "sizing.yaml")
+    cdl = data["devices"]["cdl"]
+    data["devices"]["cdl"] = {"model": "cap_cmim", "w_um": cdl["w_um"], "l_um": cdl["l_um"]}
+    env = netlist.environment(root / "blocks" / "lna" / "templates")
+    text = env.from_string('{% from "lna_network.jinja" import network %}{{ network(d) }}'
+                           ).render(d=data["devices"])
+    assert mim_lines(text)["XCDL"] == ["XCDL", "VDL", "VSS", "cap_cmim", "w=36.5u", "l=36.5u"]
+
+
+def test_a_mim_of_another_model_is_refused(root):
+    env = netlist.environment(root / "blocks" / "lna" / "templates")
+    template = env.from_string('{% from "capacitors.jinja" import mim %}'
+                               '{{ mim("XC", "A", "VSS", device) }}')
+    with pytest.raises(netlist.RenderError, match="XC: rppd is not a MIM capacitor of the kit"):
+        template.render(device={"model": "rppd", "w_um": 1.0, "l_um": 1.0})
+    assert template.render(device={"model": "cap_rfcmim", "w_um": 10.0, "l_um": 12.0,
+                                   "wfeed_um": 3.0}) == \
+        "XC A VSS VSS cap_rfcmim w=10u l=12u wfeed=3u"
 
 
 def test_changed_rgm_sizing_changes_its_line(root, tmp_path):

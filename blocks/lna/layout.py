@@ -17,15 +17,19 @@ RING_MARGIN_UM = 0.8      # clearance from the devices to the guard ring's inner
 PORT_REACH_UM = 0.6       # how far a port strap runs past the ring's outer edge
 NMOS_ABOVE_NPN_UM = 0.5   # gap from Q1's pSD edge to M2's Activ
 RGM_TO_GATE_POLY_UM = 0.30  # XRGM's implants to M2's gate poly, over pSD.j (0.30)
-RGM_PLATE_TAB_UM = 0.40   # Metal1 beyond XRGM's plate end, under CG's pad column
+RGM_PLATE_TAB_UM = 0.40   # Metal1 beyond XRGM's plate end, under GDEC's pad column
 RGM_GATE_TAB_UM = 0.60    # Metal1 beyond XRGM's gate end, toward M2
 RG_GAP_UM = 0.40          # XRGM's gate tab to RG's implants
 RG_PIN_TAB_UM = 0.20      # Metal1 above RG's far pin, room for a row of Via1
 VCAS_STRAP_UM = 0.60
 GROUND_STACK_PITCH_UM = 1.0
 PAD_STACK_PITCH_UM = 1.0
-# how far CG's top plate pad reaches right of its bottom plate (devices.mim)
+# how far GDEC's pad column reaches right of the ring's inner edge, where CG's Metal5 ends
 CG_PAD_REACH_UM = devices.MIM_PAD_GAP_UM + 2 * devices.MIM_PAD_ENC_UM + rules.TOPVIA1_SIZE
+CG_PAD_TM1_UM = 2.0       # TopMetal1 of GDEC's pad column: a TopVia2 with its enclosure
+CG_FRAME_GAP_UM = 0.40    # CG's frame to the core's ring, Activ to Activ; pSD.b (0.31) between
+FRAME_BRIDGE_REACH_UM = 1.0   # Metal1 from the core's ring into the frame's ring side
+FRAME_BRIDGE_MIN_UM = 2.0     # the least length of that Metal1 along the rings
 
 
 def column(low, high, pitch, anchor):
@@ -38,9 +42,11 @@ def column(low, high, pitch, anchor):
 
 # M2 sits above Q1 so its source fingers land on Q1's collector strip through one Metal1
 # strap; the ports leave the ring on Metal2, which crosses the ring's Metal1. M2's gate loop
-# runs left to right: CG lies left of the ring with its bottom plate over the ring's left side,
-# its top plate's pad column stands on XRGM's GDEC end, and XRGM's GATE end lies under the
-# left end of M2's gate bar. RG stands high above the drain bus and reaches GDEC on Metal2.
+# runs left to right: CG, the kit's rfcmim in its own frame, lies left of the ring with its
+# MINUS feed toward it and landed on the ring's left side, a TopMetal2 strap over CG brings
+# PLUS from the frame's far end to a pad column on XRGM's GDEC end, and XRGM's GATE end lies
+# under the left end of M2's gate bar. RG stands high above the drain bus and reaches GDEC on
+# Metal2.
 def draw_core(ly, sized):
     q1 = sized["devices"]["q1"]
     m2 = sized["devices"]["m2"]
@@ -126,45 +132,84 @@ def draw_core(ly, sized):
                           base_strip.left + 0.40, base_strip.top)
     route.via1_array(top, base_pad.left, base_pad.bottom, base_pad.right, base_pad.top - 0.08)
 
-    # the guard ring round all of it. Its left side is set by CG's pad column, whose right
+    # the guard ring round all of it. Its left side is set by GDEC's pad column, whose right
     # edge must be flush with the right edge of the stacks down to XRGM's GDEC end.
     inner = top.dbbox().enlarged(RING_MARGIN_UM, RING_MARGIN_UM)
     inner_left = rules.snap(gdec_x + channel.PAD_UM / 2 - CG_PAD_REACH_UM)
     if inner_left > inner.left + 1e-6:
-        raise route.RouteError("CG's pad column leaves the ring less than its margin to XRGM")
+        raise route.RouteError("GDEC's pad column leaves the ring less than its margin to XRGM")
     inner = db.DBox(inner_left, rules.snap(inner.bottom), rules.snap(inner.right),
                     rules.snap(inner.top))
     ring = guardring.ptap_ring(top, inner)
 
     # ---- CG ----
-    # its plate ends at the ring's inner edge, so it covers the ring's left side, and its pad
-    # column runs the length of XRGM's GDEC end
-    plate = pcells.cmim(ly, cg["w_um"], cg["l_um"]).dbbox()
-    decoupling = devices.mim(top, "XCG", cg["w_um"], cg["l_um"], inner.left - plate.width(),
-                             rules.snap(gate_y - plate.height() / 2),
-                             pad_um=plate_end.height())
-    pad = decoupling.pins["PLUS"][1]
-    bottom_plate = decoupling.pins["MINUS"][1]
-    if abs(pad.right - channel.PAD_UM / 2 - gdec_x) > 1e-6:
-        raise route.RouteError("CG's pad column is not over XRGM's GDEC end")
-
-    # GDEC: stacks from XRGM's GDEC end up to CG's pad column, one of them under RG's link
+    # The frame's bottom is level with the ports' ends below the ring, so CG adds to the core's
+    # height only above it. MINUS's Metal5 runs on from its pin to the ring's inner edge, over
+    # the ring's left side, with stacks down to the ring where both are.
+    if cg["model"] != "cap_rfcmim":
+        raise route.RouteError(f"CG is a {cg['model']}; lna_core draws it as the kit's rfcmim")
+    frame = pcells.rfcmim(ly, cg["w_um"], cg["l_um"], cg["wfeed_um"])
+    mim_local = pcells.shapes_on(frame, "MIM")[0]
+    activ_local = pcells.shapes_on(frame, "Activ")[0]
+    mim_x = rules.snap(ring.left - CG_FRAME_GAP_UM - (activ_local.right - mim_local.left))
+    mim_y = rules.snap(ring.bottom - PORT_REACH_UM - (frame.dbbox().bottom - mim_local.bottom))
+    decoupling = devices.rfmim(top, "XCG", cg["w_um"], cg["l_um"], cg["wfeed_um"], mim_x, mim_y)
+    minus = decoupling.pins["MINUS"][1]
     half = channel.PAD_UM / 2
-    for y in column(max(plate_tab.bottom, pad.bottom) + half, min(plate_tab.top, pad.top) - half,
-                    PAD_STACK_PITCH_UM, link_y):
-        channel.via_stack(top, gdec_x, y, "Metal1", "Metal5")
-
-    # CG's ground: stacks from the ring's left side up to the bottom plate, where both are
+    ground_y = (ring.bottom + rules.ACTIV_ENC_CONT + half, ring.top - rules.ACTIV_ENC_CONT - half)
+    landing = route.rect(top, "Metal5", minus.left, min(minus.bottom, ground_y[0] - half),
+                         inner.left, minus.top)
     ground_x = rules.snap((ring.left + rules.ACTIV_ENC_CONT + inner.left) / 2)
-    low_y = max(ring.bottom + rules.ACTIV_ENC_CONT, bottom_plate.bottom) + half
-    high_y = min(ring.top - rules.ACTIV_ENC_CONT, bottom_plate.top) - half
+    low_y, high_y = max(ground_y[0], landing.bottom + half), min(ground_y[1], landing.top - half)
     if high_y < low_y:
-        raise route.RouteError("CG's bottom plate does not reach over the guard ring")
+        raise route.RouteError("CG's MINUS does not reach over the guard ring")
     count = int((high_y - low_y) // GROUND_STACK_PITCH_UM) + 1
     first_y = (low_y + high_y) / 2 - (count - 1) * GROUND_STACK_PITCH_UM / 2
     for k in range(count):
         channel.via_stack(top, ground_x, rules.snap(first_y + k * GROUND_STACK_PITCH_UM),
                           "Metal1", "Metal5")
+
+    # The frame's ring joins the core's on Metal1 beside MINUS's feed, on the side where they
+    # share more length. One side only, so the frame stays open where the kit cut it.
+    frame_ring = decoupling.parts["Activ"]
+    inset = rules.ACTIV_ENC_CONT
+    sides = [(max(frame_ring.bottom, ring.bottom) + inset, minus.bottom),
+             (minus.top, min(frame_ring.top, ring.top) - inset)]
+    bridge_low, bridge_high = max(sides, key=lambda side: side[1] - side[0])
+    if bridge_high - bridge_low < FRAME_BRIDGE_MIN_UM:
+        raise route.RouteError("CG's frame and the core's ring share no side beside MINUS")
+    route.rect(top, "Metal1", frame_ring.right - FRAME_BRIDGE_REACH_UM, bridge_low,
+               ring.left + 2 * inset, bridge_high)
+
+    # GDEC: a pad column on XRGM's GDEC end, Metal5 up to TopMetal1, and stacks down to the end,
+    # one of them under RG's link
+    low, high = gate_y - plate_end.height() / 2, gate_y + plate_end.height() / 2
+    via_x1 = inner.left + devices.MIM_PAD_GAP_UM + devices.MIM_PAD_ENC_UM
+    pad = route.rect(top, "Metal5", via_x1 - devices.MIM_PAD_ENC_UM, low,
+                     via_x1 + rules.TOPVIA1_SIZE + devices.MIM_PAD_ENC_UM, high)
+    if abs(pad.right - half - gdec_x) > 1e-6:
+        raise route.RouteError("GDEC's pad column is not over XRGM's GDEC end")
+    route.cut_array(top, "TopVia1", rules.TOPVIA1_SIZE, rules.TOPVIA1_SPACE, via_x1,
+                    low + devices.MIM_PAD_ENC_UM, via_x1 + rules.TOPVIA1_SIZE,
+                    high - devices.MIM_PAD_ENC_UM)
+    pad_x = via_x1 + rules.TOPVIA1_SIZE / 2
+    pad_tm1 = route.rect(top, "TopMetal1", pad_x - CG_PAD_TM1_UM / 2, low,
+                         pad_x + CG_PAD_TM1_UM / 2, high)
+    for y in column(max(plate_tab.bottom, pad.bottom) + half, min(plate_tab.top, pad.top) - half,
+                    PAD_STACK_PITCH_UM, link_y):
+        channel.via_stack(top, gdec_x, y, "Metal1", "Metal5")
+
+    # PLUS: TopVia2 on its feed and on GDEC's pad, and TopMetal2 between them over CG
+    enclosure = rules.TM_ENC_TOPVIA2
+    feed = decoupling.parts["feed"]
+    route.cut_array(top, "TopVia2", rules.TOPVIA2_SIZE, rules.TOPVIA2_SPACE,
+                    feed.left + enclosure, feed.bottom + enclosure, feed.right - enclosure,
+                    feed.top - enclosure)
+    route.cut_array(top, "TopVia2", rules.TOPVIA2_SIZE, rules.TOPVIA2_SPACE,
+                    pad_tm1.left + enclosure, low + enclosure, pad_tm1.right - enclosure,
+                    high - enclosure)
+    route.rect(top, "TopMetal2", feed.left, min(feed.bottom, low), pad_tm1.right,
+               max(feed.top, high))
 
     # ports out over the ring on Metal2
     low = ring.bottom - PORT_REACH_UM

@@ -46,7 +46,7 @@ NODES = {
 # The top cell's plan, from which the spirals' coupling is drawn. lna_core is placed mirrored in
 # x about its own origin, which is the plan's origin; its box and the pins of the leads are
 # those of blocks/lna/layout.py's drawing, mirrored (tests/test_layout.py holds them to it).
-CORE_BOX = (-10.375, -6.94, 35.085, 20.26)       # left, bottom, right, top (um)
+CORE_BOX = (-10.375, -5.44, 46.015, 31.82)       # left, bottom, right, top (um)
 CORE_PINS = {"BASE": (1.175, -5.14), "EMIT": (-1.525, -5.14), "DRAIN": (-2.91, 18.46)}
 
 # Each spiral cell: its sizing key, the centre of its turns (um), its turn counter-clockwise

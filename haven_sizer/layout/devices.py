@@ -20,10 +20,11 @@ MIM_PAD_ENC_UM = 0.50       # pad's Metal5 round the TopVia1, over TV1.c (0.10)
 
 
 class Placed:
-    def __init__(self, name, box, pins):
+    def __init__(self, name, box, pins, parts=None):
         self.name = name
         self.box = box
         self.pins = pins          # terminal -> (metal, DBox) or None
+        self.parts = parts or {}  # other named boxes a route may need
 
 
 def _boxes(cell, layer_name, trans):
@@ -199,3 +200,31 @@ def mim(top, name, w_um, l_um, x, y, pad_um=None):
     pins = {"PLUS": ("Metal5", pad), "MINUS": ("Metal5", plate)}
     box = db.DBox(plate.left, plate.bottom, via.right + rules.TM1_ENC_TOPVIA1, plate.top)
     return Placed(name, box, pins)
+
+
+def rfmim(top, name, w_um, l_um, wfeed_um, x, y):
+    """The kit's cap_rfcmim PCell with the lower left of its MIM at (x, y), unturned: PLUS on
+    TopMetal1 at the left end of its frame, MINUS on Metal5 at the right end, where the frame's
+    ptap ring is cut for it. The ring's Metal1 is pin TIE. parts holds the MIM, the frame's
+    Activ box and PLUS's feed from its pin to the MIM."""
+    ly = top.layout()
+    cell = pcells.rfcmim(ly, w_um, l_um, wfeed_um)
+    mims = pcells.shapes_on(cell, "MIM")
+    if len(mims) != 1:
+        raise route.RouteError(f"{name}: the rfcmim PCell drew {len(mims)} MIM shapes")
+    trans = db.DTrans(x - mims[0].left, y - mims[0].bottom)
+    top.insert(db.DCellInstArray(cell.cell_index(), trans))
+    pins = {}
+    for terminal, metal in (("PLUS", "TopMetal1"), ("MINUS", "Metal5"), ("TIE", "Metal1")):
+        found = pcells.shapes_on(cell, f"{metal}.pin")
+        if len(found) != 1:
+            raise route.RouteError(f"{name}: the rfcmim PCell drew {len(found)} {metal} pins")
+        pins[terminal] = (metal, found[0].transformed(trans))
+    mim = mims[0].transformed(trans)
+    plus = pins["PLUS"][1]
+    if not plus.right < mim.left < pins["MINUS"][1].left:
+        raise route.RouteError(f"{name}: the rfcmim PCell's feeds are not left and right of its MIM")
+    frame = cell.dbbox().transformed(trans)
+    parts = {"MIM": mim, "Activ": pcells.shapes_on(cell, "Activ")[0].transformed(trans),
+             "feed": db.DBox(plus.left, plus.bottom, mim.left, plus.top)}
+    return Placed(name, frame, pins, parts)

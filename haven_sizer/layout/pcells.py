@@ -60,6 +60,13 @@ def cmim(ly, w_um, l_um):
     return _make(ly, "cmim", {"w": _length(w_um), "l": _length(l_um)})
 
 
+def rfcmim(ly, w_um, l_um, wfeed_um):
+    """cap_rfcmim of w_um (y) by l_um (x), the MIM area, in its ground frame; PLUS feeds in
+    on TopMetal1 from the left, MINUS leaves on Metal5 to the right, each wfeed_um wide."""
+    return _make(ly, "rfcmim", {"w": _length(w_um), "l": _length(l_um),
+                                "wfeed": _length(wfeed_um)})
+
+
 def ptap1(ly, w_um, l_um):
     """Substrate tie of w_um (x) by l_um (y)."""
     return _make(ly, "ptap1", {"w": _length(w_um), "l": _length(l_um)})

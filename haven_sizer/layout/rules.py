@@ -29,6 +29,10 @@ TOPVIA1_SPACE = 0.42    # TV1.b
 M5_ENC_TOPVIA1 = 0.10   # TV1.c
 TM1_ENC_TOPVIA1 = 0.42  # TV1.d
 TM1_WIDTH = 1.64        # TM1.a
+TOPVIA2_SIZE = 0.90     # TV2.a
+TOPVIA2_SPACE = 1.06    # TV2.b
+TM_ENC_TOPVIA2 = 0.50   # TV2.c and TV2.d
+TM2_WIDTH = 2.00        # TM2.a
 M5_ENC_MIM = 0.60       # MIM.c
 NWELL_SPACE = 0.62      # NW.b
 
