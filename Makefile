@@ -6,7 +6,7 @@ SIGNOFF_JOBS ?= 2
 # One deck, one run folder, one thread, the kit's .spiceinit beside it (haven_sizer.ngspice).
 RUN_DECK := $(BIN)/python -m haven_sizer.ngspice
 
-.PHONY: all venv netlists gds extracted rules signoff test test-equations hand hand-core studies rgm-resistance spiral-probe operating-point touchstone size bench-search bench-size budget ground-lead ls-candidates clean
+.PHONY: all venv netlists gds extracted rules signoff test test-equations hand hand-core studies rgm-resistance spiral-probe operating-point touchstone size bench-search bench-size budget ground-lead mim-currents mim-models ls-candidates clean
 
 # the spiral rule runs on the built layouts before signoff
 all: touchstone gds
@@ -144,6 +144,18 @@ budget: venv
 # of the budget in place, into build/ground_lead/ground_lead.md (docs/lna_budget.md).
 ground-lead: venv
 	$(BIN)/python blocks/lna/studies/ground_lead.py --out build/ground_lead --jobs $(BUDGET_JOBS)
+
+# Every MIM's RF current at f0 against Ld's and S21 with each under the other model (cap_cmim or
+# cap_rfcmim), the layout budget in place, into build/mim_currents/mim_currents.md
+# (docs/lna_rf_capacitors.md).
+mim-currents: venv
+	$(BIN)/python blocks/lna/studies/mim_currents.py --out build/mim_currents
+
+# S21, S11, NF and k_wide with the layout budget at every corner and temperature, XCDL and CG each
+# as cap_cmim and as cap_rfcmim, each pairing in a copy of the tree, into
+# build/mim_models/mim_models.md (docs/lna_rf_capacitors.md).
+mim-models: venv
+	$(BIN)/python blocks/lna/studies/mim_models.py --out build/mim_models --jobs $(BUDGET_JOBS)
 
 # Ls candidates at one current-sheet L, each in a copy of the tree, with the layout budget, the
 # sp, noise and loss-margin benches at every corner and temperature, the spirals at their sheet

@@ -25,7 +25,9 @@ operating-point` (the LNA's candidate operating points: docs/lna_operating_point
 budget` (every binding row of the LNA with its layout budget, at the spirals' current-sheet and
 Greenhouse-sum L, about 17 minutes: docs/lna_budget.md), `make ground-lead` (k_wide, S11 and S21
 with the common ground lead at 0, 10 and 20 pH and at its budget, about 3 minutes:
-docs/lna_budget.md), `make ls-candidates` (the degeneration
+docs/lna_budget.md), `make mim-currents` and `make mim-models` (every MIM's RF current against
+Ld's, and S21, S11, NF and k_wide with XCDL and CG under either MIM model:
+docs/lna_rf_capacitors.md), `make ls-candidates` (the degeneration
 spirals compared with the budget and the loss margin: docs/lna_spirals.md) and `make
 touchstone`. CI is `.ci/run`, which also runs `make rules` and `make hand-core studies`, whose figures the docs
 quote.
