@@ -15,10 +15,11 @@ _ERROR = re.compile(r"^\s*(Error|ERROR)\b|\berror:|Fatal|doAnalyses: TRAN:  Time
 # Lines the kit's models print on every run that hold a word the error pattern would catch.
 _BENIGN = ("Note: No compatibility mode selected",)
 # A singular matrix met on a Newton step that ngspice's own continuation then carries through:
-# the next line after the warning is a stepping note, and the stepping reaches its completed note
-# with no error line and no figure between. The kit's models may print their own notes there
-# (npn13G2's self-heating meets a NaN on a step). A stepping that fails prints its own line
-# ("gmin stepping failed", "Error: ...").
+# the next line after the warning is a stepping note, or the warning falls inside a stepping
+# already begun, and the stepping reaches its completed note with no error line and no figure
+# between. The kit's models may print their own notes there (npn13G2's self-heating meets a NaN
+# on a step, the rppd model's vmax notes). A stepping that fails prints its own line ("gmin
+# stepping failed", "Error: ...").
 _SINGULAR = re.compile(r"^\s*Warning: singular matrix", re.IGNORECASE)
 _STEP_NOTE = re.compile(r"^\s*(Note:.*(stepping|gmin|Transient op)|Trying gmin)", re.IGNORECASE)
 _STEP_DONE = re.compile(r"stepping completed|op finished successfully", re.IGNORECASE)
@@ -72,13 +73,24 @@ def error_lines(text, recovered=False):
 
 def _stepped_through(lines, start):
     rest = [line for line in lines[start:] if line.strip()]
-    if not rest or not _STEP_NOTE.search(rest[0]):
+    if not rest or not (_STEP_NOTE.search(rest[0]) or _inside_stepping(lines[:start - 1])):
         return False
     for line in rest:
         if _STEP_NOTE.search(line) and _STEP_DONE.search(line):
             return True
         if _SINGULAR.search(line) or _STEP_NOTE.search(line):
             continue
+        if _ERROR.search(line) or _FIGURE.match(line) or "failed" in line.lower():
+            return False
+    return False
+
+
+def _inside_stepping(before):
+    """Whether the last stepping note before is one that begins a stepping, with no error line,
+    figure or failure after it."""
+    for line in reversed(before):
+        if _STEP_NOTE.search(line):
+            return "starting" in line.lower() and not _STEP_DONE.search(line)
         if _ERROR.search(line) or _FIGURE.match(line) or "failed" in line.lower():
             return False
     return False

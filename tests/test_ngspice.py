@@ -126,18 +126,45 @@ NO_STEPPING = """Warning: singular matrix:  check node x
 ic_ma = 1.5
 Note: Dynamic gmin stepping completed
 """
+# inside a stepping, the rppd model's notes round the warning (the supply bench at slow_lowr,
+# 85 C, with the layout budget and XCDL as cap_rfcmim)
+MODEL_NOTES_INSIDE = """Note: Starting dynamic gmin stepping
+OSDI(debug) n.xdut.xrsup.nr1: WARNING: V(i1,c) voltage is greater than specified by vmax
+Warning: singular matrix:  check nodes xdut.xbias.nd2 and xdut.xbias.pg
+
+OSDI(debug) n.xdut.xbias.xrvc.nr1: WARNING: V(i1,c) voltage is greater than specified by vmax
+Note: Dynamic gmin stepping completed
+"""
+MODEL_NOTES_NO_STEPPING = """OSDI(debug) n.x.nr1: WARNING: V(i1,c) voltage is greater than specified by vmax
+Warning: singular matrix:  check node x
+OSDI(debug) n.x.nr1: WARNING: V(i2,c) voltage is greater than specified by vmax
+Note: Dynamic gmin stepping completed
+"""
+MODEL_NOTES_AFTER_A_STEPPING = """Note: Starting dynamic gmin stepping
+Note: Dynamic gmin stepping completed
+Warning: singular matrix:  check node x
+OSDI(debug) n.x.nr1: WARNING: V(i2,c) voltage is greater than specified by vmax
+Note: Dynamic gmin stepping completed
+"""
+MODEL_NOTES_INSIDE_FAILED = """Note: Starting dynamic gmin stepping
+Warning: singular matrix:  check node x
+OSDI(debug) n.x.nr1: WARNING: V(i2,c) voltage is greater than specified by vmax
+Warning: Dynamic gmin stepping failed
+"""
 
 
 def test_singular_matrix_is_an_error_by_default():
     assert len(ngspice.error_lines(STEPPED)) == 1
 
 
-@pytest.mark.parametrize("text", [STEPPED, BEFORE, KIT_NOTES])
+@pytest.mark.parametrize("text", [STEPPED, BEFORE, KIT_NOTES, MODEL_NOTES_INSIDE])
 def test_singular_matrix_that_stepping_completes_is_recovered(text):
     assert ngspice.error_lines(text, recovered=True) == []
 
 
 @pytest.mark.parametrize("text", [STEPPING_FAILED, NO_STEPPING, FIGURE_BETWEEN,
+                                  MODEL_NOTES_NO_STEPPING, MODEL_NOTES_AFTER_A_STEPPING,
+                                  MODEL_NOTES_INSIDE_FAILED,
                                   "Warning: singular matrix:  check node x\n"])
 def test_singular_matrix_without_a_completed_stepping_stays_an_error(text):
     assert ngspice.error_lines(text, recovered=True)[0].startswith("Warning: singular matrix")
