@@ -8,13 +8,15 @@ the format of the parasitic file that our own extraction will write, and the row
 s21_rmargin, s11_rmargin and nf_rmargin carry it. The schematic cells do not: the layout will
 bring its own. Since DR-26 and DR-27 the budget also holds the common ground lead, from the
 block's ground mesh to where the ports take their ground, and the coupling factor of every pair
-of spirals on the planned floorplan.
+of spirals on the planned floorplan. Since DR-28 XCDL and CG are the kit's RF MIM model, and the
+rows with the budget after that change are in docs/lna_rf_capacitors.md (budget-rows-3).
 
 ## Runs named on this page
 
 | run | what it is |
 |---|---|
 | budget-wiring-2 | `python blocks/lna/layout_budget.py` on 2026-12-25 (the first step of `make budget`), commit 2bd68c9: each figure of the budget against the wiring it stands for, the coupling on the floorplan |
+| budget-wiring-3 | the same command on 2026-12-25, commit 334a418, with lna_core's box grown by CG's rfcmim frame (docs/lna_core_layout.md): every figure as in budget-wiring-2 |
 | budget-rows-2 | `make budget` on 2026-12-25, commit 3f8d284 (the ground VSS, the common ground lead, LS on the floorplan, the coupling): `haven-sizer lna budget --parasitics blocks/lna/layout_budget.yaml --jobs 2`, then the same with `--spiral-l sum`; every binding row of cell lna through the batch runner at the five locked corners and 0, 27 and 85 C, on two cores |
 | ground-lead | `make ground-lead` on 2026-12-25, commit 2bd68c9: blocks/lna/studies/ground_lead.py, the rows k_wide, s11_band and s21_f0 through the batch runner at the five locked corners and 0, 27 and 85 C, with the budget in place and the common ground lead at 0, 10, 12 (its budget) and 20 pH; about 3 minutes on two cores |
 | ci-fresh-16 | `bash .ci/run` on a fresh clone of commit 51f62a6 (issue 22 merged) on 2026-12-25: signoff's own runs of the command benches kwide, sp_margin and noise_margin (docs/review.md, DR-9) |
@@ -148,24 +150,25 @@ bench's figures with the budget, which the schematic rows of the same names do n
 The floorplan of blocks/lna/layout_budget.py places lna_core mirrored in x at the origin and
 the three spirals around it, each at the centre of its turns and turned by quarters, with each
 port within its lead's length of the core's pin (LS drawn from the ports themselves, above).
-Rings are at least 5 um apart and from the core, and the script fails otherwise.
+Rings are at least 5 um apart and from the core, and the script fails otherwise. The core's box
+holds CG's rfcmim frame, which reaches 46.0 um along x and 31.8 um up in the plan (budget-wiring-3).
 
 ```
     y, um
    141.6               +---------------------------+
                        |            Ld             |  XLD, centre (-6.4, 92.5), as drawn
     43.5               +-----------+---------------+
-                          7.5 um   |  23.2 um
+                          7.5 um   |  11.6 um
     36.0  +--------------+         |
-          |      Ls      | 20.1 um +-------+  20.3
-          |  turned 90   |         | core  |
-          |              |         +-------+  -6.9
-          |              |            5.2 um
+          |      Ls      | 20.1 um +-------------+  31.8
+          |  turned 90   |         | core and CG |
+          |              |         +-------------+  -5.4
+          |              |            6.7 um
    -12.1  |              | 7.0 um +---------------------------+
    -46.3  +--------------+        |            Lg             |  XLG, centre (22.7, -58.4),
                                   |                           |  turned 180
   -104.6                          +---------------------------+
-       -112.7         -30.5  -23.6  -10.4  35.1          68.9    x, um
+       -112.7         -30.5  -23.6  -10.4        46.0    68.9    x, um
 ```
 
 Each pair's k is the mutual inductance of the two centre lines, the filament term of every pair
@@ -206,6 +209,9 @@ withdrawn: every coupling factor of the budget is in the benches, whatever its s
 extraction is to write k from the drawn positions.
 
 ## Rows with the budget (budget-rows-2)
+
+These rows are with XCDL and CG as cap_cmim. The same rows with the kit's RF model for both are
+in docs/lna_rf_capacitors.md, section "Rows with the budget after the change".
 
 | row | figure | limit | current-sheet L: worst, at | margin | Greenhouse-sum L: worst, at | margin |
 |---|---|---|---|---|---|---|

@@ -1,11 +1,13 @@
 # LNA core: M2's gate loop
 
-M2's gate is decoupled by CG, a 1 pF cap_cmim on the core's own ground. The loop of CG, the
+M2's gate is decoupled by CG, a 1 pF MIM on the core's own ground. The loop of CG, the
 strap from CG's top plate to M2's gate and CG's ground path resonates with M2's gate
 capacitance well above the K window. The design review (DR-19) put 30 pH on the strap and 15 pH
 on CG's ground and found K below 1 near 92 GHz. RG, between VCAS and the gate, lay outside that
 loop and damped nothing in it. We now put a damping resistor XRGM in series at M2's gate, inside
 the loop, and draw CG so that its top plate's connection stands on XRGM and XRGM on M2's gate bar.
+Since DR-28 CG is the kit's RF model cap_rfcmim, drawn with the kit's rfcmim PCell
+(docs/lna_rf_capacitors.md).
 
 ## Runs named on this page
 
@@ -20,6 +22,9 @@ the loop, and draw CG so that its top plate's connection stands on XRGM and XRGM
 | sp-rgm-others | `signoff sim signoff/lna.toml sp --schematic` at best, typ and fast_highr on loop-build |
 | nf-parent, nf-rgm | `signoff sim signoff/lna.toml noise --corner worst --schematic`, on commit 6bbbe76 and on loop-build |
 | core-parent, core-rgm | `signoff sim signoff/lna.toml core --corner worst` (extracted lna_core), on commit 6bbbe76 and on loop-build |
+| rfcmim-build | `make netlists gds extracted` on 2026-12-25, commit 334a418, with CG as the kit's rfcmim; the drawn figures of "The drawn loop" are read from build/gds/lna_core.gds |
+| rfcmim-signoff | `signoff run signoff/lna.toml --only drc,lvs,pex -j 2` on rfcmim-build |
+| cmim-signoff | `make netlists gds extracted` and `signoff run signoff/lna.toml --only drc,lvs,pex -j 2 --out build/signoff_base` on 2026-12-25, commit 78b39e8, with CG a cap_cmim |
 
 ## Topology
 
@@ -27,7 +32,7 @@ the loop, and draw CG so that its top plate's connection stands on XRGM and XRGM
 |---|---|---|
 | XM2 | DRAIN GATE COL VSS | sg13_lv_nmos, 48 um in 24 fingers, 0.13 um |
 | XRGM | GDEC GATE VSS | rppd, w 20 um, l 0.5 um: 10.00 ohm at typ, 27 C (rgm-res) |
-| XCG | GDEC VSS | cap_cmim, 26 x 26 um, 1 pF |
+| XCG | GDEC VSS VSS | cap_rfcmim, 26 x 26 um, feed 20 um, 1 pF; its substrate node on VSS |
 | XRG | VCAS GDEC VSS | rppd, w 2 um, l 1 um |
 
 GDEC is CG's top plate. GATE keeps its name, because the benches' nodesets and the device
@@ -86,17 +91,25 @@ are not part of this page. No run here puts leads into the netlists.
 
 ## The drawn loop
 
-In lna_core the loop runs from left to right. CG lies left of the guard ring with its bottom
-plate over the ring's left side. Its top plate leaves on a TopMetal1 strap as long as XRGM is
-wide, down a column of TopVia1 to a Metal5 pad column, and down stacks to Metal1 on XRGM's GDEC
-end. XRGM is turned a quarter, so its current runs along x, and it is centred on M2's gate bar.
-The gate bar's own left end lands on XRGM's GATE end. RG stands high above the drain bus, right
-of XRGM, and reaches GDEC on Metal2 over XRGM. Positions along x are from loop-build, in the
-cell's frame.
+In lna_core the loop runs from left to right. CG is the kit's rfcmim PCell: the 26 x 26 um MIM in
+its own frame, a ptap ring 2 um wide and 3.6 um out from the MIM with PWell:block inside it, cut
+where MINUS leaves. PLUS leaves on TopMetal1 at the frame's left end and MINUS on Metal5 at its
+right end, toward the core. The frame lies left of the core's ring, 0.40 um of field between the
+two rings' Activ, and its bottom is level with the ports' ends below the ring. A TopMetal2 strap
+lands on PLUS's feed through TopVia2, runs back over CG and lands through a column of TopVia2 on
+a TopMetal1 pad over XRGM's GDEC end, then down a column of TopVia1 to a Metal5 pad column and
+down stacks to Metal1 on XRGM's GDEC end. XRGM is turned a quarter, so its current runs along x,
+and it is centred on M2's gate bar. The gate bar's own left end lands on XRGM's GATE end. RG
+stands high above the drain bus, right of XRGM, and reaches GDEC on Metal2 over XRGM. Positions
+along x are from rfcmim-build, in the cell's frame.
 
 | part | layer | along the current (um) | across (um) | x (um) |
 |---|---|---|---|---|
-| top plate's strap, from the top plate's edge to 0.42 um past the TopVia1 column | TopMetal1 | 2.94 | 19.96 | -8.885 to -5.945 |
+| PLUS's feed, from the frame's pin to the MIM | TopMetal1 | 5.60 | 20.00 | -45.985 to -40.385 |
+| TopVia2 on PLUS's feed | TopVia2 | | 2 columns of 10 cuts of 0.9 | -44.615 to -41.755 |
+| strap back over CG to GDEC's pad | TopMetal2 | 40.41 | 26.51 | -45.985 to -5.575 |
+| TopVia2 on GDEC's pad | TopVia2 | | 10 cuts of 0.9 | -7.025 to -6.125 |
+| GDEC's pad | TopMetal1 | 2.00 | 19.96 | -7.575 to -5.575 |
 | TopVia1 column | TopVia1 | | 23 cuts of 0.42 | -6.785 to -6.365 |
 | pad column | Metal5 | 1.42 | 19.96 | -7.285 to -5.865 |
 | stacks down to XRGM's GDEC end | Metal5 to Metal1 | | 20 stacks of 0.4, 1.0 pitch | at -6.065 |
@@ -105,25 +118,53 @@ cell's frame.
 | GATE end and its tab | Metal1 | 0.90 | 19.96 | -4.955 to -4.055 |
 | gate bar, from the tab to M2's first gate finger | Metal1 | 0.90 | 0.40 | -4.055 to -3.155 |
 
-From CG's MIM edge (x = -8.485) to M2's first gate finger the strap is 5.33 um long, and all but
-its last 0.90 um is 19.96 um wide. On the parent commit it was 4.10 um long, 1.64 um wide on
-TopMetal1 to a single TopVia1 and a single stack, and 0.40 um wide on the gate bar from there.
-XRGM's current leaves its GATE end along the whole 20 um and runs along the GATE tab to the gate
-bar at the middle, so up to 10 um of that tab, 0.90 um wide, carries part of the gate current.
+The strap runs 36.61 um from the middle of PLUS's TopVia2 to GDEC's column, 26.51 um wide: 12.3 pH
+by the Greenhouse sum of haven_sizer/wiring.py, within the budget's 30 pH for M2's gate strap
+(docs/lna_budget.md). The model's own plate and feeds add 12.2 pH (lplate + lfeed,
+docs/lna_rf_capacitors.md). From GDEC's pad to M2's first gate finger the path is as it was
+before CG became an rfcmim. XRGM's current leaves its GATE end along the whole 20 um and runs
+along the GATE tab to the gate bar at the middle, so up to 10 um of that tab, 0.90 um wide,
+carries part of the gate current.
 
 CG's ground path:
 
 | part | layer | size |
 |---|---|---|
-| bottom plate's edge over the ring | Metal5 | the plate's right edge is the ring's inner edge (x = -7.885) |
-| stacks down to the ring | Metal5 to Metal1 | 23 stacks of 0.4 um at 1.0 um pitch, at x = -8.10, 0.215 um inside the plate's edge, over y = -4.34 to 17.66 |
+| MINUS's feed, from the MIM to the frame's pin | Metal5 | 20 um wide, to x = -8.785 |
+| MINUS's landing, from its pin to the ring's inner edge | Metal5 | x = -10.785 to -7.885, y = -4.77 to 23.19 |
+| stacks down to the ring | Metal5 to Metal1 | 23 stacks of 0.4 um at 1.0 um pitch, at x = -8.10, over y = -4.34 to 17.66 |
 | ring's left side, labelled VSS | Metal1 | 0.43 um wide, 22.0 um between the ring's bottom and top sides |
+| the frame's ring to the core's ring | Metal1 | x = -9.785 to -8.245, y = -4.77 to 3.19, below MINUS's feed only |
 
-The lateral length from CG's bottom plate to the ring is the 0.215 um inside the plate's edge.
-The rest of the ground path is the ring and whatever the level above ties to it.
+From the middle of MINUS's pin to the stacks is 1.69 um of Metal5, taken 20 um wide as the feed,
+0.9 pH by the same sum, within the budget's 15 pH for CG's ground. The frame's ring joins the
+core's on one side of MINUS's feed only, so the frame stays open where the kit cut it.
 
-loop-signoff passes DRC, LVS and pex for every cell (lna_core, lna_bias, lna_lg, lna_ls,
-lna_ld). LVS matches XRGM as an rppd of w 20 um, l 0.5 um between gdec and gate.
+rfcmim-signoff passes DRC, LVS and pex for every cell (lna_core, lna_bias, lna_lg, lna_ls,
+lna_ld). The kit's Magic extraction rules take a MIM over PWell:block as a cap_rfcmim
+(libs.tech/magic/ihp-sg13g2-extract.tech, device cap_rfcmim), the form that Magic's 'guard 1'
+draws (`signoff help drawn`, "Traps"), and LVS matches XCG as a cap_rfcmim of w 26 um, l 26 um
+between gdec and VSS, with the schematic's 20 um feed. LVS matches XRGM as an rppd of w 20 um, l 0.5 um between gdec
+and gate.
+
+### What CG's frame cost
+
+The frame is 37.26 um on a side, so lna_core grows from 1236.5 to 2101.1 um2: 10.93 um wider to
+the left, 11.56 um taller at the top and 1.5 um shorter at the bottom (the former plate reached
+below the ports' ends). The ring, the ports and every device inside it are where they were. pex
+(cmim-signoff against rfcmim-signoff):
+
+| coupling | cmim-signoff | rfcmim-signoff |
+|---|---|---|
+| GDEC to ground | 13.019 fF | 20.458 fF |
+| DRAIN to GDEC | 0.169 fF | 0.216 fF |
+| DRAIN to ground | 2.526 fF | 2.526 fF |
+| M2's gate to GDEC | 1.429 fF | 1.470 fF |
+| EMIT to GDEC | 0.046 fF | 0.066 fF |
+| all of lna_core's wiring | 42.59 fF | 50.19 fF |
+
+GDEC's wiring to ground, beside CG's 1 pF, grows by 7.4 fF, and the drain node's coupling to
+GDEC by 0.05 fF.
 
 ### What the loop cost elsewhere
 
