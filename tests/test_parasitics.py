@@ -635,8 +635,8 @@ def test_both_l_without_the_worse_list_fails(root, tmp_path):
 
 
 def test_the_margin_bench_at_both_l_takes_the_sheets_lower_s21(root, tmp_path):
-    # at fast_highr 85 C the current sheet's tank sits below f0 with the budget: 6.93 dB there
-    # against 9.35 dB at the Greenhouse sum (budget-rows-2)
+    # at fast_highr 85 C the current sheet's tank sits below f0 with the budget: 6.30 dB there
+    # against 8.71 dB at the Greenhouse sum (budget-rows-3)
     build, env = signoff_like(root, tmp_path, "fast_highr", 85)
     done = subprocess.run([sys.executable, "-m", "haven_sizer.parasitics",
                            str(build / "benches" / "sp_margin.sp"),
@@ -647,8 +647,8 @@ def test_the_margin_bench_at_both_l_takes_the_sheets_lower_s21(root, tmp_path):
                           cwd=root, env=env, capture_output=True, text=True, timeout=600)
     assert done.returncode == 0, done.stderr
     found = figures(done.stdout)
-    assert found["s21_f0_db_sheet"] == pytest.approx(6.933, abs=0.01)
-    assert found["s21_f0_db_sum"] == pytest.approx(9.35, abs=0.01)
+    assert found["s21_f0_db_sheet"] == pytest.approx(6.295, abs=0.01)
+    assert found["s21_f0_db_sum"] == pytest.approx(8.707, abs=0.01)
     assert found["s21_f0_db"] == found["s21_f0_db_sheet"]
     assert found["s11_band_db"] == max(found["s11_band_db_sheet"], found["s11_band_db_sum"])
     assert "lscale=" in (tmp_path / "run" / "sum" / "cells_with_parasitics.spice").read_text()

@@ -62,7 +62,7 @@ build folder always exists there; the same mutant in netlist.py's render_folder 
 and killed. No new mutant draw was made at this review.
 
 
-## Review of the LNA on its schematic (DR-19 to DR-27)
+## Review of the LNA on its schematic (DR-19 to DR-31)
 
 | id | finding | test or run | state |
 |---|---|---|---|
@@ -75,6 +75,10 @@ and killed. No new mutant draw was made at this review.
 | DR-25 | the engine holds the LNA | blocks/lna/search.yaml and search.py hold the tunables, ranges, grids, cells, designer's coordinates and rules (haven_sizer/block.py); optimise.py and runner.py take a block and name no cell, tunable or path of the LNA; tests/test_block.py: an unknown key, a range with low above high, a step of 0 or below, a tunable reaching no cell, each failing with file and key; tests/cases/rc_block sized by the command with no engine edit (test_a_small_block_is_sized_with_no_engine_edit) | done |
 | DR-26 | the block's ground is ngspice's global node | the ground is VSS in every template, cell, layout label, port list of signoff/lna.toml, places file and test case; the renderer and the places file refuse a net gnd in any case (tests/test_ground.py: GND, gnd and Gnd fail, GNDA and VSS_GND pass, in `make netlists` and in the batch runner); tests/test_ground.py: 100 ohm between VSS and the bench ground moves Idd and Q1's VCE, 40 pH moves k_min and S11, and on a twin with VSS renamed GND neither moves (run vss-ground-tests, docs/lna_benches.md); the common ground lead GROUND at lna's port VSS in the budget, 12 pH from a TopMetal1 plane (budget-wiring-2), with k_wide, S11 and S21 at 0, 10, 12 and 20 pH (ground-lead, docs/lna_budget.md); LS drawn again for the one-turn Ls on the floorplan, 12.68 pH (test_the_ls_lead_runs_from_the_emitter_to_ls_and_back_to_the_ring) | the ground renamed and guarded; every cell drawn again with the VSS label (DRC, LVS and pex in CI); with the ground lead at its budget k_wide holds (1.33) and s11_rmargin (-10.47 dB), and the sp bench's S11 over the band with the budget misses by 0.02 dB at slow_lowr 0 C (ground-lead, budget-rows-2): written in pending under s11_band, the design point of issue 17 is chosen with it |
 | DR-27 | coupling between spirals is in no budget, bench or extraction | coupling_k in the budget and the places file; k of each pair from the floorplan by the filament sum (blocks/lna/layout_budget.py, budget-wiring-2); K lines at the deck's top level in the splice and the templates, held equal (test_the_lna_spliced_equals_the_lna_rendered_with_the_budget); k(Lg, Ld) = +-0.01 moves s11_band (-11.86 to -10.86 and -8.80 dB, best 0 C); a K of magnitude 1, a garbled factor, an unknown pair, a spiral not in the netlist and a deck without the top instance each fail the command (tests/test_parasitics.py); two far coplanar loops against the dipole formula, both senses (tests/test_layout_budget.py) | done in the budget and the benches: Lg-Ld -0.0030 at 55.6 um between the rings, Lg-Ls -0.0085, Ls-Ld -0.0079 (docs/lna_budget.md); extraction writing k from the drawn positions is issue 19's |
+| DR-28 | Ld's cold end is an ideal ground | XCDL and CG as cap_rfcmim with their feeds in the sizing, the bulk on VSS (blocks/lna/templates/capacitors.jinja); lna_core draws CG with the kit's rfcmim PCell, DRC, LVS and pex in CI; every MIM's RF current at f0 against Ld's at every corner, the line at a tenth (make mim-currents, run mim-currents-1, tests/test_rf_capacitors.py); S21, S11, NF and k_wide with each model for XCDL and CG (make mim-models, run mim-models-1; docs/lna_rf_capacitors.md) | done: XCDL's RF model takes 0.71 dB off the worst S21 with the budget (6.90 dB at fast_highr 85 C, budget-rows-3), CG's lifts k_wide from 1.33 to 1.48; XCSUP and the bias MIMs carry under 3 % of Ld's current and stay cap_cmim; s21_f0 and s21_rmargin with the budget wait for issue 17's re-centred Ld (signoff/pending); the p1db check's first level against .ac is a listed miss (miss:p1db_gain_ac) |
+| DR-29 | the rows hang on which closed form gives the spirals' L | the command benches kwide, sp_margin and noise_margin run at the current-sheet L and at the Greenhouse sum and print the worse on each row's side (`--both-l`, `--worse`, haven_sizer/parasitics.py); tests/test_parasitics.py: the worse in both orders, a failed run at the sum, a figure printed at one L only, a worse list naming a figure not printed, a garbled list, and the margin bench at fast_highr 85 C (6.30 dB at the sheet, 8.71 dB at the sum with XCDL as cap_rfcmim); the optimiser runs the same benches at both L (search.yaml `both_l`) and takes the worse (tests/test_optimise.py) | done: every row that carries the budget takes the worse L; s21_rmargin misses at the sheet L with both figures in signoff/pending |
+| DR-30 | Q1 runs below its model's fitted VCE | own binding row vce_q1_fit, op.vce_q1_low_v at least 0.40 V with VDD at 1.14 V at every corner and 0, 27 and 85 C (signoff/lna.toml), in the optimiser's objective like every binding row | open: 0.359 V at slow_lowr 0 C (budget-rows-2), in signoff/pending; the design point of issue 17 re-centres VCAS against it |
+| DR-31 | S11 under mismatch is bound by no row | own binding row mc_s11, sp.s11_band_db at most -10 dB in the 40 mismatch samples of mc_s21 (signoff/lna.toml) | met on the schematic: -11.95 dB at worst (typ, sample 13), -14.82 dB at best, in the 40 samples (run ci-fresh-18); the extracted item waits for the layout (signoff/pending) |
 
 ### Survivors of the review's mutant draws
 
@@ -112,6 +116,31 @@ on PYTHONPATH, so a mutated copy is what they import; a mutant that only a subpr
 at another tree.
 
 
+### Survivors of the draws of issue 23 (seeds 20261225 and 20261228)
+
+Each was applied in place, the new test run and seen to fail, and the file restored, once before
+the engine's modules were moved and once after (run mutant-tests-23, 2026-12-25).
+
+| mutant | killed by, or why no test can |
+|---|---|
+| design.py hand_start, `+ 1/(jwCin)` to `-` | tests/test_design.py test_hand_start_zin_equals_an_ac_run_of_its_loop: an ngspice AC run of the same loop (tests/cases/ngspice/hand_start_zin.sp.j2) within 1 mohm; the mutant reads 61.8 ohm of reactance against 0 |
+| block.py Tunable, `(value - low)` to `+` | tests/test_block.py test_a_grid_runs_from_its_low_end_not_from_zero |
+| parasitics.py `_word`, `or` to `and` | tests/test_parasitics.py test_a_name_holding_a_space_or_no_letter_fails |
+| sizing.py, the design and the devices checks `or` to `and` | tests/test_sizing.py test_a_design_or_devices_section_that_is_no_mapping_fails |
+| parasitics.py, `--places` optional | tests/test_parasitics.py test_command_bench_without_its_places_file_fails |
+| optimise.py, the SQLite check `and` to `or` | tests/test_optimise.py test_an_sqlite_url_makes_its_folder_and_a_postgresql_url_makes_none |
+| optimise.py, `rmtree(..., ignore_errors=False)` | tests/test_optimise.py test_a_run_folder_that_cannot_be_removed_leaves_the_trial_its_result |
+| optimise.py, the history's trial numbers, flat-range guard and x scale | tests/test_optimise.py test_history_of_misses_alone_reads_off_its_marks (and test_history_marks_sit_at_their_trial_numbers) |
+| spiral.py, `scale = min(...)` for `max` | tests/test_spiral.py test_filaments_within_a_billionth_of_the_longer_ones_length_overlap |
+| spiral.py on_top, `nr_r - 2 + crossing` for `- crossing` | none: the two differ by 2 crossing, so their parity never differs (miss:mutant_spiral_on_top_parity) |
+| the via reach's diagonal, `+ (a_in + inset + ...)` | none: the diagonal limit never binds at a drawable width (miss:mutant_spiral_via_reach) |
+| optimise.py polish, `get_trials(deepcopy=True)` | none: the polish reads only what a copy carries unchanged (miss:mutant_polish_deepcopy) |
+
+The import circles are gone: split_control and echoed_figures live in haven_sizer/deck_text.py,
+the spirals' drawing rules in haven_sizer/spiral_drawing.py, and tests/test_imports.py reads every
+module's imports (inside functions too) and fails on any circle, with a planted one in
+tests/cases/imports/circle.
+
 ## DR-9: CI wall time
 
 | run | what ran | wall time |
@@ -128,3 +157,5 @@ at another tree.
 | ci-fresh-13 (2026-12-24) | `bash .ci/run` on a fresh clone of commit a7f8efa (XRGM at M2's gate, the layout budget and its rows k_wide, s21_rmargin, s11_rmargin and nf_rmargin as command benches, the one-turn Ls, the mutant tests), HOME an empty folder, held to two cores (`taskset -c 0,1`): 958 tests and 3 expected failures, the netlists, five layouts, `make rules`, `make hand-core studies touchstone`, and the whole signoff run with drc, lvs and pex of five cells, spec 23 of 41 items passed with every failing item on signoff/pending, and six faults. Last line SIGNOFF OPEN. A run before it (ci-fresh-12, commit 9803d96) ended SIGNOFF FAIL, because the pending row of s21_rmargin did not cover its schematic item | 1083 s |
 | ci-fresh-14 (2026-12-24) | `bash .ci/run` on a fresh clone of commit ada9ebd (the tests' block scripts loaded by one helper), HOME an empty folder, held to two cores (`taskset -c 0,1`): the same tests, build and signoff run as ci-fresh-13, 958 passed and 3 expected failures, spec 23 of 41 items, faults 6 of 6, SIGNOFF OPEN | 1018 s |
 | ci-fresh-16 (2026-12-25) | `bash .ci/run` on a fresh clone of commit 51f62a6 (issues 16 and 22: the sizing search on the block's search file, the ground VSS, the common ground lead and the coupling in the budget), HOME an empty folder, held to two cores (`taskset -c 4,5`) with other runs on the other cores: 1095 tests and 3 expected failures, the netlists, five layouts drawn again with the VSS label, `make rules`, `make hand-core studies touchstone`, and the whole signoff run: drc 5 of 5, lvs 10 of 10, pex 5 of 5, spec 23 of 41 items, faults 6 of 6, SIGNOFF OPEN | 1098 s |
+| ci-fresh-17 (2026-12-25) | `bash .ci/run` on a fresh clone of commit 78b39e8 (issues 16 and 22 with the budget's rows and pending figures), HOME an empty folder, held to two cores (`taskset -c 0,1`) with other runs on the other cores: 1095 tests and 3 expected failures, the same build and signoff run as ci-fresh-16, SIGNOFF OPEN | 1020 s |
+| ci-fresh-18 (2026-12-25) | `bash .ci/run` on a fresh clone of commit 17fd7c8 (the rows that carry the budget at both closed-form L, vce_q1_fit, mc_s11), HOME an empty folder, held to two cores (`taskset -c 0,1`) with other runs on the other cores: the same build and signoff run as ci-fresh-17 with the three margin commands run at both L, spec 24 of 45 items, faults 6 of 6, SIGNOFF OPEN | 1070 s |
