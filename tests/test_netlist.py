@@ -43,7 +43,8 @@ def test_core_instances_follow_the_sizing(root, tmp_path):
     assert re.search(rf"^XRG VCAS GDEC VSS rppd w={netlist.um(rg['w_um'])}u l={netlist.um(rg['l_um'])}u$",
                      text, re.M)
     assert re.search(rf"^XCG GDEC VSS VSS cap_rfcmim w={netlist.um(cg['w_um'])}u "
-                     rf"l={netlist.um(cg['l_um'])}u wfeed={netlist.um(cg['wfeed_um'])}u$", text, re.M)
+                     rf"l={netlist.um(cg['l_um'])}u wfeed={netlist.um(cg['wfeed_um'])}u$",
+                     text, re.M)
     assert re.search(rf"^XRGM GDEC GATE VSS rppd w={netlist.um(rgm['w_um'])}u "
                      rf"l={netlist.um(rgm['l_um'])}u$", text, re.M)
     assert ".subckt lna_core BASE EMIT DRAIN VCAS VSS" in text

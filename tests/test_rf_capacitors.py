@@ -8,7 +8,8 @@ from conftest import ROOT, block_script
 currents = block_script("blocks/lna/studies/mim_currents.py")
 models = block_script("blocks/lna/studies/mim_models.py")
 
-# a tenth of Ld's current at f0: the MIMs above it are the kit's RF model (docs/lna_rf_capacitors.md)
+# a tenth of Ld's current at f0: the MIMs above it are the kit's RF model
+# (docs/lna_rf_capacitors.md)
 RF_SHARE = 0.1
 
 

@@ -223,7 +223,7 @@ def rfmim(top, name, w_um, l_um, wfeed_um, x, y):
     mim = mims[0].transformed(trans)
     plus = pins["PLUS"][1]
     if not plus.right < mim.left < pins["MINUS"][1].left:
-        raise route.RouteError(f"{name}: the rfcmim PCell's feeds are not left and right of its MIM")
+        raise route.RouteError(f"{name}: the rfcmim PCell's feeds are not either side of its MIM")
     frame = cell.dbbox().transformed(trans)
     parts = {"MIM": mim, "Activ": pcells.shapes_on(cell, "Activ")[0].transformed(trans),
              "feed": db.DBox(plus.left, plus.bottom, mim.left, plus.top)}

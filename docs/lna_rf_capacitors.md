@@ -18,6 +18,7 @@ Cex and C2 are left to a later issue.
 | budget-rows-3 | `haven-sizer lna budget --parasitics blocks/lna/layout_budget.yaml --jobs 2 --out build/budget_rows_3`, then the same with `--spiral-l sum`, on 2026-12-25, commit adb5e63: every binding row of cell lna through the batch runner at the five locked corners and 0, 27 and 85 C |
 | supply-singular | the same command on 2026-12-25, commit 334a418, which stopped at slow_lowr 85 C (section "A warning of the supply bench") |
 | check-steps | build/hand/p1db_check.sp and build/hand/ripple_lna_check.sp of `make netlists` on 2026-12-25, commit 334a418, in plain ngspice (one thread, the kit's .spiceinit), each as built and with its transient's step cut to a quarter (p1db_check: 192 points a period and its sample indices scaled to match; ripple_lna_check: 40 points a period as before this change against 160 as built), and p1db_check's `.ac` at 20.5, 20.6 and 20.7 GHz, also on commit 78b39e8 |
+| signoff-rf | `make netlists gds extracted`, then `signoff run signoff/lna.toml -j 2` on 2026-12-25, commit f0e191d: drc 5 of 5, lvs 10 of 10, pex 5 of 5, spec 23 of 41 items, faults 6 of 6, SIGNOFF OPEN; 11 min 32 s on two cores |
 | rf-tests | `make test` on 2026-12-25, commit adb5e63: 1121 passed and 4 expected failures, the three listed misses and miss:p1db_gain_ac; 5 min 24 s on two cores |
 
 ## The model
@@ -123,6 +124,15 @@ other rows move by little: nf_rmargin from 3.974 to 3.982 dB, s11_rmargin from -
 dB, p1db_settle from 2.777 to 2.825 ns. With every spiral at its Greenhouse sum every row is met,
 s21_f0 at 9.666 dB (10.46 before) and s21_rmargin at 8.707 dB (9.350 before). Both S21 rows are
 left to the design point of issue 17, which is to re-centre Ld with XCDL's model in place.
+
+## Sign-off (signoff-rf)
+
+signoff's own runs of the command benches give the batch runner's figures at the current sheet:
+k_wide 1.48038 at slow_lowr 0 C, s21_rmargin 6.29512 dB at fast_highr 85 C (6 of 15 points
+outside, 4 before the change), s11_rmargin -10.4358 dB at best 0 C and nf_rmargin 3.98174 dB at
+worst 85 C. Every planted fault is still caught. gate_damping_dropped now takes k_wide only to
+0.838 at slow_lowr 0 C, where the copy without XRGM fell below 0 with CG as cap_cmim
+(signoff/lna.toml, the fault's note). CG's own Rmim and Rskin sit in that loop too.
 
 ## A warning of the supply bench (supply-singular)
 
