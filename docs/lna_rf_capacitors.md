@@ -129,7 +129,7 @@ left to the design point of issue 17, which is to re-centre Ld with XCDL's model
 
 signoff's own runs of the command benches give the batch runner's figures at the current sheet:
 k_wide 1.48038 at slow_lowr 0 C, s21_rmargin 6.29512 dB at fast_highr 85 C (6 of 15 points
-outside, 4 before the change), s11_rmargin -10.4358 dB at best 0 C and nf_rmargin 3.98174 dB at
+outside, 4 in ci-fresh-16, docs/lna_budget.md), s11_rmargin -10.4358 dB at best 0 C and nf_rmargin 3.98174 dB at
 worst 85 C. Every planted fault is still caught. gate_damping_dropped now takes k_wide only to
 0.838 at slow_lowr 0 C, where the copy without XRGM fell below 0 with CG as cap_cmim
 (signoff/lna.toml, the fault's note). CG's own Rmim and Rskin sit in that loop too.
