@@ -78,7 +78,7 @@ and killed. No new mutant draw was made at this review.
 | DR-28 | Ld's cold end is an ideal ground | XCDL and CG as cap_rfcmim with their feeds in the sizing, the bulk on VSS (blocks/lna/templates/capacitors.jinja); lna_core draws CG with the kit's rfcmim PCell, DRC, LVS and pex in CI; every MIM's RF current at f0 against Ld's at every corner, the line at a tenth (make mim-currents, run mim-currents-1, tests/test_rf_capacitors.py); S21, S11, NF and k_wide with each model for XCDL and CG (make mim-models, run mim-models-1; docs/lna_rf_capacitors.md) | done: XCDL's RF model takes 0.71 dB off the worst S21 with the budget (6.90 dB at fast_highr 85 C, budget-rows-3), CG's lifts k_wide from 1.33 to 1.48; XCSUP and the bias MIMs carry under 3 % of Ld's current and stay cap_cmim; s21_f0 and s21_rmargin with the budget wait for issue 17's re-centred Ld (signoff/pending); the p1db check's first level against .ac is a listed miss (miss:p1db_gain_ac) |
 | DR-29 | the rows hang on which closed form gives the spirals' L | the command benches kwide, sp_margin and noise_margin run at the current-sheet L and at the Greenhouse sum and print the worse on each row's side (`--both-l`, `--worse`, haven_sizer/parasitics.py); tests/test_parasitics.py: the worse in both orders, a failed run at the sum, a figure printed at one L only, a worse list naming a figure not printed, a garbled list, and the margin bench at fast_highr 85 C (6.30 dB at the sheet, 8.71 dB at the sum with XCDL as cap_rfcmim); the optimiser runs the same benches at both L (search.yaml `both_l`) and takes the worse (tests/test_optimise.py) | done: every row that carries the budget takes the worse L; s21_rmargin misses at the sheet L with both figures in signoff/pending |
 | DR-30 | Q1 runs below its model's fitted VCE | own binding row vce_q1_fit, op.vce_q1_low_v at least 0.40 V with VDD at 1.14 V at every corner and 0, 27 and 85 C (signoff/lna.toml), in the optimiser's objective like every binding row | open: 0.359 V at slow_lowr 0 C (budget-rows-2), in signoff/pending; the design point of issue 17 re-centres VCAS against it |
-| DR-31 | S11 under mismatch is bound by no row | own binding row mc_s11, sp.s11_band_db at most -10 dB in the 40 mismatch samples of mc_s21 (signoff/lna.toml) | met on the schematic: -11.95 dB at worst (typ, sample 13), -14.82 dB at best, in the 40 samples (run ci-fresh-18); the extracted item waits for the layout (signoff/pending) |
+| DR-31 | S11 under mismatch is bound by no row | own binding row mc_s11, sp.s11_band_db at most -10 dB in the 40 mismatch samples of mc_s21 (signoff/lna.toml) | met on the schematic: -12.27 dB at worst (typ, sample 13), -14.91 dB at best, in the 40 samples with XCDL and CG as cap_rfcmim (run ci-fresh-19; -11.95 dB before them, ci-fresh-18); the extracted item waits for the layout (signoff/pending) |
 
 ### Survivors of the review's mutant draws
 
@@ -159,3 +159,4 @@ tests/cases/imports/circle.
 | ci-fresh-16 (2026-12-25) | `bash .ci/run` on a fresh clone of commit 51f62a6 (issues 16 and 22: the sizing search on the block's search file, the ground VSS, the common ground lead and the coupling in the budget), HOME an empty folder, held to two cores (`taskset -c 4,5`) with other runs on the other cores: 1095 tests and 3 expected failures, the netlists, five layouts drawn again with the VSS label, `make rules`, `make hand-core studies touchstone`, and the whole signoff run: drc 5 of 5, lvs 10 of 10, pex 5 of 5, spec 23 of 41 items, faults 6 of 6, SIGNOFF OPEN | 1098 s |
 | ci-fresh-17 (2026-12-25) | `bash .ci/run` on a fresh clone of commit 78b39e8 (issues 16 and 22 with the budget's rows and pending figures), HOME an empty folder, held to two cores (`taskset -c 0,1`) with other runs on the other cores: 1095 tests and 3 expected failures, the same build and signoff run as ci-fresh-16, SIGNOFF OPEN | 1020 s |
 | ci-fresh-18 (2026-12-25) | `bash .ci/run` on a fresh clone of commit 17fd7c8 (the rows that carry the budget at both closed-form L, vce_q1_fit, mc_s11), HOME an empty folder, held to two cores (`taskset -c 0,1`) with other runs on the other cores: the same build and signoff run as ci-fresh-17 with the three margin commands run at both L, spec 24 of 45 items, faults 6 of 6, SIGNOFF OPEN | 1070 s |
+| ci-fresh-19 (2026-12-25) | `bash .ci/run` on a fresh clone of commit 3b2f8f7 (issue 23: the RF MIMs, the rows at both L, vce_q1_fit and mc_s11, the mutant tests, the import circles gone), HOME an empty folder, held to two cores (`taskset -c 0,1`): 1161 tests and 4 expected failures, the netlists, five layouts with lna_core's CG drawn from the rfcmim PCell, `make rules`, `make hand-core studies touchstone`, and the whole signoff run: drc 5 of 5, lvs 10 of 10, pex 5 of 5, spec 24 of 45 items, faults 6 of 6, SIGNOFF OPEN | 1122 s |
