@@ -14,7 +14,8 @@ class BudgetError(ValueError):
 
 # ---- ROWS ----
 
-def run(root, block, parasitic_file, jobs=1, run_root=None, spiral_l="sheet"):
+def run(root, block, parasitic_file, jobs=1, run_root=None, spiral_l="sheet", names=None,
+        points=None):
     """Every binding row of the block's top cell (the cell named as the block) at every corner and
     temperature, the committed sizing with the parasitic file's elements; [(row, worst Margin)]
     in the configuration's order. Rows of the cells below are left out: they are held on those
@@ -25,9 +26,14 @@ def run(root, block, parasitic_file, jobs=1, run_root=None, spiral_l="sheet"):
     table = spec_mod.load_config(root / "signoff" / f"{block}.toml", root)
     scales = block_mod.load(root, block).scales
     rows = [row for row in optimise.rows_of(table, scales) if row.cell == block]
+    if names is not None:
+        rows = [row for row in rows if row.name in names]
+        if sorted(row.name for row in rows) != sorted(names):
+            raise BudgetError(f"signoff/{block}.toml: binding rows {', '.join(names)} of cell "
+                              f"{block} not all found")
     if not rows:
         raise BudgetError(f"signoff/{block}.toml: no binding row of cell {block}")
-    points = optimise.points_of(table, rows)
+    points = points or optimise.points_of(table, rows)
     benches = sorted({row.bench for row in rows})
     cell_filter = None
     if spiral_l == "sum":

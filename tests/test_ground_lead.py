@@ -1,6 +1,6 @@
 import pytest
 import yaml
-from conftest import block_script
+from conftest import ROOT, block_script
 
 from haven_sizer import optimise
 
@@ -36,3 +36,13 @@ def test_the_table_marks_the_budget_and_each_missed_row(study):
     lines = study.table([(0.0, met), (12.0, missed)], 12.0).splitlines()
     assert lines[2] == "| 0 pH | 1.2, typ 27 C | -10.5, typ 27 C | 8.1, worst 85 C |"
     assert lines[3].startswith("| 12 pH (the budget) | 0.95, slow_lowr 0 C (missed) |")
+
+
+def test_rows_not_all_of_the_block_fail_before_any_run(tmp_path):
+    from haven_sizer import budget
+
+    with pytest.raises(budget.BudgetError, match="binding rows k_wide, s11_nowhere of cell lna "
+                                                 "not all found"):
+        budget.run(ROOT, "lna", ROOT / "blocks" / "lna" / "layout_budget.yaml", 1, tmp_path,
+                   names=("k_wide", "s11_nowhere"))
+    assert not any(tmp_path.iterdir())

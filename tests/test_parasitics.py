@@ -623,14 +623,19 @@ def test_both_l_fails_when_one_l_fails_or_the_worse_names_a_figure_not_printed(r
         parasitics.run_both("kwide.sp", "b", "p", sizing_file, {"k_min": "low"}, {})
 
 
+def margin_bench_at_both_l(root, build, env, *extra):
+    block = root / "blocks" / "lna"
+    return subprocess.run([sys.executable, "-m", "haven_sizer.parasitics",
+                           str(build / "benches" / "sp_margin.sp"),
+                           "--parasitics", str(block / "layout_budget.yaml"),
+                           "--places", str(block / "parasitic_places.yaml"),
+                           "--both-l", str(block / "sizing.yaml"), *extra],
+                          cwd=root, env=env, capture_output=True, text=True, timeout=600)
+
+
 def test_both_l_without_the_worse_list_fails(root, tmp_path):
     build, env = signoff_like(root, tmp_path, "typ", 27)
-    done = subprocess.run([sys.executable, "-m", "haven_sizer.parasitics",
-                           str(build / "benches" / "sp_margin.sp"),
-                           "--parasitics", str(root / "blocks" / "lna" / "layout_budget.yaml"),
-                           "--places", str(root / "blocks" / "lna" / "parasitic_places.yaml"),
-                           "--both-l", str(root / "blocks" / "lna" / "sizing.yaml")],
-                          cwd=root, env=env, capture_output=True, text=True, timeout=600)
+    done = margin_bench_at_both_l(root, build, env)
     assert done.returncode == 1 and "--both-l and --worse go together" in done.stderr
 
 
@@ -638,13 +643,7 @@ def test_the_margin_bench_at_both_l_takes_the_sheets_lower_s21(root, tmp_path):
     # at fast_highr 85 C the current sheet's tank sits below f0 with the budget: 6.30 dB there
     # against 8.71 dB at the Greenhouse sum (budget-rows-3)
     build, env = signoff_like(root, tmp_path, "fast_highr", 85)
-    done = subprocess.run([sys.executable, "-m", "haven_sizer.parasitics",
-                           str(build / "benches" / "sp_margin.sp"),
-                           "--parasitics", str(root / "blocks" / "lna" / "layout_budget.yaml"),
-                           "--places", str(root / "blocks" / "lna" / "parasitic_places.yaml"),
-                           "--both-l", str(root / "blocks" / "lna" / "sizing.yaml"),
-                           "--worse", "s21_f0_db=low,s11_band_db=high"],
-                          cwd=root, env=env, capture_output=True, text=True, timeout=600)
+    done = margin_bench_at_both_l(root, build, env, "--worse", "s21_f0_db=low,s11_band_db=high")
     assert done.returncode == 0, done.stderr
     found = figures(done.stdout)
     assert found["s21_f0_db_sheet"] == pytest.approx(6.295, abs=0.01)

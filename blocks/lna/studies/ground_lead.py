@@ -7,9 +7,7 @@ import yaml
 ROOT = Path(__file__).resolve().parents[3]
 sys.path.insert(0, str(ROOT))
 
-from haven_sizer import block as block_mod  # noqa: E402
-from haven_sizer import optimise, runner  # noqa: E402
-from haven_sizer import spec as spec_mod  # noqa: E402
+from haven_sizer import budget  # noqa: E402
 
 BLOCK = "lna"
 BUDGET = ROOT / "blocks" / BLOCK / "layout_budget.yaml"
@@ -35,19 +33,8 @@ def budget_with(value_ph, path):
 def worst_rows(parasitic_file, jobs, run_root):
     """{row: worst Margin} of ROWS at every corner and temperature of those rows, the committed
     sizing with the parasitic file."""
-    table = spec_mod.load_config(ROOT / "signoff" / f"{BLOCK}.toml", ROOT)
-    scales = block_mod.load(ROOT, BLOCK).scales
-    rows = [row for row in optimise.rows_of(table, scales) if row.name in ROWS]
-    if sorted(row.name for row in rows) != sorted(ROWS):
-        raise StudyError(f"signoff/{BLOCK}.toml: binding rows {', '.join(ROWS)} not all found")
-    points = optimise.points_of(table, rows)
-    benches = sorted({row.bench for row in rows})
-    found = runner.evaluate(ROOT, BLOCK, [{}], points, benches, jobs, run_root, parasitic_file)[0]
-    if isinstance(found, runner.CandidateFailed):
-        raise StudyError(f"{parasitic_file}: {found.reason}")
-    margins = optimise.margins(rows, found, points)
-    return {row.name: optimise.worst([item for item in margins if item.row == row.name])
-            for row in rows}
+    return {row.name: worst for row, worst in budget.run(ROOT, BLOCK, parasitic_file, jobs,
+                                                         run_root, names=ROWS)}
 
 
 def table(results, budget_ph):

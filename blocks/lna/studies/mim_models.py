@@ -10,8 +10,7 @@ ROOT = Path(__file__).resolve().parents[3]
 sys.path.insert(0, str(ROOT))
 
 from haven_sizer import block as block_mod  # noqa: E402
-from haven_sizer import optimise, runner, sizing  # noqa: E402
-from haven_sizer import spec as spec_mod  # noqa: E402
+from haven_sizer import budget, sizing  # noqa: E402
 
 BLOCK = "lna"
 KEYS = ("cdl", "cg")
@@ -58,20 +57,9 @@ def tree_copy(folder, data):
 def worst_rows(tree, jobs, run_root, names=ROWS, points=None):
     """{row: worst Margin} of the rows named, at the points given or else every corner and
     temperature of those rows, with the tree's own layout budget."""
-    table = spec_mod.load_config(tree / "signoff" / f"{BLOCK}.toml", tree)
-    block = block_mod.load(tree, BLOCK)
-    rows = [row for row in optimise.rows_of(table, block.scales) if row.name in names]
-    if sorted(row.name for row in rows) != sorted(names):
-        raise StudyError(f"signoff/{BLOCK}.toml: binding rows {', '.join(names)} not all found")
-    points = points or optimise.points_of(table, rows)
-    benches = sorted({row.bench for row in rows})
-    found = runner.evaluate(tree, BLOCK, [{}], points, benches, jobs, run_root,
-                            block.parasitics)[0]
-    if isinstance(found, runner.CandidateFailed):
-        raise StudyError(f"{tree}: {found.reason}")
-    margins = optimise.margins(rows, found, points)
-    return {row.name: optimise.worst([item for item in margins if item.row == row.name])
-            for row in rows}
+    parasitics = block_mod.load(tree, BLOCK).parasitics
+    return {row.name: worst for row, worst in budget.run(tree, BLOCK, parasitics, jobs, run_root,
+                                                         names=names, points=points)}
 
 
 def table(results):
