@@ -92,7 +92,8 @@ of the parasitic technology file.
 
 The capacitances are to the substrate only. Coupling to the ground mesh and to neighbouring nets
 is not counted, so a dense layout can hold more than the budget on the same drawing; our own
-extraction will measure it.
+extraction will measure it. The signed-off lna_core and lna_bias already hold such coupling on
+DRAIN and on Q1's base, and with their extraction S21 and S11 fail at the worst corner, 85 C.
 
 ## How the rows carry it
 

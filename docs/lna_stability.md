@@ -3,8 +3,11 @@
 The specification holds Rollet's K above 1 from 1 to 60 GHz (row rollet_k). M2's gate loop, CG
 with its strap to the gate and its ground path, resonates with M2's gate capacitance near
 90 GHz, above that window (DR-19). We hold K above 1 from 1 to 120 GHz with an own binding row,
-k_wide, on the whole LNA with the layout budget's leads in place (docs/lna_budget.md). The loop
-is damped by XRGM, 10 ohm of rppd in series at M2's gate inside the loop (docs/lna_core_layout.md).
+k_wide, on the LNA's schematic with the layout budget's leads in place (docs/lna_budget.md). With
+the signed-off lna_core's extraction in place of its schematic, the budget's common ground lead
+takes K below 1, at typ as at the extreme corners, through the drawn coupling from DRAIN to COL
+across M2, which the budget does not hold. The loop is damped by XRGM, 10 ohm of rppd in series
+at M2's gate inside the loop (docs/lna_core_layout.md).
 
 ## Runs named on this page
 

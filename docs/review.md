@@ -66,7 +66,7 @@ and killed. No new mutant draw was made at this review.
 
 | id | finding | test or run | state |
 |---|---|---|---|
-| DR-19 | M2's gate loop resonates above the K window | XRGM (rppd 20 x 0.5 um, 10.00 ohm at typ, 27 C, run rgm-res) in series at M2's gate inside the loop, CG's plate on a pad column over it; lna_core DRC, LVS and pex clean (runs loop-build, loop-signoff, docs/lna_core_layout.md); own binding row k_wide on bench kwide, 1 to 120 GHz every 100 MHz with the layout budget; tests/test_parasitics.py: the copy without XRGM (tests/faults/gate_damping_dropped.patch) reads K below 1 at slow_lowr, 0 C and zero leads give the sp bench's k_min; [[fault]] gate_damping_dropped on spec:k_wide/schematic; the models' stated ranges in docs/lna_stability.md | k_wide met on the schematic at all 15 points, least 2.93 at 113.6 GHz, slow_lowr 0 C (kwide-rgm); without XRGM -0.080 at 86.8 GHz (kwide-undamped); the extracted item waits for the layout (lna:spec:k_wide) |
+| DR-19 | M2's gate loop resonates above the K window | XRGM (rppd 20 x 0.5 um, 10.00 ohm at typ, 27 C, run rgm-res) in series at M2's gate inside the loop, CG's plate on a pad column over it; lna_core DRC, LVS and pex clean (runs loop-build, loop-signoff, docs/lna_core_layout.md); own binding row k_wide on bench kwide, 1 to 120 GHz every 100 MHz with the layout budget; tests/test_parasitics.py: the copy without XRGM (tests/faults/gate_damping_dropped.patch) reads K below 1 at slow_lowr, 0 C and zero leads give the sp bench's k_min; [[fault]] gate_damping_dropped on spec:k_wide/schematic; the models' stated ranges in docs/lna_stability.md | k_wide met on the schematic at all 15 points, least 2.93 at 113.6 GHz, slow_lowr 0 C (kwide-rgm); without XRGM -0.080 at 86.8 GHz (kwide-undamped); the extracted item is not met, its reason in signoff/pending (lna:spec:k_wide) |
 | DR-20 | the spirals' series R is optimistic | inductor2 takes rscale and lscale, Python and SPICE equal at other scales (tests/test_spiral.py); own binding rows s21_rmargin, s11_rmargin and nf_rmargin on benches sp_margin and noise_margin, every spiral's R at 1.6 times with the layout budget; current crowding and proximity weighed and left out, with the numbers, and the model against the kit's one-turn estimate (docs/lna_spirals.md, runs spiral-crowding, spiral-kit) | s11_rmargin and nf_rmargin met on the schematic (-11.08 dB and 4.00 dB at worst 85 C, run rows-final); s21_rmargin not met, 7.24 dB at fast_highr 85 C, and stands pending with its figure until the design point is re-sized (issue 17); the extracted items wait for the layout |
 | DR-21 | "50 ohm out" holds at one frequency | issue 17 (the wye) | open: miss:s22_band |
 | DR-22 | the input match has no room for the emitter return | blocks/lna/layout_budget.yaml with its places and its wiring (blocks/lna/layout_budget.py, budget-wiring); `make budget` (budget-rows, docs/lna_budget.md); tests/test_layout_budget.py: S11 at best, 0 C worsens with the emitter lead at 0, 15, 30, 45 pH (-11.37, -11.11, -10.74, -10.29 dB, run emitter-lead); a budget file with a negative value, an unknown net or a missing section fails with file and key (tests/test_parasitics.py) | the budget and its tests done; with the budget every binding row of cell lna is met but s21_f0, 7.96 dB at fast_highr 85 C, and s21_rmargin (budget-rows, docs/lna_budget.md); the drain tank is re-centred for the budget with the design point (issue 17) |
@@ -79,6 +79,7 @@ and killed. No new mutant draw was made at this review.
 | DR-29 | the rows hang on which closed form gives the spirals' L | the command benches kwide, sp_margin and noise_margin run at the current-sheet L and at the Greenhouse sum and print the worse on each row's side (`--both-l`, `--worse`, haven_sizer/parasitics.py); tests/test_parasitics.py: the worse in both orders, a failed run at the sum, a figure printed at one L only, a worse list naming a figure not printed, a garbled list, and the margin bench at fast_highr 85 C (6.30 dB at the sheet, 8.71 dB at the sum with XCDL as cap_rfcmim); the optimiser runs the same benches at both L (search.yaml `both_l`) and takes the worse (tests/test_optimise.py) | done: every row that carries the budget takes the worse L; s21_rmargin misses at the sheet L with both figures in signoff/pending |
 | DR-30 | Q1 runs below its model's fitted VCE | own binding row vce_q1_fit, op.vce_q1_low_v at least 0.40 V with VDD at 1.14 V at every corner and 0, 27 and 85 C (signoff/lna.toml), in the optimiser's objective like every binding row | open: 0.359 V at slow_lowr 0 C (budget-rows-2), in signoff/pending; the design point of issue 17 re-centres VCAS against it |
 | DR-31 | S11 under mismatch is bound by no row | own binding row mc_s11, sp.s11_band_db at most -10 dB in the 40 mismatch samples of mc_s21 (signoff/lna.toml) | met on the schematic: -12.27 dB at worst (typ, sample 13), -14.91 dB at best, in the 40 samples with XCDL and CG as cap_rfcmim (run ci-fresh-19; -11.95 dB before them, ci-fresh-18); the extracted item waits for the layout (signoff/pending) |
+| issue 28 | the signed-off cells' extraction under the schematic top level fails s21_f0, s11_band and, with the ground lead, rollet_k and k_wide | none: documents only | open: reasons in signoff/pending; cells re-centred with the LNA's layout |
 
 ### Survivors of the review's mutant draws
 
@@ -160,3 +161,5 @@ tests/cases/imports/circle.
 | ci-fresh-17 (2026-12-25) | `bash .ci/run` on a fresh clone of commit 78b39e8 (issues 16 and 22 with the budget's rows and pending figures), HOME an empty folder, held to two cores (`taskset -c 0,1`) with other runs on the other cores: 1095 tests and 3 expected failures, the same build and signoff run as ci-fresh-16, SIGNOFF OPEN | 1020 s |
 | ci-fresh-18 (2026-12-25) | `bash .ci/run` on a fresh clone of commit 17fd7c8 (the rows that carry the budget at both closed-form L, vce_q1_fit, mc_s11), HOME an empty folder, held to two cores (`taskset -c 0,1`) with other runs on the other cores: the same build and signoff run as ci-fresh-17 with the three margin commands run at both L, spec 24 of 45 items, faults 6 of 6, SIGNOFF OPEN | 1070 s |
 | ci-fresh-19 (2026-12-25) | `bash .ci/run` on a fresh clone of commit 3b2f8f7 (issue 23: the RF MIMs, the rows at both L, vce_q1_fit and mc_s11, the mutant tests, the import circles gone), HOME an empty folder, held to two cores (`taskset -c 0,1`): 1161 tests and 4 expected failures, the netlists, five layouts with lna_core's CG drawn from the rfcmim PCell, `make rules`, `make hand-core studies touchstone`, and the whole signoff run: drc 5 of 5, lvs 10 of 10, pex 5 of 5, spec 24 of 45 items, faults 6 of 6, SIGNOFF OPEN | 1122 s |
+| ci-fresh-20 (2026-12-25) | `bash .ci/run` on a fresh clone of commit 9d1eeaf (the figures of ci-fresh-19 written into signoff/pending and this table), HOME an empty folder, held to two cores (`taskset -c 0,1`): the same build and signoff run as ci-fresh-19, SIGNOFF OPEN | 1158 s |
+| ci-fresh-21 (2026-12-25) | `bash .ci/run` on a fresh clone of commit 57c12e0 (studies ground-lead and mim-models take their worst rows from the budget's run), HOME an empty folder, held to two cores (`taskset -c 0,1`): 1162 tests and 4 expected failures, the same build and signoff run as ci-fresh-19: drc 5 of 5, lvs 10 of 10, pex 5 of 5, spec 24 of 45 items, faults 6 of 6, SIGNOFF OPEN | 1028 s |
